@@ -1,0 +1,94 @@
+* bias_loop.sp  --  loop gain and phase margin of the V-to-I amplifier
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../ip/bias.spice
+.include ../ip/vtoi.spice
+.include ../ip/dacunit.spice
+.include ../ip/dacpcomp.spice
+
+.param vdd=1.2 vddd=1.2
+
+* supplies
+vdda   vdda 0 {vdd}
+vpd    pd   0 0
+
+* AC drive of the reference through its source impedance
+vref   vrefs 0 dc 0.6 ac 1
+rref   vrefs vref 1k
+
+* bias with the other blocks' ib diodes
+xbias  vdda 0 pd ibgm1 ibgm2 ibgm3 ibvtoi ibdmp1 ibdmp2 bias
+xd1    ibgm1  ibgm1  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xd2    ibgm2  ibgm2  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xd3    ibgm3  ibgm3  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xd5    ibdmp1 ibdmp1 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xd6    ibdmp2 ibdmp2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* unit under test
+xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad vtoi
+
+* ladder
+xlad   ilad ladb 0 rppd w=1u l=47.4u b=0
+vladb  ladb 0 0.58
+
+* all 28 units on the gate line
+vv1    v1 0 0.55
+vv2    v2 0 0.55
+xu1 v1 vgdac vcdac 0 dacunit
+xu2 v1 vgdac vcdac 0 dacunit
+xu3 v1 vgdac vcdac 0 dacunit
+xu4 v1 vgdac vcdac 0 dacunit
+xu5 v1 vgdac vcdac 0 dacunit
+xu6 v1 vgdac vcdac 0 dacunit
+xu7 v1 vgdac vcdac 0 dacunit
+xu8 v1 vgdac vcdac 0 dacunit
+xu9 v1 vgdac vcdac 0 dacunit
+xu10 v1 vgdac vcdac 0 dacunit
+xu11 v1 vgdac vcdac 0 dacunit
+xu12 v1 vgdac vcdac 0 dacunit
+xu13 v1 vgdac vcdac 0 dacunit
+xu14 v1 vgdac vcdac 0 dacunit
+xu15 v1 vgdac vcdac 0 dacunit
+xu16 v1 vgdac vcdac 0 dacunit
+xu17 v1 vgdac vcdac 0 dacunit
+xu18 v1 vgdac vcdac 0 dacunit
+xu19 v1 vgdac vcdac 0 dacunit
+xu20 v1 vgdac vcdac 0 dacunit
+xu21 v1 vgdac vcdac 0 dacunit
+xu22 v2 vgdac vcdac 0 dacunit
+xu23 v2 vgdac vcdac 0 dacunit
+xu24 v2 vgdac vcdac 0 dacunit
+xu25 v2 vgdac vcdac 0 dacunit
+xu26 v2 vgdac vcdac 0 dacunit
+xu27 v2 vgdac vcdac 0 dacunit
+xu28 v2 vgdac vcdac 0 dacunit
+
+* both compensation arrays on vgpc
+vck    ck  0 0
+vckb   ckb 0 {vddd}
+vc1    c1  0 0.64
+vc2    c2  0 0.66
+xpc1   vdda c1 c1 c1 vgpc vcpc ck ckb dacpcomp units=3
+xpc2   vdda c2 c2 c2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+
+* The loop is closed inside the block at unity feedback from vref to the
+* top of Rv, so its gain follows from the closed-loop response as H/(1-H).
+.control
+set num_threads=1
+op
+ac dec 40 1k 10g
+let h       = v(xvtoi.fb)/v(vref)
+let loop    = h/(1-h)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac ugf  when loop_db=0 fall=1
+meas ac phu  find loop_ph at=ugf
+meas ac a0   find loop_db at=1e3
+let pm_deg       = 180 + phu
+let ugf_mhz      = ugf/1e6
+let dc_gain_db   = a0
+print pm_deg ugf_mhz dc_gain_db
+.endc
+.end

@@ -1,0 +1,273 @@
+* tb_dac.sp  --  HRZ DAC cells, compensation and dump buffers into integrator loads
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../ip/bias.spice
+.include ../ip/vtoi.spice
+.include ../ip/dacunit.spice
+.include ../ip/daccell.spice
+.include ../ip/dacpcomp.spice
+.include ../ip/dumpbuf.spice
+
+.param vdd=1.2 vddd=1.2
+.param tclk=6.25n thalf={tclk/2} tedge=30p tover=20p
+.param vcm1=0.64 vcm2=0.66
+.csparam vddd={vddd}
+.csparam tclk={tclk}
+
+* ----------------------------------------------------------------------------
+* Supplies, reference and bias
+* ----------------------------------------------------------------------------
+
+vbias  vddb 0 {vdd}
+vdac   vddc 0 {vdd}
+vbuf   vddf 0 {vdd}
+vpd    pd   0 0
+vref   vrefs 0 0.6
+rref   vrefs vref 1k
+
+xbias  vddb 0 pd ibgm1 ibgm2 ibgm3 ibvtoi ibdmp1 ibdmp2 bias
+xd1    ibgm1 ibgm1 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xd2    ibgm2 ibgm2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xd3    ibgm3 ibgm3 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xvtoi  vddb 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad vtoi
+xlad   ilad ladb 0 rppd w=1u l=47.4u b=0
+vladb  ladb 0 0.58
+
+* ----------------------------------------------------------------------------
+* Clock and switch drives, make-before-break by tover on each side
+* ----------------------------------------------------------------------------
+
+* ck low is the pulse half
+vck    cks  0 pulse({vddd} 0 {thalf} {tedge} {tedge} {thalf-tedge} {tclk})
+vckb   ckbs 0 pulse(0 {vddd} {thalf} {tedge} {tedge} {thalf-tedge} {tclk})
+rck    cks  ck  50
+rckb   ckbs ckb 50
+
+* steering: fixed p, fixed n, and a group that alternates between p and n
+vsd    sds  0 pulse({vddd} 0 {thalf+tover} {tedge} {tedge} {thalf-2*tover-tedge} {tclk})
+vspf   spfs 0 pulse(0 {vddd} {thalf-tover} {tedge} {tedge} {thalf+2*tover-tedge} {tclk})
+vspa   spas 0 pulse(0 {vddd} {thalf-tover} {tedge} {tedge} {thalf+2*tover-tedge} {2*tclk})
+vsna   snas 0 pulse(0 {vddd} {tclk+thalf-tover} {tedge} {tedge} {thalf+2*tover-tedge} {2*tclk})
+vlow   low  0 0
+rsd    sds  sd  100
+rspf   spfs spf 100
+rspa   spas spa 100
+rsna   snas sna 100
+vsp1   sp1s 0 pulse(0 {vddd} {thalf-tover} {tedge} {tedge} {thalf+2*tover-tedge} {tclk})
+rsp1   sp1s sp1 100
+
+* ----------------------------------------------------------------------------
+* DAC1 and DAC2 with pulsed compensation into integrator loads
+* ----------------------------------------------------------------------------
+
+* integrator loads, C per side and a resistor standing for Rout and CMFB
+xc1p   v1p 0 cap_cmim w=81.2u l=81.2u
+xc1n   v1n 0 cap_cmim w=81.2u l=81.2u
+r1p    v1p cm1 400k
+r1n    v1n cm1 400k
+xc2p   v2p 0 cap_cmim w=27.9u l=27.9u
+xc2n   v2n 0 cap_cmim w=27.9u l=27.9u
+r2p    v2p cm2 200k
+r2n    v2n cm2 200k
+vcm1   cm1s 0 {vcm1}
+vcm2   cm2s 0 {vcm2}
+rcm1   cm1s cm1 10k
+rcm2   cm2s cm2 10k
+
+* dump buffers on the integrators' common-mode references
+xdb1   vddf 0 dump1 cm1 ibdmp1 pd dumpbuf
+xdb2   vddf 0 dump2 cm2 ibdmp2 pd dumpbuf
+
+* DAC1: cells 1-2 to p, 3-5 alternate, 6-7 to n
+xc1_1  v1p v1n dump1 com1_1 sp1 low sd 0 daccell units=3
+xu1_1_1  com1_1 vgdac vcdac 0 dacunit
+xu1_1_2  com1_1 vgdac vcdac 0 dacunit
+xu1_1_3  com1_1 vgdac vcdac 0 dacunit
+xc1_2  v1p v1n dump1 com1_2 spf low sd 0 daccell units=3
+xu1_2_1  com1_2 vgdac vcdac 0 dacunit
+xu1_2_2  com1_2 vgdac vcdac 0 dacunit
+xu1_2_3  com1_2 vgdac vcdac 0 dacunit
+xc1_3  v1p v1n dump1 com1_3 spa sna sd 0 daccell units=3
+xu1_3_1  com1_3 vgdac vcdac 0 dacunit
+xu1_3_2  com1_3 vgdac vcdac 0 dacunit
+xu1_3_3  com1_3 vgdac vcdac 0 dacunit
+xc1_4  v1p v1n dump1 com1_4 spa sna sd 0 daccell units=3
+xu1_4_1  com1_4 vgdac vcdac 0 dacunit
+xu1_4_2  com1_4 vgdac vcdac 0 dacunit
+xu1_4_3  com1_4 vgdac vcdac 0 dacunit
+xc1_5  v1p v1n dump1 com1_5 spa sna sd 0 daccell units=3
+xu1_5_1  com1_5 vgdac vcdac 0 dacunit
+xu1_5_2  com1_5 vgdac vcdac 0 dacunit
+xu1_5_3  com1_5 vgdac vcdac 0 dacunit
+xc1_6  v1p v1n dump1 com1_6 low spf sd 0 daccell units=3
+xu1_6_1  com1_6 vgdac vcdac 0 dacunit
+xu1_6_2  com1_6 vgdac vcdac 0 dacunit
+xu1_6_3  com1_6 vgdac vcdac 0 dacunit
+xc1_7  v1p v1n dump1 com1_7 low spf sd 0 daccell units=3
+xu1_7_1  com1_7 vgdac vcdac 0 dacunit
+xu1_7_2  com1_7 vgdac vcdac 0 dacunit
+xu1_7_3  com1_7 vgdac vcdac 0 dacunit
+xpc1  vddc v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
+
+* DAC2: cells 1-2 to p, 3-5 alternate, 6-7 to n
+xc2_1  v2p v2n dump2 com2_1 spf low sd 0 daccell units=1
+xu2_1_1  com2_1 vgdac vcdac 0 dacunit
+xc2_2  v2p v2n dump2 com2_2 spf low sd 0 daccell units=1
+xu2_2_1  com2_2 vgdac vcdac 0 dacunit
+xc2_3  v2p v2n dump2 com2_3 spa sna sd 0 daccell units=1
+xu2_3_1  com2_3 vgdac vcdac 0 dacunit
+xc2_4  v2p v2n dump2 com2_4 spa sna sd 0 daccell units=1
+xu2_4_1  com2_4 vgdac vcdac 0 dacunit
+xc2_5  v2p v2n dump2 com2_5 spa sna sd 0 daccell units=1
+xu2_5_1  com2_5 vgdac vcdac 0 dacunit
+xc2_6  v2p v2n dump2 com2_6 low spf sd 0 daccell units=1
+xu2_6_1  com2_6 vgdac vcdac 0 dacunit
+xc2_7  v2p v2n dump2 com2_7 low spf sd 0 daccell units=1
+xu2_7_1  com2_7 vgdac vcdac 0 dacunit
+xpc2  vddc v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+
+* ----------------------------------------------------------------------------
+* Same DAC1 with a constant compensation, for comparison
+* ----------------------------------------------------------------------------
+
+xk1p   k1p 0 cap_cmim w=81.2u l=81.2u
+xk1n   k1n 0 cap_cmim w=81.2u l=81.2u
+rk1p   k1p cm1 400k
+rk1n   k1n cm1 400k
+xdbk   vddf 0 dumpk cm1 ibgm1 pd dumpbuf
+
+* DACk: cells 1-2 to p, 3-5 alternate, 6-7 to n
+xck_1  k1p k1n dumpk comk_1 spf low sd 0 daccell units=3
+xuk_1_1  comk_1 vgdac vcdac 0 dacunit
+xuk_1_2  comk_1 vgdac vcdac 0 dacunit
+xuk_1_3  comk_1 vgdac vcdac 0 dacunit
+xck_2  k1p k1n dumpk comk_2 spf low sd 0 daccell units=3
+xuk_2_1  comk_2 vgdac vcdac 0 dacunit
+xuk_2_2  comk_2 vgdac vcdac 0 dacunit
+xuk_2_3  comk_2 vgdac vcdac 0 dacunit
+xck_3  k1p k1n dumpk comk_3 spa sna sd 0 daccell units=3
+xuk_3_1  comk_3 vgdac vcdac 0 dacunit
+xuk_3_2  comk_3 vgdac vcdac 0 dacunit
+xuk_3_3  comk_3 vgdac vcdac 0 dacunit
+xck_4  k1p k1n dumpk comk_4 spa sna sd 0 daccell units=3
+xuk_4_1  comk_4 vgdac vcdac 0 dacunit
+xuk_4_2  comk_4 vgdac vcdac 0 dacunit
+xuk_4_3  comk_4 vgdac vcdac 0 dacunit
+xck_5  k1p k1n dumpk comk_5 spa sna sd 0 daccell units=3
+xuk_5_1  comk_5 vgdac vcdac 0 dacunit
+xuk_5_2  comk_5 vgdac vcdac 0 dacunit
+xuk_5_3  comk_5 vgdac vcdac 0 dacunit
+xck_6  k1p k1n dumpk comk_6 low spf sd 0 daccell units=3
+xuk_6_1  comk_6 vgdac vcdac 0 dacunit
+xuk_6_2  comk_6 vgdac vcdac 0 dacunit
+xuk_6_3  comk_6 vgdac vcdac 0 dacunit
+xck_7  k1p k1n dumpk comk_7 low spf sd 0 daccell units=3
+xuk_7_1  comk_7 vgdac vcdac 0 dacunit
+xuk_7_2  comk_7 vgdac vcdac 0 dacunit
+xuk_7_3  comk_7 vgdac vcdac 0 dacunit
+xpck  vddk k1p k1n dumpk vgpc vcpc low vddk dacpcomp units=3
+
+vdck   vddk 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Static headroom and output resistance, one cell each, steered to p
+* ----------------------------------------------------------------------------
+
+vhi    hi 0 {vddd}
+vh1    h1 0 0.50
+vh2    h2 0 0.45
+vh1n   h1n 0 0.64
+vh2n   h2n 0 0.66
+xch1   h1  h1n h1n comh1 hi low low 0 daccell units=3
+xuh1a  comh1 vgdac vcdac 0 dacunit
+xuh1b  comh1 vgdac vcdac 0 dacunit
+xuh1c  comh1 vgdac vcdac 0 dacunit
+xch2   h2  h2n h2n comh2 hi low low 0 daccell units=1
+xuh2   comh2 vgdac vcdac 0 dacunit
+vddh   vddh 0 {vdd}
+vp1    p1 0 0.78
+vp2    p2 0 0.90
+vp1n   p1n 0 0.64
+vp2n   p2n 0 0.66
+xph1   vddh p1 p1n p1n vgpc vcpc low hi dacpcomp units=3
+xph2   vddh p2 p2n p2n vgpc2 vcpc2 low hi dacpcomp units=4
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* headroom at the window edges and output resistance
+op
+let i1_low   = -i(vh1)
+let i2_low   = -i(vh2)
+let p1_high  = i(vp1)
+let p2_high  = i(vp2)
+let com1_v   = v(comh1)
+let com2_v   = v(comh2)
+let vds1_v   = v(xuh1a.ns)
+let xp1_vsd  = v(vddh) - v(xph1.xp)
+let xp2_vsd  = v(vddh) - v(xph2.xp)
+alter vh1 dc=0.64
+alter vh2 dc=0.66
+alter vp1 dc=0.64
+alter vp2 dc=0.66
+op
+let dac1_cell_drop_pct = (1 - op1.i1_low/(-i(vh1)))*100
+let dac2_cell_drop_pct = (1 - op1.i2_low/(-i(vh2)))*100
+let pcomp1_drop_pct    = (1 - op1.p1_high/i(vp1))*100
+let pcomp2_drop_pct    = (1 - op1.p2_high/i(vp2))*100
+let i1_mid = -i(vh1)
+let p1_mid = i(vp1)
+alter vh1 dc=0.70
+alter vp1 dc=0.70
+op
+let rout_cell1_mohm  = 0.06/(-i(vh1) - op2.i1_mid)/1e6
+let rout_pcomp1_kohm = 0.06/(op2.p1_mid - i(vp1))/1e3
+let rout_v1_mohm     = 2/(3.5/rout_cell1_mohm + 1e3/rout_pcomp1_kohm)
+print op1.com1_v op1.vds1_v op1.com2_v op1.xp1_vsd op1.xp2_vsd
+print op2.dac1_cell_drop_pct op2.dac2_cell_drop_pct op2.pcomp1_drop_pct op2.pcomp2_drop_pct
+print rout_cell1_mohm rout_pcomp1_kohm rout_v1_mohm
+
+* HRZ operation from the settled operating point
+alter vh1 dc=0.50
+alter vp1 dc=0.78
+tran 5p 100n
+let t0 = 14*$&tclk
+let t1 = 16*$&tclk
+let t15 = 15.25*$&tclk
+let t14 = 14.25*$&tclk
+let tq0 = 14.4*$&tclk
+let tq1 = 14.6*$&tclk
+let vcm1w = (v(v1p) + v(v1n))/2
+let vcm2w = (v(v2p) + v(v2n))/2
+let vcmkw = (v(k1p) + v(k1n))/2
+let vd1w  = v(v1p) - v(v1n)
+meas tran cm1_pp pp vcm1w from=t0 to=t1
+meas tran cm2_pp pp vcm2w from=t0 to=t1
+meas tran cmk_pp pp vcmkw from=t0 to=t1
+meas tran d1_a   find vd1w at=t14
+meas tran d1_b   find vd1w at=t1
+meas tran d1_c   find vd1w at=t15
+meas tran dmp_pp pp v(dump1) from=t0 to=t1
+meas tran dmp_av avg v(dump1) from=t0 to=t1
+meas tran cm1_av avg v(cm1) from=t0 to=t1
+meas tran isd    avg i(vsd)  from=t0 to=t1
+meas tran qsp1   integ i(vsp1) from=tq0 to=tq1
+meas tran idac   avg i(vdac) from=t0 to=t1
+meas tran ibuf   avg i(vbuf) from=t0 to=t1
+let cm1_ripple_mv       = cm1_pp*1e3
+let cm2_ripple_mv       = cm2_pp*1e3
+let cm1_ripple_const_mv = cmk_pp*1e3
+let dac1_step_mv        = (d1_c - d1_a)*1e3
+let dac1_step_ideal_mv  = -2*63e-6*$&tclk/2/9.9e-12*1e3
+let dump1_pp_mv         = dmp_pp*1e3
+let dump1_offset_mv     = (dmp_av - cm1_av)*1e3
+let pcomp_supply_ua     = -idac*1e6
+let dumpbuf_supply_ua   = -ibuf*1e6/3
+let sw_gate_dac1_ff     = -qsp1/$&vddd*1e15
+print cm1_ripple_mv cm2_ripple_mv cm1_ripple_const_mv dac1_step_mv dac1_step_ideal_mv
+print dump1_pp_mv dump1_offset_mv pcomp_supply_ua dumpbuf_supply_ua sw_gate_dac1_ff
+.endc
+.end

@@ -1,0 +1,137 @@
+=============================
+Hodrin design review findings
+=============================
+
+The plan of the modulator was reviewed before any design work by reviewers
+who had only the requirements and the plan. They worked concrete cases by
+reading and arithmetic, with an ideal model of the loop, and ran no circuit.
+A second review of the plan added cases S1 to S3. Each finding below has its
+failing case, its severity, the fix taken in the plan or the design, and the
+test or run that covers it. Where the covering part is not built yet, the
+finding names that part, and the part stands in signoff/pending.
+
+1. Findings
+===========
+
+The table lists every finding with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A half-return-to-zero DAC sinks only in the pulse half, so a
+       constant compensation current leaves a common-mode triangle of about
+       46 mV pp on v1 and 87 mV pp on v2. A floating capacitor holds no
+       common mode at all.
+     - blocks the rows at the slow corners
+     - Grounded cap_cmim on each side (captrim). PMOS compensation (dacpcomp)
+       pulsed on the DAC's own clock edges, meeting the NMOS cells at a dump
+       node held by dumpbuf in the return-to-zero half.
+     - modulator bench prints v1_cm_pp_mv and v2_cm_pp_mv at every corner
+   * - R2
+     - At ss_cold (1.08 V) the v2 stack needs 1.2 V, and v1 leaves no room
+       for cascoded loads.
+     - blocks the rows at the slow corners
+     - v1 scaled to 0.2 V pp per side and the quantizer to 0.15 V
+       differential; Gm1 folded into PMOS cascodes.
+     - block benches (tb_gm1, tb_gm2, tb_dac) print their stack voltages;
+       modulator bench prints the v1 and v2 extremes at every corner
+   * - R3
+     - Gm1 driving its bare integrator swings v1 to 3.4 V peak at 1 MHz, so
+       an FFT measures clipping, not Gm1.
+     - blocks gm1_hd3
+     - Bench load C1 with about 5.6 kOhm rppd differential and the real
+       loads of DAC1, Gm2 and Gm3.
+     - gm1_hd3 bench prints v1_peak beside hd3_dbc
+   * - R4
+     - The pulse ramps v1 inside each cycle, so its rms at the clock edges is
+       16% below its continuous rms.
+     - blocks model_agreement
+     - The figure is the continuous rms over the same whole cycles, with 16
+       or more model steps per cycle.
+     - tools/loop.py keeps the continuous v1 trace (Result.v1_rms); the
+       model_match bench is not built yet
+   * - R5
+     - b1 = (k1/2)/0.98716 gives a DC gain of 0.9943, so half scale reads
+       low before any circuit error.
+     - costs most of the typical DC margin
+     - b1 = g/NTF(1), so b1 c = 1.00107.
+     - tests/test_loop.py: the ideal loop reads 0.5000 +- 0.0005 over 4000
+       codes, and the uncorrected b1 reads low
+   * - R6
+     - A first integrator of finite gain leaks, which costs DC accuracy at
+       half scale.
+     - blocks the DC rows
+     - Gm2 Rout1 of 110 or more at every corner; finite gain in the mapping
+       routine.
+     - benches/tb_int1_ac.sp prints rout1_kohm and a1 per corner;
+       tests/test_ctdt.py checks the 1/A1 law of the mapping
+   * - R7
+     - A ladder current from the beta multiplier drifts against the DAC
+       steps, so the quantizer gain leaves the stable range at -40 C.
+     - blocks sndr_peak at the cold corners
+     - Ladder current from the V-to-I, so every threshold is vref times a
+       ratio of rppd units, as the DAC steps are.
+     - modulator bench prints tap_step_mv at every corner; the quantizer
+       gain sweep of tools/loop.py
+   * - R8
+     - The DAC gate line carries about 14 pF and settles too slowly from pd
+       or a supply ramp.
+     - blocks bias_startup and the DC rows
+     - Start-up booster in the V-to-I, off by a replica.
+     - startup bench, from pd and from a supply ramp, at every corner, with
+       every unit on the line
+   * - R9
+     - Three 1 ns defaults of d_cosim's bridges put an extra cycle of delay in
+       the loop; the pointer and the retiming latches share the falling edge.
+     - blocks the DC rows in CI
+     - Bridge and d_cosim delays sum to 1.0 ns and none keeps a default;
+       minimum output delay on sel in the flow's constraints.
+     - benches/tb_dwa.sp prints sel_delay_ns; modulator bench prints
+       sel_margin_ns; the hold check waits for the dwa_flow bench
+   * - R10
+     - The 64-code window residue and the pulse width were missing from the
+       DC budget.
+     - blocks dc_half_scale_typ
+     - Budget redone with the residue and a pulse-width term.
+     - modulator bench prints pulse_width_ps; loop.window_mean gives the
+       ideal residue from the same start
+   * - R11
+     - The plan had no power-down current budget.
+     - misleads
+     - Budget of 1.5 uA at 85 C.
+     - powerdown bench at 85 C
+   * - R12
+     - The thermal noise line was optimistic and flicker noise had no line.
+     - costs margin
+     - SNDR budget redone at about 62 dB.
+     - the model's noise input from .noise, not built yet
+   * - S1
+     - Gm2's input pair may not fit the v1 window at 1.08 V: an NMOS pair at
+       a 0.58 V gate leaves too little for its tail.
+     - blocks the rows at ss_cold
+     - See section 2.
+     - benches/tb_gm2.sp at full v1 swing at ss_cold
+   * - S2
+     - Gm3 drives v1, so its distortion is not shaped; a small pair near weak
+       inversion clips at the cycle average of v2.
+     - costs SNDR
+     - See section 2.
+     - benches/tb_gm3.sp, large-signal transfer at every corner
+   * - S3
+     - An input common mode of 0.80 V leaves Gm1's tail out of saturation on
+       negative peaks at ss_cold.
+     - costs linearity
+     - Input common-mode range moved to 0.90 V +-50 mV.
+     - gm1_hd3 run at 0.85 V and 0.95 V at ss_cold
+
+2. Results of the second review
+===============================
+
+RESULTS_HERE

@@ -1,0 +1,48 @@
+* ============================================================================
+* clkbuf.spice  --  clock input buffer, gating and distribution
+* ============================================================================
+* pd high holds every output phase with ck low and ckb high
+
+.subckt clkbuf vddd vssd clk pd ckc ck ckb ckl
+
+* input stage
+xi1p  cn   clk  vddd vddd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ sharpens the pad's slow edge
+xi1n  cn   clk  vssd vssd sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ half the PMOS for a centred trip point
+
+* gate, g = clk and not pd
+xg1p  gm   cn   vddd vddd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ stacked, twice the inverter PMOS
+xg2p  g    pd   gm   vddd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ stacked
+xg1n  g    cn   vssd vssd sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ minimum NOR
+xg2n  g    pd   vssd vssd sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ minimum NOR
+
+* comparator phase, seven tails and wire
+xc1p  cc   g    vddd vddd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ fan-out of four
+xc1n  cc   g    vssd vssd sg13_lv_nmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ fan-out of four
+xc2p  ckc  cc   vddd vddd sg13_lv_pmos w=8u   l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ 40 fF of tails and wire in 40 ps
+xc2n  ckc  cc   vssd vssd sg13_lv_nmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ half the PMOS
+
+* DAC phase ck, two inverters
+xd1p  dc   g    vddd vddd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ fan-out of four
+xd1n  dc   g    vssd vssd sg13_lv_nmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ fan-out of four
+xd2p  ck   dc   vddd vddd sg13_lv_pmos w=16u  l=0.13u ad=5.44p as=5.44p pd=32.7u ps=32.7u  $ seven retime cells, two compensators, 150 fF
+xd2n  ck   dc   vssd vssd sg13_lv_nmos w=8u   l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ half the PMOS
+
+* DAC phase ckb, a pass gate in place of the first inverter keeps it aligned with ck
+xtp   db   vssd g    vddd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ always on, delay of one inverter
+xtn   db   vddd g    vssd sg13_lv_nmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ always on
+xb2p  ckb  db   vddd vddd sg13_lv_pmos w=16u  l=0.13u ad=5.44p as=5.44p pd=32.7u ps=32.7u  $ same load as ck
+xb2n  ckb  db   vssd vssd sg13_lv_nmos w=8u   l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ half the PMOS
+
+* logic phase, into the digital block
+xl1p  lc   g    vddd vddd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ light load
+xl1n  lc   g    vssd vssd sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ light load
+xl2p  ckl  lc   vddd vddd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ one clock pin and wire
+xl2n  ckl  lc   vssd vssd sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ half the PMOS
+
+* wiring
+Cwg   g    vssd 5f                                                                          $ estimated wiring
+Cwck  ck   vssd 60f                                                                         $ estimated wiring along the DAC array
+Cwckb ckb  vssd 60f                                                                         $ estimated wiring along the DAC array
+Cwckc ckc  vssd 20f                                                                         $ estimated wiring along the flash
+
+.ends clkbuf
