@@ -42,7 +42,8 @@ xrl   v1p   v1n   0     rppd  w=1u l=21.5u
 * steered to the dump node, unit currents as ideal sinks, compensation
 * sources switched to the dump node
 vdmp  dmp1  0     0.60
-vgpc  vgpc  0     {vdd-0.55}
+vgpc  vgpc  0     {vdd-0.43}
+vcpc  vcpc  0     {vdd-0.64}
 xdc1  v1p   v1n   dmp1  com1  0     0     vddd  0     daccell units=3
 idc1  com1  0     42u
 xdc2  v1p   v1n   dmp1  com2  0     0     vddd  0     daccell units=3
@@ -57,7 +58,7 @@ xdc6  v1p   v1n   dmp1  com6  0     0     vddd  0     daccell units=3
 idc6  com6  0     42u
 xdc7  v1p   v1n   dmp1  com7  0     0     vddd  0     daccell units=3
 idc7  com7  0     42u
-xdcp  vdda  v1p   v1n   dmp1  vgpc  vddd  0     dacpcomp units=3
+xdcp  vdda  v1p   v1n   dmp1  vgpc  vcpc  vddd  0     dacpcomp units=3
 
 * second integrator held small by a resistor, so Gm3 stays linear
 xgm2  vdda  0     v1p   v1n   v2p   v2n   vcm2  ib2   pd  gm2

@@ -209,6 +209,8 @@ let com2_v   = v(comh2)
 let vds1_v   = v(xuh1a.ns)
 let xp1_vsd  = v(vddh) - v(xph1.xp)
 let xp2_vsd  = v(vddh) - v(xph2.xp)
+let yp1_vsd  = v(xph1.xp) - v(xph1.yp)
+let yp2_vsd  = v(xph2.xp) - v(xph2.yp)
 alter vh1 dc=0.64
 alter vh2 dc=0.66
 alter vp1 dc=0.64
@@ -224,11 +226,12 @@ alter vh1 dc=0.70
 alter vp1 dc=0.70
 op
 let rout_cell1_mohm  = 0.06/(-i(vh1) - op2.i1_mid)/1e6
-let rout_pcomp1_kohm = 0.06/(op2.p1_mid - i(vp1))/1e3
-let rout_v1_mohm     = 2/(3.5/rout_cell1_mohm + 1e3/rout_pcomp1_kohm)
-print op1.com1_v op1.vds1_v op1.com2_v op1.xp1_vsd op1.xp2_vsd
+let rout_pcomp1_mohm     = 0.06/(op2.p1_mid - i(vp1))/1e6
+let rout_pcomp1_avg_mohm = 2*rout_pcomp1_mohm
+let rout_v1_mohm         = 2/(3.5/rout_cell1_mohm + 1/rout_pcomp1_mohm)
+print op1.com1_v op1.vds1_v op1.com2_v op1.xp1_vsd op1.yp1_vsd op1.xp2_vsd op1.yp2_vsd
 print op2.dac1_cell_drop_pct op2.dac2_cell_drop_pct op2.pcomp1_drop_pct op2.pcomp2_drop_pct
-print rout_cell1_mohm rout_pcomp1_kohm rout_v1_mohm
+print rout_cell1_mohm rout_pcomp1_mohm rout_pcomp1_avg_mohm rout_v1_mohm
 
 * HRZ operation from the settled operating point
 alter vh1 dc=0.50
@@ -251,6 +254,7 @@ meas tran d1_a   find vd1w at=t14
 meas tran d1_b   find vd1w at=t1
 meas tran d1_c   find vd1w at=t15
 meas tran dmp_pp pp v(dump1) from=t0 to=t1
+meas tran dmp2_pp pp v(dump2) from=t0 to=t1
 meas tran dmp_av avg v(dump1) from=t0 to=t1
 meas tran cm1_av avg v(cm1) from=t0 to=t1
 meas tran isd    avg i(vsd)  from=t0 to=t1
@@ -263,11 +267,12 @@ let cm1_ripple_const_mv = cmk_pp*1e3
 let dac1_step_mv        = (d1_c - d1_a)*1e3
 let dac1_step_ideal_mv  = -2*63e-6*$&tclk/2/9.9e-12*1e3
 let dump1_pp_mv         = dmp_pp*1e3
+let dump2_pp_mv         = dmp2_pp*1e3
 let dump1_offset_mv     = (dmp_av - cm1_av)*1e3
 let pcomp_supply_ua     = -idac*1e6
 let dumpbuf_supply_ua   = -ibuf*1e6/3
 let sw_gate_dac1_ff     = -qsp1/$&vddd*1e15
 print cm1_ripple_mv cm2_ripple_mv cm1_ripple_const_mv dac1_step_mv dac1_step_ideal_mv
-print dump1_pp_mv dump1_offset_mv pcomp_supply_ua dumpbuf_supply_ua sw_gate_dac1_ff
+print dump1_pp_mv dump2_pp_mv dump1_offset_mv pcomp_supply_ua dumpbuf_supply_ua sw_gate_dac1_ff
 .endc
 .end

@@ -42,7 +42,8 @@ xc2n  v2n   0     vddd  0     captrim cnom=1.17p
 * steered to the dump node, unit currents as ideal sinks, compensation
 * sources switched to the dump node
 vdmp  dmp1  0     0.60
-vgpc  vgpc  0     {vdd-0.55}
+vgpc  vgpc  0     {vdd-0.43}
+vcpc  vcpc  0     {vdd-0.64}
 xdc1  v1p   v1n   dmp1  com1  0     0     vddd  0     daccell units=3
 idc1  com1  0     42u
 xdc2  v1p   v1n   dmp1  com2  0     0     vddd  0     daccell units=3
@@ -57,7 +58,7 @@ xdc6  v1p   v1n   dmp1  com6  0     0     vddd  0     daccell units=3
 idc6  com6  0     42u
 xdc7  v1p   v1n   dmp1  com7  0     0     vddd  0     daccell units=3
 idc7  com7  0     42u
-xdcp  vdda  v1p   v1n   dmp1  vgpc  vddd  0     dacpcomp units=3
+xdcp  vdda  v1p   v1n   dmp1  vgpc  vcpc  vddd  0     dacpcomp units=3
 
 * differential test current into v1, and v2 shorted for AC through 1 F
 iacp  0     v1p   dc 0 ac 1u

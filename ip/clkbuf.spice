@@ -22,16 +22,16 @@ xc2p  ckc  cc   vddd vddd sg13_lv_pmos w=8u   l=0.13u ad=2.72p as=2.72p pd=16.7u
 xc2n  ckc  cc   vssd vssd sg13_lv_nmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ half the PMOS
 
 * DAC phase ck, two inverters
-xd1p  dc   g    vddd vddd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ fan-out of four
-xd1n  dc   g    vssd vssd sg13_lv_nmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ fan-out of four
-xd2p  ck   dc   vddd vddd sg13_lv_pmos w=16u  l=0.13u ad=5.44p as=5.44p pd=32.7u ps=32.7u  $ seven retime cells, two compensators, 150 fF
-xd2n  ck   dc   vssd vssd sg13_lv_nmos w=8u   l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ half the PMOS
+xd1p  dc   g    vddd vddd sg13_lv_pmos w=8u   l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ fan-out of four
+xd1n  dc   g    vssd vssd sg13_lv_nmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ fan-out of four
+xd2p  ck   dc   vddd vddd sg13_lv_pmos w=32u  l=0.13u ng=4 ad=5.44p as=5.44p pd=32u ps=32u   $ seven retime cells, 170 um of compensation switch, 350 fF
+xd2n  ck   dc   vssd vssd sg13_lv_nmos w=16u  l=0.13u ng=2 ad=2.72p as=2.72p pd=16u ps=16u   $ half the PMOS
 
 * DAC phase ckb, a pass gate in place of the first inverter keeps it aligned with ck
-xtp   db   vssd g    vddd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ always on, delay of one inverter
-xtn   db   vddd g    vssd sg13_lv_nmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ always on
-xb2p  ckb  db   vddd vddd sg13_lv_pmos w=16u  l=0.13u ad=5.44p as=5.44p pd=32.7u ps=32.7u  $ same load as ck
-xb2n  ckb  db   vssd vssd sg13_lv_nmos w=8u   l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ half the PMOS
+xtp   db   vssd g    vddd sg13_lv_pmos w=8u   l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ always on, delay of one inverter
+xtn   db   vddd g    vssd sg13_lv_nmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ always on
+xb2p  ckb  db   vddd vddd sg13_lv_pmos w=32u  l=0.13u ng=4 ad=5.44p as=5.44p pd=32u ps=32u   $ same load as ck
+xb2n  ckb  db   vssd vssd sg13_lv_nmos w=16u  l=0.13u ng=2 ad=2.72p as=2.72p pd=16u ps=16u   $ half the PMOS
 
 * logic phase, into the digital block
 xl1p  lc   g    vddd vddd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ light load

@@ -19,17 +19,22 @@ XMcascp    yp      vcpc    xp      vdda    sg13_lv_pmos w={140u*units} l=1u ng={
 XMcascn    yn      vcpc    xn      vdda    sg13_lv_pmos w={140u*units} l=1u ng={14*units}
 +        ad={140u*units*0.17u} as={140u*units*0.17u} pd={140u*units} ps={140u*units}
 
+* The switches follow the cascodes, so the cascode drain capacitance is
+* carried between v1 and the dump node each cycle, about 38 uS a side at
+* 160 MHz with units=3.
+
 * pulse switches, on while ck is low, 12 um per unit keeps the drop near 15 mV
 XMpulsep   outp    ck      yp      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
 +        ad={12u*units*0.17u} as={12u*units*0.17u} pd={12u*units} ps={12u*units}
 XMpulsen   outn    ck      yn      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
 +        ad={12u*units*0.17u} as={12u*units*0.17u} pd={12u*units} ps={12u*units}
 
-* return-to-zero switches, on while ck is high
-XMdumpp    dump    ckb     yp      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
-+        ad={12u*units*0.17u} as={12u*units*0.17u} pd={12u*units} ps={12u*units}
-XMdumpn    dump    ckb     yn      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
-+        ad={12u*units*0.17u} as={12u*units*0.17u} pd={12u*units} ps={12u*units}
+* return-to-zero switches, on while ck is high, 4 um per unit, because the
+* dump node sits at vcm and a narrow switch injects less charge into it
+XMdumpp    dump    ckb     yp      vdda    sg13_lv_pmos w={4u*units} l=0.13u ng={units}
++        ad={4u*units*0.34u} as={4u*units*0.34u} pd={2*(4u*units+0.34u*units)} ps={2*(4u*units+0.34u*units)}
+XMdumpn    dump    ckb     yn      vdda    sg13_lv_pmos w={4u*units} l=0.13u ng={units}
++        ad={4u*units*0.34u} as={4u*units*0.34u} pd={2*(4u*units+0.34u*units)} ps={2*(4u*units+0.34u*units)}
 
 Cwvgpc     vgpc    vdda    50f     $ estimated wiring
 Cwvcpc     vcpc    vdda    50f     $ estimated wiring

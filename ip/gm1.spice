@@ -51,10 +51,10 @@ xmy   cmy   cmy   vdda  vdda sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=8
 
 * bias
 xmb   ib    ib    vssa  vssa sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u                 $ 10 uA input, gm/ID 10 at L 2
-xmn1  vbp   ib    vssa  vssa sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u                 $ 10 uA
-xmbp  vbp   vbp   vdda  vdda sg13_lv_pmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=160.7u ps=160.7u         $ 10 uA
-xmn2  vcp   ib    vssa  vssa sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u                 $ 10 uA
-xmvp  vcp   vcp   vrp   vdda sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ same density as xmc1, so the fold nodes sit xrvp below vdda
+xmn1  vbp   ib    vssa  vssa sg13_lv_nmos w=64u l=2u ng=16 ad=10.88p as=10.88p pd=129.4u ps=129.4u     $ 160 uA, so the 32 pF of fold gates settle in the start-up time
+xmbp  vbp   vbp   vdda  vdda sg13_lv_pmos w=1280u l=2u ng=64 ad=217.6p as=217.6p pd=2561u ps=2561u      $ 160 uA, sixteen times the 10 uA density reference
+xmn2  vcp   ib    vssa  vssa sg13_lv_nmos w=32u l=2u ng=8 ad=5.44p as=5.44p pd=64.7u ps=64.7u          $ 80 uA, for the 3 pF of cascode gates
+xmvp  vcp   vcp   vrp   vdda sg13_lv_pmos w=160u l=1u ng=16 ad=54.4p as=54.4p pd=321.4u ps=321.4u      $ same density as xmc1, so the fold nodes sit xrvp below vdda
 xmp3  vxr   vbp   vdda  vdda sg13_lv_pmos w=40u l=2u ng=2 ad=13.6p as=13.6p pd=80.68u ps=80.68u         $ 5 uA into xrx
 xmp4  vgd   vbp   vdda  vdda sg13_lv_pmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=160.7u ps=160.7u         $ 10 uA
 xmgd  vgd   vgd   vssa  vssa sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u                 $ foot of the vcm1 divider, one gate-source voltage
@@ -82,7 +82,7 @@ xrda  ta1   ta2   vssa rppd w=1u l=19u                                          
 xrdb  tb1   tb2   vssa rppd w=1u l=19u                                                               $ matches xrda
 
 * fold node spacing, 10 uA through 11.7 kOhm
-xrvp  vdda  vrp   vssa rppd w=1u l=45u                                                               $ 0.12 V
+xrvp  vdda  vrp   vssa rppd w=1u l=5.6u                                                              $ 0.12 V at 80 uA
 
 * sink drain reference, 5 uA into 50 kOhm
 xrx   vxr   vssa  vssa rppd w=1u l=194u                                                              $ 0.28 V at tt

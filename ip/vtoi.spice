@@ -36,7 +36,11 @@ XMloado    vg      nd      vdda    vdda    sg13_lv_pmos w=4.6u l=1u ng=1
 XMpass     fb      vg      vdda    vdda    sg13_lv_pmos w=6.4u l=1u ng=1
 +        ad=2.176p      as=2.176p      pd=13.48u      ps=13.48u
 
-* Rv, 27 units of the Gm1 degeneration resistor in series, 41.7 kOhm
+* Rv, 28.5 units of the Gm1 degeneration resistor in series. 27 units read
+* 2.7% FS low at half scale in the whole modulator at tt. The charge that
+* the switched DAC nodes carry from v1 to the dump node each cycle is the
+* likely part of it, not yet separated, so Rv sets the DAC step against Gm1
+* with that loss taken in.
 XRv1       fb      r1      vssa    rppd         w=1u l=5.97u b=0
 XRv2       r1      r2      vssa    rppd         w=1u l=5.97u b=0
 XRv3       r2      r3      vssa    rppd         w=1u l=5.97u b=0
@@ -63,7 +67,9 @@ XRv23      r22     r23     vssa    rppd         w=1u l=5.97u b=0
 XRv24      r23     r24     vssa    rppd         w=1u l=5.97u b=0
 XRv25      r24     r25     vssa    rppd         w=1u l=5.97u b=0
 XRv26      r25     r26     vssa    rppd         w=1u l=5.97u b=0
-XRv27      r26     vssa    vssa    rppd         w=1u l=5.97u b=0
+XRv27      r26     r27     vssa    rppd         w=1u l=5.97u b=0
+XRv28      r27     r28     vssa    rppd         w=1u l=5.97u b=0
+XRv29      r28     vssa    vssa    rppd         w=1u l=2.985u b=0
 
 * Miller compensation, 1 pF with a 10 kOhm nulling resistor
 XRzero     vg      nr      vssa    rppd         w=1u l=40u b=0
@@ -101,47 +107,62 @@ XMccas     vcdac   vcdac   nrc     vssa    sg13_lv_nmos w=13.6u l=0.75u ng=2
 XRc        nrc     vssa    vssa    rppd         w=1u l=41.5u b=0
 
 * ----------------------------------------------------------------------------
-* Compensation gate line and ladder current
+* Compensation gate lines and ladder current
 * ----------------------------------------------------------------------------
 
-* DAC1 source line, one replica unit into a cascoded diode, dacpcomp at 4/14 width
-XMqsrc     nqs     vgdac   vssa    vssa    sg13_lv_nmos w=6.8u l=8.8u ng=1
-+        ad=2.312p      as=2.312p      pd=14.28u      ps=14.28u
-XMqcas     vgpc    vcdac   nqs     vssa    sg13_lv_nmos w=6.8u l=0.75u ng=1
-+        ad=2.312p      as=2.312p      pd=14.28u      ps=14.28u
-XMpcs      xr      vgpc    vdda    vdda    sg13_lv_pmos w=28u l=1u ng=4
-+        ad=4.76p       as=4.76p       pd=28u         ps=28u
-XMpcc      vgpc    vcpc    xr      vdda    sg13_lv_pmos w=40u l=1u ng=4
-+        ad=6.8p        as=6.8p        pd=40u         ps=40u
+* DAC1 source line, four replica units into four copies of one dacpcomp side
+* at 4/14 width, with a pulse switch held on. The replicas have a quarter of
+* the unit's area, so the line charges its 5 pF of compensation gates in the
+* start-up time without loading vgdac much. At the unit's W/L they carried 16%
+* less than the unit (narrow-width effect of the 3.4 um fingers, startup bench
+* at tt), so they are 19% wider.
+XMqsrc     nqs     vgdac   vssa    vssa    sg13_lv_nmos w=16.24u l=4.4u ng=4
++        ad=2.761p      as=2.761p      pd=16.24u      ps=16.24u
+XMqcas     vgpc    vcdac   nqs     vssa    sg13_lv_nmos w=27.2u l=0.75u ng=8
++        ad=4.624p      as=4.624p      pd=27.2u      ps=27.2u
+XMpcs      xr      vgpc    vdda    vdda    sg13_lv_pmos w=112u l=1u ng=16
++        ad=19.04p      as=19.04p      pd=112u      ps=112u
+XMpcw      vgpc    vssa    xrw     vdda    sg13_lv_pmos w=13.6u l=0.13u ng=4
++        ad=2.312p      as=2.312p      pd=13.6u      ps=13.6u
+XMpcc      xrw     vcpc    xr      vdda    sg13_lv_pmos w=160u l=1u ng=16
++        ad=27.2p      as=27.2p      pd=160u      ps=160u
 
-* DAC1 cascode line, half a replica unit through Rb into a diode at the
-* cascode density, so the sources keep a drop near 0.17 V at every corner
-XMbsrc     nbs     vgdac   vssa    vssa    sg13_lv_nmos w=3.4u l=8.8u ng=1
-+        ad=1.156p      as=1.156p      pd=7.48u       ps=7.48u
-XMbcas     vcpc    vcdac   nbs     vssa    sg13_lv_nmos w=3.4u l=0.75u ng=1
-+        ad=1.156p      as=1.156p      pd=7.48u       ps=7.48u
-XRb        vdda    nb      vssa    rppd         w=1u l=110u b=0
-XMpcb      vcpc    vcpc    nb      vdda    sg13_lv_pmos w=20u l=1u ng=2
-+        ad=3.4p        as=3.4p        pd=20u         ps=20u
+* DAC1 cascode line, four quarter-area replica units through Rb into a diode
+* at the cascode density, so the sources keep a drop near 0.17 V at every
+* corner and the line settles with the source line
+XMbsrc     nbs     vgdac   vssa    vssa    sg13_lv_nmos w=16.24u l=4.4u ng=4
++        ad=2.761p      as=2.761p      pd=16.24u      ps=16.24u
+XMbcas     vcpc    vcdac   nbs     vssa    sg13_lv_nmos w=27.2u l=0.75u ng=8
++        ad=4.624p      as=4.624p      pd=27.2u      ps=27.2u
+XRb        vdda    nb      vssa    rppd         w=1u l=15.6u b=0
+XMpcb      vcpc    vcpc    nb      vdda    sg13_lv_pmos w=160u l=1u ng=16
++        ad=27.2p      as=27.2p      pd=160u      ps=160u
+
+* The switched cascode drains kick the line every clock edge, and the line
+* is about 30 kOhm, so it is held to vdda by 2 pF.
+XCdc       vcpc    vdda    cap_cmim     w=36u l=36u
 
 * DAC2 lines, for dacpcomp units=4 at 49 uA a side, so its sources run in weak
 * inversion with 0.09 V across them, because v2 at 0.90 V leaves the
 * compensation 0.18 V at 1.08 V
-XMq2src    nq2     vgdac   vssa    vssa    sg13_lv_nmos w=6.8u l=8.8u ng=1
-+        ad=2.312p      as=2.312p      pd=14.28u      ps=14.28u
-XMq2cas    vgpc2   vcdac   nq2     vssa    sg13_lv_nmos w=6.8u l=0.75u ng=1
-+        ad=2.312p      as=2.312p      pd=14.28u      ps=14.28u
-XMpcs2     xr2     vgpc2   vdda    vdda    sg13_lv_pmos w=112u l=1u ng=16
-+        ad=19.04p      as=19.04p      pd=112u        ps=112u
-XMpcc2     vgpc2   vcpc2   xr2     vdda    sg13_lv_pmos w=160u l=1u ng=16
-+        ad=27.2p       as=27.2p       pd=160u        ps=160u
-XMb2src    nb2s    vgdac   vssa    vssa    sg13_lv_nmos w=3.4u l=8.8u ng=1
-+        ad=1.156p      as=1.156p      pd=7.48u       ps=7.48u
-XMb2cas    vcpc2   vcdac   nb2s    vssa    sg13_lv_nmos w=3.4u l=0.75u ng=1
-+        ad=1.156p      as=1.156p      pd=7.48u       ps=7.48u
-XRb2       vdda    nb2     vssa    rppd         w=1u l=62u b=0
-XMpcb2     vcpc2   vcpc2   nb2     vdda    sg13_lv_pmos w=80u l=1u ng=8
-+        ad=13.6p       as=13.6p       pd=80u         ps=80u
+XMq2src    nq2     vgdac   vssa    vssa    sg13_lv_nmos w=16.24u l=4.4u ng=4
++        ad=2.761p      as=2.761p      pd=16.24u      ps=16.24u
+XMq2cas    vgpc2   vcdac   nq2     vssa    sg13_lv_nmos w=27.2u l=0.75u ng=8
++        ad=4.624p      as=4.624p      pd=27.2u      ps=27.2u
+XMpcs2     xr2     vgpc2   vdda    vdda    sg13_lv_pmos w=448u l=1u ng=64
++        ad=76.16p      as=76.16p      pd=448u      ps=448u
+XMpcw2     vgpc2   vssa    xrw2    vdda    sg13_lv_pmos w=54.4u l=0.13u ng=8
++        ad=9.248p      as=9.248p      pd=54.4u      ps=54.4u
+XMpcc2     xrw2    vcpc2   xr2     vdda    sg13_lv_pmos w=640u l=1u ng=64
++        ad=108.8p      as=108.8p      pd=640u      ps=640u
+XMb2src    nb2s    vgdac   vssa    vssa    sg13_lv_nmos w=8.12u l=4.4u ng=2
++        ad=1.38p      as=1.38p      pd=8.12u      ps=8.12u
+XMb2cas    vcpc2   vcdac   nb2s    vssa    sg13_lv_nmos w=13.6u l=0.75u ng=4
++        ad=2.312p      as=2.312p      pd=13.6u      ps=13.6u
+XRb2       vdda    nb2     vssa    rppd         w=1u l=18u b=0
+XMpcb2     vcpc2   vcpc2   nb2     vdda    sg13_lv_pmos w=320u l=1u ng=32
++        ad=54.4p      as=54.4p      pd=320u      ps=320u
+XCdc2      vcpc2   vdda    cap_cmim     w=36u l=36u
 
 * ladder current, one unit
 XMflad     ilad    vg      vdda    vdda    sg13_lv_pmos w=6.4u l=1u ng=1

@@ -92,11 +92,20 @@ xtop  vdda 0 vddd 0 inp inn vref clk pd trim1_0 trim1_1 trim2_0 trim2_1
 +     {therm}
 +     {sel} ckl hodrin
 
-* DWA logic: adc_bridge 0.2 ns + d_cosim 0.7 ns + half of the 0.2 ns dac_bridge edge = 1.0 ns
-abridge_in [pd ckl {" ".join(f"therm{k}" for k in reversed(range(7)))}] [d_pd d_ckl {digital_in}] logic_in
+* DWA logic: adc_bridge 0.2 ns + d_cosim 0.7 ns + half of the 0.2 ns dac_bridge edge = 1.0 ns.
+* d_cosim posts only the last of several output updates made inside one analog
+* timestep, so flash bits that arrive a few ps apart lose their sel updates.
+* The flash word therefore enters the logic at one instant, sampled 1.1 ns after
+* the logic clock's rising edge reaches the bench's bridges.
+abridge_in [pd ckl] [d_pd d_ckl] logic_in
+abridge_th [{" ".join(f"therm{k}" for k in reversed(range(7)))}] [{" ".join(f"d_raw{k}" for k in reversed(range(7)))}] logic_in
+astrobe    d_ckl d_strobe strobe
+{chr(10).join(f"asample{k}   d_raw{k} d_strobe NULL NULL d_therm{k} NULL sample" for k in reversed(range(7)))}
 adwa       [d_pd d_ckl {digital_in}] [d_dout2 d_dout1 d_dout0 {digital_out}] dwa_logic
 abridge_out [d_dout2 d_dout1 d_dout0 {digital_out}] [dout2 dout1 dout0 {" ".join(f"sel_l{k}" for k in reversed(range(7)))}] logic_out
 .model logic_in  adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=0.2n fall_delay=0.2n)
+.model strobe    d_buffer(rise_delay=1.1n fall_delay=1.1n)
+.model sample    d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model dwa_logic d_cosim(simulation="{ROOT}/build/cosim/dwa_cosim.so" delay=0.7n)
 .model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} input_load=1f t_rise=0.2n t_fall=0.2n)
 {chr(10).join(f"rsel{k} sel_l{k} sel{k} 1k" for k in range(7))}
@@ -151,8 +160,9 @@ def main(argv=None):
     parser.add_argument("--trim", type=int, nargs=2, metavar=("TRIM1", "TRIM2"), help="skip the search")
     parser.add_argument("--level", type=float, default=0.5, help="DC input in FS")
     parser.add_argument("--cycles", type=int, default=LAST + 2)
-    parser.add_argument("--step", default="20p")
-    parser.add_argument("--options", default="")
+    parser.add_argument("--step", default="100p", help="print step, which also caps the time step")
+    # reltol 1e-4 doubled the CPU time of the 130 cycles past the 12 minutes allowed
+    parser.add_argument("--options", default=".option reltol=1e-3")
     parser.add_argument("--probe", nargs="*", default=[], help="more nodes to save")
     arguments = parser.parse_args(argv)
 
