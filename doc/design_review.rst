@@ -117,19 +117,19 @@ The table lists every finding with the run that covers it.
        a 0.58 V gate leaves too little for its tail.
      - blocks the rows at ss_cold
      - See section 2.
-     - benches/tb_gm2.sp at full v1 swing at ss_cold
+     - row gm2_full_swing: benches/tb_gm2.sp at full v1 swing, every corner
    * - S2
      - Gm3 drives v1, so its distortion is not shaped; a small pair near weak
        inversion clips at the cycle average of v2.
      - costs SNDR
      - See section 2.
-     - benches/tb_gm3.sp, large-signal transfer at every corner
+     - row gm3_distortion: benches/tb_gm3.sp, large-signal transfer at every corner
    * - S3
      - An input common mode of 0.80 V leaves Gm1's tail out of saturation on
        negative peaks at ss_cold.
      - costs linearity
      - Input common-mode range moved to 0.90 V +-50 mV.
-     - gm1_hd3 run at 0.85 V and 0.95 V at ss_cold
+     - row gm1_hd3_input_cm: gm1_hd3 at 0.85 V and 0.95 V at ss_cold
 
 2. Results of the second review
 ===============================
@@ -140,17 +140,20 @@ All figures below are schematic.
 S1, fixed. Gm2 has no tail device: each source goes to vssa through
 2.4 kOhm of rppd, and its PMOS loads are set half by a replica of one side
 and half by its common-mode loop, so the lowest gate needs only a gate-source
-voltage above its source. benches/tb_gm2.sp at ss_cold with v1 at its full
-swing (0.2 V differential) shows 0.96% of slope droop with the sources at
-0.21 V.
+voltage above its source. The row gm2_full_swing (benches/tb_gm2.sp, `signoff
+sim` at each corner) reads the slope droop at 0.2 V differential from v1:
+0.55% at tt, 0.60% at ss_hot, 0.96% at ss_cold with the sources at 0.21 V,
+and 0.50% at ff_cold, against a bar of 3%.
 
 S2, fixed. Gm3 now has 20 uA split tails, 35 kOhm of rppd between its
-sources and 4:1 output mirrors. benches/tb_gm3.sp gives its third harmonic,
-for 171 mV peak differential at 1 MHz against Gm1's 150 uA full scale, at
--106.1, -105.8, -108.1 and -104.1 dBFS at tt, ss_cold, ss_hot and ff_cold.
-The model does not carry it yet, since the model is not built.
+sources and 4:1 output mirrors. The row gm3_distortion (benches/tb_gm3.sp,
+`signoff sim` at each corner) gives its third harmonic, for 171 mV peak
+differential at 1 MHz against Gm1's 150 uA full scale, at -106.1, -105.8,
+-108.1 and -104.1 dBFS at tt, ss_cold, ss_hot and ff_cold, against a bar of
+-75 dBFS. The model does not carry it yet, since the model is not built; the
+SNDR budget's Gm3 line waits for it.
 
-S3, fixed. The input common-mode range is now 0.90 V +-50 mV.
-`signoff sim signoff/hodrin.toml gm1_hd3 --corner ss_cold --at vcm=X` gives
--67.14 dBc at 0.85 V, -69.20 dBc at 0.90 V and -71.38 dBc at 0.95 V, before
-the compensation cascodes were added to the bench's DAC load.
+S3, fixed. The input common-mode range is now 0.90 V +-50 mV. The row
+gm1_hd3_input_cm (`signoff sim signoff/hodrin.toml gm1_hd3 --corner ss_cold
+--at vcm=0.85,0.95`) gives -65.97 dBc at 0.85 V and -67.56 dBc at 0.95 V,
+and the sign-off run gives -66.88 dBc at 0.90 V.

@@ -2,6 +2,9 @@
 # test_rawfile.py  --  raw-file reader and log parser
 # ============================================================================
 
+import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +12,21 @@ import pytest
 
 import rawfile
 
-CASES = Path(__file__).resolve().parent / "cases"
+DECK = Path(__file__).resolve().parent / "cases" / "rawfile_rc.sp"
+
+
+def written_cases():
+    """The raw files of the small RC deck, written by ngspice for this session."""
+    folder = Path(tempfile.mkdtemp(prefix="rawfile_cases_"))
+    shutil.copy(DECK, folder)
+    done = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True)
+    names = [f"rc_{kind}_{form}.raw" for kind in ("tran", "ac") for form in ("binary", "ascii")]
+    if done.returncode != 0 or not all((folder / name).is_file() for name in names):
+        raise RuntimeError(f"ngspice did not write the raw-file cases:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return folder
+
+
+CASES = written_cases()
 TAU = 1e3 * 1e-12
 
 

@@ -50,7 +50,7 @@ def trim_codes(folder, given):
     return trim.search("int1", folder)["code"], trim.search("int2", folder)["code"]
 
 
-def deck(header, netlist, top, vdd, vddd, trims, level, stop, step="20p", options="", probes=()):
+def deck(header, netlist, top, vdd, vddd, trims, level, stop, step="100p", options="", probes=()):
     bits = {f"trim1_{b}": (trims[0] >> b) & 1 for b in range(2)} | {f"trim2_{b}": (trims[1] >> b) & 1 for b in range(2)}
     trim_sources = "\n".join(f"vt_{name} {name}_s 0 pwl(0 0 {RAMP} {bit * vddd})\nrt_{name} {name}_s {name} 1k"
                              for name, bit in bits.items())

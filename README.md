@@ -51,6 +51,15 @@ high extreme in the slow corners and their low extreme in the fast one.
 | bias_startup (ns)       | <= 200      | 161.9   | 195.8   | 199.1   | 175.6   | met                         |
 | sndr_peak, model_agreement, DWA bench, reset and flow rows | |   |         |         |         | not built, pending          |
 
+The project adds three rows of its own for the second review's cases. Their figures come from `signoff sim` of each
+bench at each corner on this revision, schematic.
+
+| row                     | limit       | tt      | ss_hot  | ss_cold | ff_cold | status                      |
+|-------------------------|-------------|---------|---------|---------|---------|-----------------------------|
+| gm2_full_swing (%)      | -3 to 3     | 0.55    | 0.60    | 0.96    | 0.50    | met                         |
+| gm3_distortion (dBFS)   | <= -75      | -106.1  | -108.1  | -105.8  | -104.1  | met                         |
+| gm1_hd3_input_cm (dBc)  | <= -62      |         |         | -65.97 at 0.85 V, -67.56 at 0.95 V | | met             |
+
 The power figure covers both supplies of the transistor circuit. The DWA logic runs in Verilator, so its power is
 not in it. Yosys maps it to 6 flip-flops and 77 generic gates; at 3 fF a cell with a third of the cells switching
 each cycle that is about 0.02 mW, an estimate that no simulation has checked yet.
@@ -107,7 +116,7 @@ Python packages of requirements.txt into build/venv, and the Verilator library o
 |-----------------------|-------------------------------------------------------------------------------|
 | `make run`            | the whole modulator at tt in transistors: trim search, transient from power-up at half-scale DC, codes and DC error |
 | `make test`           | pytest, then `signoff run signoff/hodrin.toml`, whole (the command CI runs)    |
-| `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup) |
+| `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup, gm2_swing, gm3_hd3) |
 | `make tables`         | regenerates the gm/ID tables in tables/ from the kit's models                  |
 
 Block benches (benches/tb_*.sp) run by hand from benches/ with `SPICE_USERINIT_DIR=$PWD/../spice ngspice -b
