@@ -5,12 +5,13 @@
 CORNER  ?= tt
 SIGNOFF := signoff
 CONFIG  := signoff/hodrin.toml
+ARRAY   := signoff/dacarray.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := modulator powerdown ugf_trim gm1_hd3 dac_match bias_loop cmfb startup gm2_swing gm3_hd3
+BENCHES := modulator powerdown ugf_trim gm1_hd3 dac_match bias_loop cmfb startup gm2_swing gm3_hd3 int_leak
 
 .PHONY: all tables test signoff run $(BENCHES) clean
 
@@ -50,12 +51,14 @@ $(BENCHES): cosim $(PYTHON)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: cosim $(PYTHON)
+test: cosim layout $(PYTHON)
 	$(PYTHON) -m pytest tests -q
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(ARRAY)
 
-signoff: cosim $(PYTHON)
+signoff: cosim layout $(PYTHON)
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(ARRAY)
 
 clean:
 	rm -rf build

@@ -3,61 +3,58 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../ip/bias.spice
+.include ../ip/vtoi.spice
+.include ../ip/ladder.spice
 .include ../ip/gm1.spice
 .include ../ip/gm2.spice
 .include ../ip/gm3.spice
 .include ../ip/captrim.spice
+.include ../ip/dacarray.spice
+.include ../ip/daccell.spice
+.include ../ip/dacpcomp.spice
+.include ../ip/dumpbuf.spice
+.include ../ip/comparator.spice
+.include core.inc
 
 .param vdd=1.2 vddd=1.2
 .param vcm=0.90
 
 * Each loop is closed inside its block, so the loop gain L is taken from the
 * response T of the output common mode to the reference pin, L = T / (1 - T).
-* The pin feeds only the sense pairs, so T is exactly L / (1 + L). The pin
-* keeps its own DC through a 1 F coupling.
+* The pin feeds only the sense pairs and the dump buffer, whose node does not
+* reach the outputs while the switches are held, so T is exactly L / (1 + L).
+* The pin keeps its own DC through a 1 F coupling. The DAC cells sit in their
+* return-to-zero state and the compensation with ck high.
 
 * ----------------------------------------------------------------------------
-* supplies, bias and trim code 1
+* supplies, reference, input and trim code 1
 * ----------------------------------------------------------------------------
 vdda  vdda  0     {vdd}
 vdd1  vddd  0     {vddd}
 vpd   pd    0     0
-ib1   vdda  ib1   10u
-ib2   vdda  ib2   10u
-ib3   vdda  ib3   10u
-ib4   vdda  ib4   10u
-ib5   vdda  ib5   10u
-ib6   vdda  ib6   10u
-vinp  inp   0     {vcm}
-vinn  inn   0     {vcm}
+vrefs vrefs 0     0.60
+rrefa vrefs vrefa 1k
+rrefb vrefs vrefb 1k
+vins  ins   0     {vcm}
+rina  ins   ina   100
+rinb  ins   inb   100
 
 * ----------------------------------------------------------------------------
 * first integrator loop, injected at vcm1
 * ----------------------------------------------------------------------------
-xga1  vdda  0     inp   inn   a1p   a1n   avcm1 ib1   pd  gm1
-xca1p a1p   0     vddd  0     captrim cnom=9.9p
-xca1n a1n   0     vddd  0     captrim cnom=9.9p
-xcadp a1p   0     cap_cmim w=10u l=10u
-xcadn a1n   0     cap_cmim w=10u l=10u
-xga2  vdda  0     a1p   a1n   a2p   a2n   avcm2 ib2   pd  gm2
-xca2p a2p   0     vddd  0     captrim cnom=1.17p
-xca2n a2n   0     vddd  0     captrim cnom=1.17p
-xga3  vdda  0     a2n   a2p   a1p   a1n   ib3   pd  gm3
+xcorea vdda 0 vddd ina ina vrefa pd vddd 0 vddd 0 a1p a1n a2p a2n avcm1 avcm2
++      at0 at1 at2 at3 at4 at5 at6 0 0 vddd vddd 0 hodrin_core
+xfla   vddd 0 a2p a2n at0 at1 at2 at3 at4 at5 at6 flash_idle
 vac1  aac1  0     dc 0 ac 1
 cac1  aac1  avcm1 1
 
 * ----------------------------------------------------------------------------
 * second integrator loop, injected at vcm2
 * ----------------------------------------------------------------------------
-xgb1  vdda  0     inp   inn   b1p   b1n   bvcm1 ib4   pd  gm1
-xcb1p b1p   0     vddd  0     captrim cnom=9.9p
-xcb1n b1n   0     vddd  0     captrim cnom=9.9p
-xgb2  vdda  0     b1p   b1n   b2p   b2n   bvcm2 ib5   pd  gm2
-xcb2p b2p   0     vddd  0     captrim cnom=1.17p
-xcb2n b2n   0     vddd  0     captrim cnom=1.17p
-xcbdp b2p   0     cap_cmim w=6u  l=6u
-xcbdn b2n   0     cap_cmim w=6u  l=6u
-xgb3  vdda  0     b2n   b2p   b1p   b1n   ib6   pd  gm3
+xcoreb vdda 0 vddd inb inb vrefb pd vddd 0 vddd 0 b1p b1n b2p b2n bvcm1 bvcm2
++      bt0 bt1 bt2 bt3 bt4 bt5 bt6 0 0 vddd vddd 0 hodrin_core
+xflb   vddd 0 b2p b2n bt0 bt1 bt2 bt3 bt4 bt5 bt6 flash_idle
 vac2  aac2  0     dc 0 ac 1
 cac2  aac2  bvcm2 1
 

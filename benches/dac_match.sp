@@ -5,7 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../ip/bias.spice
 .include ../ip/vtoi.spice
-.include ../ip/dacunit.spice
+.include ../ip/dacarray.spice
 
 .param vdd=1.2 vddd=1.2
 
@@ -17,82 +17,53 @@ vpd    pd   0 0
 vref   vrefs 0 0.6
 rref   vrefs vref 1k
 
-* bias and V-to-I driving the gate lines
+* bias and V-to-I driving the gate line
 xbias  vdda 0 pd ibgm1 ibgm2 ibgm3 ibvtoi ibdmp1 ibdmp2 bias
 xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad vtoi
 rgpc   vgpc  vdda 100k
 rlad   ilad  0    40k
 
-* DAC1 units at v1 and DAC2 units at v2, less the switch drop
-vv1    v1 0 0.60
-vv2    v2 0 0.62
-vm1   v1 d1   0
-vm2   v1 d2   0
-vm3   v1 d3   0
-vm4   v1 d4   0
-vm5   v1 d5   0
-vm6   v1 d6   0
-vm7   v1 d7   0
-vm8   v1 d8   0
-vm9   v1 d9   0
-vm10  v1 d10  0
-vm11  v1 d11  0
-vm12  v1 d12  0
-vm13  v1 d13  0
-vm14  v1 d14  0
-vm15  v1 d15  0
-vm16  v1 d16  0
-vm17  v1 d17  0
-vm18  v1 d18  0
-vm19  v1 d19  0
-vm20  v1 d20  0
-vm21  v1 d21  0
-vm22  v2 d22  0
-vm23  v2 d23  0
-vm24  v2 d24  0
-vm25  v2 d25  0
-vm26  v2 d26  0
-vm27  v2 d27  0
-vm28  v2 d28  0
+* The cell cascodes sit above the switches, so each unit drain sees only the
+* cascode source. The drains are held there, at 0.3 V, through meters.
+vcas   ncas 0 0.3
+vm1    ncas d1_0_0 0
+vm2    ncas d1_0_1 0
+vm3    ncas d1_0_2 0
+vm4    ncas d1_1_0 0
+vm5    ncas d1_1_1 0
+vm6    ncas d1_1_2 0
+vm7    ncas d1_2_0 0
+vm8    ncas d1_2_1 0
+vm9    ncas d1_2_2 0
+vm10   ncas d1_3_0 0
+vm11   ncas d1_3_1 0
+vm12   ncas d1_3_2 0
+vm13   ncas d1_4_0 0
+vm14   ncas d1_4_1 0
+vm15   ncas d1_4_2 0
+vm16   ncas d1_5_0 0
+vm17   ncas d1_5_1 0
+vm18   ncas d1_5_2 0
+vm19   ncas d1_6_0 0
+vm20   ncas d1_6_1 0
+vm21   ncas d1_6_2 0
+vm22   ncas d2_0   0
+vm23   ncas d2_1   0
+vm24   ncas d2_2   0
+vm25   ncas d2_3   0
+vm26   ncas d2_4   0
+vm27   ncas d2_5   0
+vm28   ncas d2_6   0
 
-xu1   d1   vgdac vcdac 0 dacunit
-xu2   d2   vgdac vcdac 0 dacunit
-xu3   d3   vgdac vcdac 0 dacunit
-xu4   d4   vgdac vcdac 0 dacunit
-xu5   d5   vgdac vcdac 0 dacunit
-xu6   d6   vgdac vcdac 0 dacunit
-xu7   d7   vgdac vcdac 0 dacunit
-xu8   d8   vgdac vcdac 0 dacunit
-xu9   d9   vgdac vcdac 0 dacunit
-xu10  d10  vgdac vcdac 0 dacunit
-xu11  d11  vgdac vcdac 0 dacunit
-xu12  d12  vgdac vcdac 0 dacunit
-xu13  d13  vgdac vcdac 0 dacunit
-xu14  d14  vgdac vcdac 0 dacunit
-xu15  d15  vgdac vcdac 0 dacunit
-xu16  d16  vgdac vcdac 0 dacunit
-xu17  d17  vgdac vcdac 0 dacunit
-xu18  d18  vgdac vcdac 0 dacunit
-xu19  d19  vgdac vcdac 0 dacunit
-xu20  d20  vgdac vcdac 0 dacunit
-xu21  d21  vgdac vcdac 0 dacunit
-xu22  d22  vgdac vcdac 0 dacunit
-xu23  d23  vgdac vcdac 0 dacunit
-xu24  d24  vgdac vcdac 0 dacunit
-xu25  d25  vgdac vcdac 0 dacunit
-xu26  d26  vgdac vcdac 0 dacunit
-xu27  d27  vgdac vcdac 0 dacunit
-xu28  d28  vgdac vcdac 0 dacunit
+* unit array, drawn
+xarr   vgdac 0 d1_0_0 d1_0_1 d1_0_2 d1_1_0 d1_1_1 d1_1_2 d1_2_0 d1_2_1 d1_2_2
++      d1_3_0 d1_3_1 d1_3_2 d1_4_0 d1_4_1 d1_4_2 d1_5_0 d1_5_1 d1_5_2 d1_6_0
++      d1_6_1 d1_6_2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 dacarray
 
 .control
 set num_threads=1
 op
 let units = vector(28)
-let k = 0
-while k < 28
-  let units[k] = 0
-  let k = k + 1
-end
 let units[0] = i(vm1)
 let units[1] = i(vm2)
 let units[2] = i(vm3)
@@ -121,9 +92,9 @@ let units[24] = i(vm25)
 let units[25] = i(vm26)
 let units[26] = i(vm27)
 let units[27] = i(vm28)
-let unit_mean    = mean(units)
-let unit_dev_pct = (units[0]/unit_mean - 1)*100
-let unit_ua      = unit_mean*1e6
+let unit_mean       = mean(units)
+let unit_dev_pct    = (units[0]/unit_mean - 1)*100
+let unit_ua         = unit_mean*1e6
 let array_sigma_pct = sqrt(mean((units/unit_mean - 1)^2))*100
 print unit_dev_pct unit_ua array_sigma_pct
 .endc

@@ -41,7 +41,7 @@ rs6   0 sel6 1k
 
 xtop  vdda 0 vddd 0 inp inn vref clk pd trim1_0 trim1_1 trim2_0 trim2_1
 +     therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+     sel0 sel1 sel2 sel3 sel4 sel5 sel6 ckl hodrin
++     sel0 sel1 sel2 sel3 sel4 sel5 sel6 ckl ckf hodrin
 
 * flash outputs into the logic's inputs
 cth0  therm0 0 2f
@@ -52,6 +52,7 @@ cth4  therm4 0 2f
 cth5  therm5 0 2f
 cth6  therm6 0 2f
 cckl  ckl    0 2f
+cckf  ckf    0 2f
 
 .control
 set num_threads=1

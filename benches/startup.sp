@@ -5,15 +5,18 @@
 .lib cornerCAP.lib cap_typ
 .include ../ip/bias.spice
 .include ../ip/vtoi.spice
-.include ../ip/dacunit.spice
+.include ../ip/ladder.spice
+.include ../ip/dacarray.spice
+.include ../ip/daccell.spice
 .include ../ip/dacpcomp.spice
 
 .param vdd=1.2 vddd=1.2
 .param tpd=100n tramp=100n
 
-* common loads: unit drains and compensation clock held in the pulse phase
+* common loads: cell outputs, steering held to p, compensation in its pulse phase
 vv1    v1  0 0.55
 vv2    v2  0 0.55
+vhi    hi  0 {vddd}
 vck    ck  0 0
 vckb   ckb 0 {vddd}
 
@@ -32,41 +35,33 @@ xd2p    ibgm2p  ibgm2p  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.6
 xd3p    ibgm3p  ibgm3p  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd5p    ibdmp1p ibdmp1p 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd6p    ibdmp2p ibdmp2p 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xvtoip  vddp 0 vrefp pdp ibvtoip vgdacp vcdacp vgpcp vcpcp vgpc2p vcpc2p iladp vtoi
-xladp   iladp 0 0 rppd w=1u l=47.4u b=0
+xvtoip  vddp 0 vrefp pdp ibvtoip vgdacp vcdacp vgpcp vcpcp vgpc2p vcpc2p t6p vtoi
+xladp   0 t0p t1p t2p t3p t4p t5p t6p ladder
 xpc1p   vddp c1p c1p c1p vgpcp vcpcp ck ckb dacpcomp units=3
 xpc2p   vddp c2p c2p c2p vgpc2p vcpc2p ck ckb dacpcomp units=4
 vc1p    c1p 0 0.64
 vc2p    c2p 0 0.66
-vmp     v1 dp 0
-xu1p    dp vgdacp vcdacp 0 dacunit
-xu2p    v1 vgdacp vcdacp 0 dacunit
-xu3p    v1 vgdacp vcdacp 0 dacunit
-xu4p    v1 vgdacp vcdacp 0 dacunit
-xu5p    v1 vgdacp vcdacp 0 dacunit
-xu6p    v1 vgdacp vcdacp 0 dacunit
-xu7p    v1 vgdacp vcdacp 0 dacunit
-xu8p    v1 vgdacp vcdacp 0 dacunit
-xu9p    v1 vgdacp vcdacp 0 dacunit
-xu10p    v1 vgdacp vcdacp 0 dacunit
-xu11p    v1 vgdacp vcdacp 0 dacunit
-xu12p    v1 vgdacp vcdacp 0 dacunit
-xu13p    v1 vgdacp vcdacp 0 dacunit
-xu14p    v1 vgdacp vcdacp 0 dacunit
-xu15p    v1 vgdacp vcdacp 0 dacunit
-xu16p    v1 vgdacp vcdacp 0 dacunit
-xu17p    v1 vgdacp vcdacp 0 dacunit
-xu18p    v1 vgdacp vcdacp 0 dacunit
-xu19p    v1 vgdacp vcdacp 0 dacunit
-xu20p    v1 vgdacp vcdacp 0 dacunit
-xu21p    v1 vgdacp vcdacp 0 dacunit
-xu22p    v2 vgdacp vcdacp 0 dacunit
-xu23p    v2 vgdacp vcdacp 0 dacunit
-xu24p    v2 vgdacp vcdacp 0 dacunit
-xu25p    v2 vgdacp vcdacp 0 dacunit
-xu26p    v2 vgdacp vcdacp 0 dacunit
-xu27p    v2 vgdacp vcdacp 0 dacunit
-xu28p    v2 vgdacp vcdacp 0 dacunit
+
+* every unit, keep-alive sink and cascode on the gate lines; unit 0 of DAC2 is measured
+xarrp  vgdacp 0
++       ns1_0p ns1_0p ns1_0p ns1_1p ns1_1p ns1_1p ns1_2p ns1_2p ns1_2p ns1_3p ns1_3p ns1_3p
++       ns1_4p ns1_4p ns1_4p ns1_5p ns1_5p ns1_5p ns1_6p ns1_6p ns1_6p
++       dmp ns2_1p ns2_2p ns2_3p ns2_4p ns2_5p ns2_6p dacarray
+vmp    ns2_0p dmp 0
+xs1_0p  v1 v1 v1 ns1_0p hi 0 0 vgdacp vcdacp 0 daccell units=3
+xs1_1p  v1 v1 v1 ns1_1p hi 0 0 vgdacp vcdacp 0 daccell units=3
+xs1_2p  v1 v1 v1 ns1_2p hi 0 0 vgdacp vcdacp 0 daccell units=3
+xs1_3p  v1 v1 v1 ns1_3p hi 0 0 vgdacp vcdacp 0 daccell units=3
+xs1_4p  v1 v1 v1 ns1_4p hi 0 0 vgdacp vcdacp 0 daccell units=3
+xs1_5p  v1 v1 v1 ns1_5p hi 0 0 vgdacp vcdacp 0 daccell units=3
+xs1_6p  v1 v1 v1 ns1_6p hi 0 0 vgdacp vcdacp 0 daccell units=3
+xs2_0p  v2 v2 v2 ns2_0p hi 0 0 vgdacp vcdacp 0 daccell units=1
+xs2_1p  v2 v2 v2 ns2_1p hi 0 0 vgdacp vcdacp 0 daccell units=1
+xs2_2p  v2 v2 v2 ns2_2p hi 0 0 vgdacp vcdacp 0 daccell units=1
+xs2_3p  v2 v2 v2 ns2_3p hi 0 0 vgdacp vcdacp 0 daccell units=1
+xs2_4p  v2 v2 v2 ns2_4p hi 0 0 vgdacp vcdacp 0 daccell units=1
+xs2_5p  v2 v2 v2 ns2_5p hi 0 0 vgdacp vcdacp 0 daccell units=1
+xs2_6p  v2 v2 v2 ns2_6p hi 0 0 vgdacp vcdacp 0 daccell units=1
 
 * ----------------------------------------------------------------------------
 * Copy r: supplies and vref ramp from zero in 50 ns at tramp, pd low
@@ -82,41 +77,33 @@ xd2r    ibgm2r  ibgm2r  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.6
 xd3r    ibgm3r  ibgm3r  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd5r    ibdmp1r ibdmp1r 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd6r    ibdmp2r ibdmp2r 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xvtoir  vddr 0 vrefr pdr ibvtoir vgdacr vcdacr vgpcr vcpcr vgpc2r vcpc2r iladr vtoi
-xladr   iladr 0 0 rppd w=1u l=47.4u b=0
+xvtoir  vddr 0 vrefr pdr ibvtoir vgdacr vcdacr vgpcr vcpcr vgpc2r vcpc2r t6r vtoi
+xladr   0 t0r t1r t2r t3r t4r t5r t6r ladder
 xpc1r   vddr c1r c1r c1r vgpcr vcpcr ck ckb dacpcomp units=3
 xpc2r   vddr c2r c2r c2r vgpc2r vcpc2r ck ckb dacpcomp units=4
 vc1r    c1r 0 0.64
 vc2r    c2r 0 0.66
-vmr     v1 dr 0
-xu1r    dr vgdacr vcdacr 0 dacunit
-xu2r    v1 vgdacr vcdacr 0 dacunit
-xu3r    v1 vgdacr vcdacr 0 dacunit
-xu4r    v1 vgdacr vcdacr 0 dacunit
-xu5r    v1 vgdacr vcdacr 0 dacunit
-xu6r    v1 vgdacr vcdacr 0 dacunit
-xu7r    v1 vgdacr vcdacr 0 dacunit
-xu8r    v1 vgdacr vcdacr 0 dacunit
-xu9r    v1 vgdacr vcdacr 0 dacunit
-xu10r    v1 vgdacr vcdacr 0 dacunit
-xu11r    v1 vgdacr vcdacr 0 dacunit
-xu12r    v1 vgdacr vcdacr 0 dacunit
-xu13r    v1 vgdacr vcdacr 0 dacunit
-xu14r    v1 vgdacr vcdacr 0 dacunit
-xu15r    v1 vgdacr vcdacr 0 dacunit
-xu16r    v1 vgdacr vcdacr 0 dacunit
-xu17r    v1 vgdacr vcdacr 0 dacunit
-xu18r    v1 vgdacr vcdacr 0 dacunit
-xu19r    v1 vgdacr vcdacr 0 dacunit
-xu20r    v1 vgdacr vcdacr 0 dacunit
-xu21r    v1 vgdacr vcdacr 0 dacunit
-xu22r    v2 vgdacr vcdacr 0 dacunit
-xu23r    v2 vgdacr vcdacr 0 dacunit
-xu24r    v2 vgdacr vcdacr 0 dacunit
-xu25r    v2 vgdacr vcdacr 0 dacunit
-xu26r    v2 vgdacr vcdacr 0 dacunit
-xu27r    v2 vgdacr vcdacr 0 dacunit
-xu28r    v2 vgdacr vcdacr 0 dacunit
+
+* the same loads, switches driven from the ramping supply
+xarrr  vgdacr 0
++       ns1_0r ns1_0r ns1_0r ns1_1r ns1_1r ns1_1r ns1_2r ns1_2r ns1_2r ns1_3r ns1_3r ns1_3r
++       ns1_4r ns1_4r ns1_4r ns1_5r ns1_5r ns1_5r ns1_6r ns1_6r ns1_6r
++       dmr ns2_1r ns2_2r ns2_3r ns2_4r ns2_5r ns2_6r dacarray
+vmr    ns2_0r dmr 0
+xs1_0r  v1 v1 v1 ns1_0r vddr 0 0 vgdacr vcdacr 0 daccell units=3
+xs1_1r  v1 v1 v1 ns1_1r vddr 0 0 vgdacr vcdacr 0 daccell units=3
+xs1_2r  v1 v1 v1 ns1_2r vddr 0 0 vgdacr vcdacr 0 daccell units=3
+xs1_3r  v1 v1 v1 ns1_3r vddr 0 0 vgdacr vcdacr 0 daccell units=3
+xs1_4r  v1 v1 v1 ns1_4r vddr 0 0 vgdacr vcdacr 0 daccell units=3
+xs1_5r  v1 v1 v1 ns1_5r vddr 0 0 vgdacr vcdacr 0 daccell units=3
+xs1_6r  v1 v1 v1 ns1_6r vddr 0 0 vgdacr vcdacr 0 daccell units=3
+xs2_0r  v2 v2 v2 ns2_0r vddr 0 0 vgdacr vcdacr 0 daccell units=1
+xs2_1r  v2 v2 v2 ns2_1r vddr 0 0 vgdacr vcdacr 0 daccell units=1
+xs2_2r  v2 v2 v2 ns2_2r vddr 0 0 vgdacr vcdacr 0 daccell units=1
+xs2_3r  v2 v2 v2 ns2_3r vddr 0 0 vgdacr vcdacr 0 daccell units=1
+xs2_4r  v2 v2 v2 ns2_4r vddr 0 0 vgdacr vcdacr 0 daccell units=1
+xs2_5r  v2 v2 v2 ns2_5r vddr 0 0 vgdacr vcdacr 0 daccell units=1
+xs2_6r  v2 v2 v2 ns2_6r vddr 0 0 vgdacr vcdacr 0 daccell units=1
 
 .option method=gear reltol=1e-4
 .csparam tpd={tpd}
@@ -130,8 +117,8 @@ let errp = abs(i(vmp)/finalp - 1)
 let errr = abs(i(vmr)/finalr - 1)
 meas tran lastp when errp=0.01 cross=last
 meas tran lastr when errr=0.01 cross=last
-let settle_pd_ns   = (lastp - tpd)*1e9
-let settle_ramp_ns = (lastr - tramp)*1e9
+let settle_pd_ns   = (lastp - $&tpd)*1e9
+let settle_ramp_ns = (lastr - $&tramp)*1e9
 let settle_ns      = max(settle_pd_ns, settle_ramp_ns)
 let unit_final_ua  = finalp*1e6
 print settle_pd_ns settle_ramp_ns settle_ns unit_final_ua

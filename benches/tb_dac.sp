@@ -5,7 +5,8 @@
 .lib cornerCAP.lib cap_typ
 .include ../ip/bias.spice
 .include ../ip/vtoi.spice
-.include ../ip/dacunit.spice
+.include ../ip/ladder.spice
+.include ../ip/dacarray.spice
 .include ../ip/daccell.spice
 .include ../ip/dacpcomp.spice
 .include ../ip/dumpbuf.spice
@@ -31,9 +32,8 @@ xbias  vddb 0 pd ibgm1 ibgm2 ibgm3 ibvtoi ibdmp1 ibdmp2 bias
 xd1    ibgm1 ibgm1 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd2    ibgm2 ibgm2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd3    ibgm3 ibgm3 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xvtoi  vddb 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad vtoi
-xlad   ilad ladb 0 rppd w=1u l=47.4u b=0
-vladb  ladb 0 0.58
+xvtoi  vddb 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xlad   0 t0 t1 t2 t3 t4 t5 t6 ladder
 
 * ----------------------------------------------------------------------------
 * Clock and switch drives, make-before-break by tover on each side
@@ -80,112 +80,48 @@ rcm2   cm2s cm2 10k
 xdb1   vddf 0 dump1 cm1 ibdmp1 pd dumpbuf
 xdb2   vddf 0 dump2 cm2 ibdmp2 pd dumpbuf
 
+xarr   vgdac 0
++      ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3 ns1_4 ns1_4 ns1_4
++      ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6 ns1_7 ns1_7 ns1_7
++      ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 ns2_7 dacarray
+
 * DAC1: cells 1-2 to p, 3-5 alternate, 6-7 to n
-xc1_1  v1p v1n dump1 com1_1 sp1 low sd 0 daccell units=3
-xu1_1_1  com1_1 vgdac vcdac 0 dacunit
-xu1_1_2  com1_1 vgdac vcdac 0 dacunit
-xu1_1_3  com1_1 vgdac vcdac 0 dacunit
-xc1_2  v1p v1n dump1 com1_2 spf low sd 0 daccell units=3
-xu1_2_1  com1_2 vgdac vcdac 0 dacunit
-xu1_2_2  com1_2 vgdac vcdac 0 dacunit
-xu1_2_3  com1_2 vgdac vcdac 0 dacunit
-xc1_3  v1p v1n dump1 com1_3 spa sna sd 0 daccell units=3
-xu1_3_1  com1_3 vgdac vcdac 0 dacunit
-xu1_3_2  com1_3 vgdac vcdac 0 dacunit
-xu1_3_3  com1_3 vgdac vcdac 0 dacunit
-xc1_4  v1p v1n dump1 com1_4 spa sna sd 0 daccell units=3
-xu1_4_1  com1_4 vgdac vcdac 0 dacunit
-xu1_4_2  com1_4 vgdac vcdac 0 dacunit
-xu1_4_3  com1_4 vgdac vcdac 0 dacunit
-xc1_5  v1p v1n dump1 com1_5 spa sna sd 0 daccell units=3
-xu1_5_1  com1_5 vgdac vcdac 0 dacunit
-xu1_5_2  com1_5 vgdac vcdac 0 dacunit
-xu1_5_3  com1_5 vgdac vcdac 0 dacunit
-xc1_6  v1p v1n dump1 com1_6 low spf sd 0 daccell units=3
-xu1_6_1  com1_6 vgdac vcdac 0 dacunit
-xu1_6_2  com1_6 vgdac vcdac 0 dacunit
-xu1_6_3  com1_6 vgdac vcdac 0 dacunit
-xc1_7  v1p v1n dump1 com1_7 low spf sd 0 daccell units=3
-xu1_7_1  com1_7 vgdac vcdac 0 dacunit
-xu1_7_2  com1_7 vgdac vcdac 0 dacunit
-xu1_7_3  com1_7 vgdac vcdac 0 dacunit
-xpc1  vddc v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
+xc1_1  v1p v1n dump1 ns1_1 sp1 low sd vgdac vcdac 0 daccell units=3
+xc1_2  v1p v1n dump1 ns1_2 spf low sd vgdac vcdac 0 daccell units=3
+xc1_3  v1p v1n dump1 ns1_3 spa sna sd vgdac vcdac 0 daccell units=3
+xc1_4  v1p v1n dump1 ns1_4 spa sna sd vgdac vcdac 0 daccell units=3
+xc1_5  v1p v1n dump1 ns1_5 spa sna sd vgdac vcdac 0 daccell units=3
+xc1_6  v1p v1n dump1 ns1_6 low spf sd vgdac vcdac 0 daccell units=3
+xc1_7  v1p v1n dump1 ns1_7 low spf sd vgdac vcdac 0 daccell units=3
+xpc1   vddc v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
 
 * DAC2: cells 1-2 to p, 3-5 alternate, 6-7 to n
-xc2_1  v2p v2n dump2 com2_1 spf low sd 0 daccell units=1
-xu2_1_1  com2_1 vgdac vcdac 0 dacunit
-xc2_2  v2p v2n dump2 com2_2 spf low sd 0 daccell units=1
-xu2_2_1  com2_2 vgdac vcdac 0 dacunit
-xc2_3  v2p v2n dump2 com2_3 spa sna sd 0 daccell units=1
-xu2_3_1  com2_3 vgdac vcdac 0 dacunit
-xc2_4  v2p v2n dump2 com2_4 spa sna sd 0 daccell units=1
-xu2_4_1  com2_4 vgdac vcdac 0 dacunit
-xc2_5  v2p v2n dump2 com2_5 spa sna sd 0 daccell units=1
-xu2_5_1  com2_5 vgdac vcdac 0 dacunit
-xc2_6  v2p v2n dump2 com2_6 low spf sd 0 daccell units=1
-xu2_6_1  com2_6 vgdac vcdac 0 dacunit
-xc2_7  v2p v2n dump2 com2_7 low spf sd 0 daccell units=1
-xu2_7_1  com2_7 vgdac vcdac 0 dacunit
-xpc2  vddc v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
-
-* ----------------------------------------------------------------------------
-* Same DAC1 with a constant compensation, for comparison
-* ----------------------------------------------------------------------------
-
-xk1p   k1p 0 cap_cmim w=81.2u l=81.2u
-xk1n   k1n 0 cap_cmim w=81.2u l=81.2u
-rk1p   k1p cm1 400k
-rk1n   k1n cm1 400k
-xdbk   vddf 0 dumpk cm1 ibgm1 pd dumpbuf
-
-* DACk: cells 1-2 to p, 3-5 alternate, 6-7 to n
-xck_1  k1p k1n dumpk comk_1 spf low sd 0 daccell units=3
-xuk_1_1  comk_1 vgdac vcdac 0 dacunit
-xuk_1_2  comk_1 vgdac vcdac 0 dacunit
-xuk_1_3  comk_1 vgdac vcdac 0 dacunit
-xck_2  k1p k1n dumpk comk_2 spf low sd 0 daccell units=3
-xuk_2_1  comk_2 vgdac vcdac 0 dacunit
-xuk_2_2  comk_2 vgdac vcdac 0 dacunit
-xuk_2_3  comk_2 vgdac vcdac 0 dacunit
-xck_3  k1p k1n dumpk comk_3 spa sna sd 0 daccell units=3
-xuk_3_1  comk_3 vgdac vcdac 0 dacunit
-xuk_3_2  comk_3 vgdac vcdac 0 dacunit
-xuk_3_3  comk_3 vgdac vcdac 0 dacunit
-xck_4  k1p k1n dumpk comk_4 spa sna sd 0 daccell units=3
-xuk_4_1  comk_4 vgdac vcdac 0 dacunit
-xuk_4_2  comk_4 vgdac vcdac 0 dacunit
-xuk_4_3  comk_4 vgdac vcdac 0 dacunit
-xck_5  k1p k1n dumpk comk_5 spa sna sd 0 daccell units=3
-xuk_5_1  comk_5 vgdac vcdac 0 dacunit
-xuk_5_2  comk_5 vgdac vcdac 0 dacunit
-xuk_5_3  comk_5 vgdac vcdac 0 dacunit
-xck_6  k1p k1n dumpk comk_6 low spf sd 0 daccell units=3
-xuk_6_1  comk_6 vgdac vcdac 0 dacunit
-xuk_6_2  comk_6 vgdac vcdac 0 dacunit
-xuk_6_3  comk_6 vgdac vcdac 0 dacunit
-xck_7  k1p k1n dumpk comk_7 low spf sd 0 daccell units=3
-xuk_7_1  comk_7 vgdac vcdac 0 dacunit
-xuk_7_2  comk_7 vgdac vcdac 0 dacunit
-xuk_7_3  comk_7 vgdac vcdac 0 dacunit
-xpck  vddk k1p k1n dumpk vgpc vcpc low vddk dacpcomp units=3
-
-vdck   vddk 0 {vdd}
+xc2_1  v2p v2n dump2 ns2_1 spf low sd vgdac vcdac 0 daccell units=1
+xc2_2  v2p v2n dump2 ns2_2 spf low sd vgdac vcdac 0 daccell units=1
+xc2_3  v2p v2n dump2 ns2_3 spa sna sd vgdac vcdac 0 daccell units=1
+xc2_4  v2p v2n dump2 ns2_4 spa sna sd vgdac vcdac 0 daccell units=1
+xc2_5  v2p v2n dump2 ns2_5 spa sna sd vgdac vcdac 0 daccell units=1
+xc2_6  v2p v2n dump2 ns2_6 low spf sd vgdac vcdac 0 daccell units=1
+xc2_7  v2p v2n dump2 ns2_7 low spf sd vgdac vcdac 0 daccell units=1
+xpc2   vddc v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
 
 * ----------------------------------------------------------------------------
 * Static headroom and output resistance, one cell each, steered to p
 * ----------------------------------------------------------------------------
 
+* a second array, one DAC1 cell and one DAC2 cell in use, the rest held
 vhi    hi 0 {vddd}
+vhd    hd 0 0.5
 vh1    h1 0 0.50
 vh2    h2 0 0.45
 vh1n   h1n 0 0.64
 vh2n   h2n 0 0.66
-xch1   h1  h1n h1n comh1 hi low low 0 daccell units=3
-xuh1a  comh1 vgdac vcdac 0 dacunit
-xuh1b  comh1 vgdac vcdac 0 dacunit
-xuh1c  comh1 vgdac vcdac 0 dacunit
-xch2   h2  h2n h2n comh2 hi low low 0 daccell units=1
-xuh2   comh2 vgdac vcdac 0 dacunit
+xarrh  vgdac 0
++      nh1 nh1 nh1 hd hd hd hd hd hd hd hd hd
++      hd hd hd hd hd hd hd hd hd
++      nh2 hd hd hd hd hd hd dacarray
+xch1   h1  h1n h1n nh1 hi low low vgdac vcdac 0 daccell units=3
+xch2   h2  h2n h2n nh2 hi low low vgdac vcdac 0 daccell units=1
 vddh   vddh 0 {vdd}
 vp1    p1 0 0.78
 vp2    p2 0 0.90
@@ -204,9 +140,9 @@ let i1_low   = -i(vh1)
 let i2_low   = -i(vh2)
 let p1_high  = i(vp1)
 let p2_high  = i(vp2)
-let com1_v   = v(comh1)
-let com2_v   = v(comh2)
-let vds1_v   = v(xuh1a.ns)
+let com1_v   = v(nh1)
+let com2_v   = v(nh2)
+let vds1_v   = v(xch1.xp)
 let xp1_vsd  = v(vddh) - v(xph1.xp)
 let xp2_vsd  = v(vddh) - v(xph2.xp)
 let yp1_vsd  = v(xph1.xp) - v(xph1.yp)
@@ -245,11 +181,9 @@ let tq0 = 14.4*$&tclk
 let tq1 = 14.6*$&tclk
 let vcm1w = (v(v1p) + v(v1n))/2
 let vcm2w = (v(v2p) + v(v2n))/2
-let vcmkw = (v(k1p) + v(k1n))/2
 let vd1w  = v(v1p) - v(v1n)
 meas tran cm1_pp pp vcm1w from=t0 to=t1
 meas tran cm2_pp pp vcm2w from=t0 to=t1
-meas tran cmk_pp pp vcmkw from=t0 to=t1
 meas tran d1_a   find vd1w at=t14
 meas tran d1_b   find vd1w at=t1
 meas tran d1_c   find vd1w at=t15
@@ -263,7 +197,6 @@ meas tran idac   avg i(vdac) from=t0 to=t1
 meas tran ibuf   avg i(vbuf) from=t0 to=t1
 let cm1_ripple_mv       = cm1_pp*1e3
 let cm2_ripple_mv       = cm2_pp*1e3
-let cm1_ripple_const_mv = cmk_pp*1e3
 let dac1_step_mv        = (d1_c - d1_a)*1e3
 let dac1_step_ideal_mv  = -2*63e-6*$&tclk/2/9.9e-12*1e3
 let dump1_pp_mv         = dmp_pp*1e3
@@ -272,7 +205,7 @@ let dump1_offset_mv     = (dmp_av - cm1_av)*1e3
 let pcomp_supply_ua     = -idac*1e6
 let dumpbuf_supply_ua   = -ibuf*1e6/3
 let sw_gate_dac1_ff     = -qsp1/$&vddd*1e15
-print cm1_ripple_mv cm2_ripple_mv cm1_ripple_const_mv dac1_step_mv dac1_step_ideal_mv
+print cm1_ripple_mv cm2_ripple_mv dac1_step_mv dac1_step_ideal_mv
 print dump1_pp_mv dump2_pp_mv dump1_offset_mv pcomp_supply_ua dumpbuf_supply_ua sw_gate_dac1_ff
 .endc
 .end

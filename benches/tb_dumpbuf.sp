@@ -1,64 +1,101 @@
-* tb_dumpbuf.sp  --  dump buffer offset, load steps, loop margin and power-down
+* tb_dumpbuf.sp  --  dump buffer loops with their DAC cells and compensation
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../ip/bias.spice
+.include ../ip/vtoi.spice
+.include ../ip/ladder.spice
+.include ../ip/dacarray.spice
+.include ../ip/daccell.spice
+.include ../ip/dacpcomp.spice
 .include ../ip/dumpbuf.spice
 
 .param vdd=1.2 vddd=1.2
-.param vcm=0.64
 
-* supplies, pd high from 3 us
-vbias  vddb 0 {vdd}
-vbuf   vddf 0 {vdd}
-vpd    pds  0 pwl(0 0 3u 0 3.00003u {vddd})
-rpd    pds  pd 1k
+* ----------------------------------------------------------------------------
+* Supplies, reference and bias
+* ----------------------------------------------------------------------------
 
-* bias with its other outputs into diodes
-xbias  vddb 0 pd ib1 ib2 ib3 ib4 ib5 ib6 bias
-xd1    ib1 ib1 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xd2    ib2 ib2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xd3    ib3 ib3 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xd4    ib4 ib4 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xd6    ib6 ib6 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+vdda   vdda 0 {vdd}
+vhi    hi   0 {vddd}
+vpd    pd   0 0
+vref   vrefs 0 0.6
+rref   vrefs vref 1k
 
-* common-mode reference through a high impedance
-vcms   vcms 0 dc {vcm} ac 1
-rcm    vcms vcm 20k
+xbias  vdda 0 pd ibgm1 ibgm2 ibgm3 ibvtoi ibdmp1 ibdmp2 bias
+xd1    ibgm1  ibgm1  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xd2    ibgm2  ibgm2  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xd3    ibgm3  ibgm3  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xlad   0 t0 t1 t2 t3 t4 t5 t6 ladder
 
-* unit under test, dump node loaded by the switch junctions of one DAC
-xdut   vddf 0 dump vcm ib5 pd dumpbuf
-cdump  dump 0 0.4p
+* integrator nodes at their common mode, and the common-mode references
+* through the Thevenin resistance of the Gm blocks' dividers
+vv1    v1 0 0.62
+vv2    v2 0 0.66
+vcm1s  vcm1s 0 dc 0.60 ac 1
+vcm2s  vcm2s 0 dc 0.66 ac 1
+rcm1   vcm1s vcm1 30k
+rcm2   vcm2s vcm2 36k
 
-* array mismatch steps, 10 uA out of and into the node
-iload  dump 0 pwl(0 0 1u 0 1.0001u 10u 1.5u 10u 1.5001u -10u 2u -10u 2.0001u 0)
+* ----------------------------------------------------------------------------
+* Both DACs in the return-to-zero half, every cell on its dump branch
+* ----------------------------------------------------------------------------
 
+vck    ck  0 {vddd}
+vckb   ckb 0 0
+xarr   vgdac 0
++      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
++      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
++      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
+xs1_0  v1 v1 dump1 ns1_0 0 0 hi vgdac vcdac 0 daccell units=3
+xs1_1  v1 v1 dump1 ns1_1 0 0 hi vgdac vcdac 0 daccell units=3
+xs1_2  v1 v1 dump1 ns1_2 0 0 hi vgdac vcdac 0 daccell units=3
+xs1_3  v1 v1 dump1 ns1_3 0 0 hi vgdac vcdac 0 daccell units=3
+xs1_4  v1 v1 dump1 ns1_4 0 0 hi vgdac vcdac 0 daccell units=3
+xs1_5  v1 v1 dump1 ns1_5 0 0 hi vgdac vcdac 0 daccell units=3
+xs1_6  v1 v1 dump1 ns1_6 0 0 hi vgdac vcdac 0 daccell units=3
+xpc1   vdda v1 v1 dump1 vgpc vcpc ck ckb dacpcomp units=3
+xdb1   vdda 0 dump1 vcm1 ibdmp1 pd dumpbuf
+
+xs2_0  v2 v2 dump2 ns2_0 0 0 hi vgdac vcdac 0 daccell units=1
+xs2_1  v2 v2 dump2 ns2_1 0 0 hi vgdac vcdac 0 daccell units=1
+xs2_2  v2 v2 dump2 ns2_2 0 0 hi vgdac vcdac 0 daccell units=1
+xs2_3  v2 v2 dump2 ns2_3 0 0 hi vgdac vcdac 0 daccell units=1
+xs2_4  v2 v2 dump2 ns2_4 0 0 hi vgdac vcdac 0 daccell units=1
+xs2_5  v2 v2 dump2 ns2_5 0 0 hi vgdac vcdac 0 daccell units=1
+xs2_6  v2 v2 dump2 ns2_6 0 0 hi vgdac vcdac 0 daccell units=1
+xpc2   vdda v2 v2 dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xdb2   vdda 0 dump2 vcm2 ibdmp2 pd dumpbuf
+
+* The buffer follows its reference at unity feedback, so the loop gain
+* follows from the closed-loop response as H/(1-H).
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+op
+let offset1 = v(dump1) - v(vcm1)
+let offset2 = v(dump2) - v(vcm2)
+set off1 = $&offset1
+set off2 = $&offset2
 ac dec 40 1k 10g
-let h       = v(dump)/v(vcm)
-let loop    = h/(1-h)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac ugf when loop_db=0 fall=1
-meas ac phu find loop_ph at=ugf
-let dumpbuf_pm_deg   = 180 + phu
-let dumpbuf_ugf_mhz  = ugf/1e6
-print dumpbuf_pm_deg dumpbuf_ugf_mhz
-tran 0.5n 4u
-meas tran v0    avg v(dump) from=0.8u  to=0.99u
-meas tran vref0 avg v(vcm)  from=0.8u  to=0.99u
-meas tran vsnk  avg v(dump) from=1.4u  to=1.49u
-meas tran vsrc  avg v(dump) from=1.9u  to=1.99u
-meas tran ibuf  avg i(vbuf) from=0.8u  to=0.99u
-meas tran ipd   avg i(vbuf) from=3.5u  to=4u
-let offset_mv        = (v0 - vref0)*1e3
-let sink_10ua_mv     = (vsnk - v0)*1e3
-let source_10ua_mv   = (vsrc - v0)*1e3
-let i_supply_ua      = -ibuf*1e6
-let i_pd_ua          = -ipd*1e6
-print offset_mv sink_10ua_mv source_10ua_mv i_supply_ua i_pd_ua
+let h1      = v(dump1)/v(vcm1)
+let h2      = v(dump2)/v(vcm2)
+let loop1db = db(h1/(1-h1))
+let loop2db = db(h2/(1-h2))
+let loop1ph = 180/pi*cph(h1/(1-h1))
+let loop2ph = 180/pi*cph(h2/(1-h2))
+meas ac ugf1 when loop1db=0 fall=1
+meas ac ugf2 when loop2db=0 fall=1
+meas ac ph1 find loop1ph at=ugf1
+meas ac ph2 find loop2ph at=ugf2
+let dump1_pm_deg    = 180 + ph1
+let dump2_pm_deg    = 180 + ph2
+let dump1_ugf_mhz   = ugf1/1e6
+let dump2_ugf_mhz   = ugf2/1e6
+let dump1_offset_mv = $off1*1e3
+let dump2_offset_mv = $off2*1e3
+print dump1_pm_deg dump2_pm_deg dump1_ugf_mhz dump2_ugf_mhz dump1_offset_mv dump2_offset_mv
 .endc
 .end

@@ -15,8 +15,10 @@ DWA logic through d_cosim with bridge delays
 * Bench sources, 30 ps edges, 1 kOhm each
 * ----------------------------------------------------------------------------
 * clock rises at 5 ns + k 6.25 ns, therm moves 0.8 ns after each rising edge
-* with the flash words of cycles 0 to 23 of the rotation table
+* with the flash words of cycles 0 to 23 of the rotation table, and the flash
+* clock takes the word 1.2 ns after the rising edge
 vclk  clk_src 0 pulse(0 {vddd} 5n 30p 30p 3.095n 6.25n)
+vckf  ckf_src 0 pulse(0 {vddd} 6.2n 30p 30p 3.095n 6.25n)
 vpd   pd_src  0 pwl(0 0 0.5n 0 0.53n {vddd} 3n {vddd} 3.03n 0
 +                   136.05n 0 136.08n {vddd} 142.3n {vddd} 142.33n 0)
 vth0  th_src0 0 pwl(0 0 5.8n 0 5.83n {vddd} 18.3n {vddd} 18.33n 0 24.55n 0 24.58n {vddd}
@@ -47,6 +49,7 @@ vth6  th_src6 0 pwl(0 0 24.55n 0 24.58n {vddd} 30.8n {vddd} 30.83n 0 55.8n 0 55.
 +                   149.55n 0 149.58n {vddd})
 
 rclk  clk_src clk 1k
+rckf  ckf_src ckf 1k
 rpd   pd_src  pd  1k
 rth0  th_src0 th0 1k
 rth1  th_src1 th1 1k
@@ -58,6 +61,7 @@ rth6  th_src6 th6 1k
 
 * logic input load
 cclk  clk 0 2f
+cckf  ckf 0 2f
 cpd   pd  0 2f
 cth0  th0 0 2f
 cth1  th1 0 2f
@@ -71,9 +75,9 @@ cth6  th6 0 2f
 * Logic, delays summing to the 1.0 ns path
 * ----------------------------------------------------------------------------
 * adc_bridge 0.2 ns + d_cosim 0.7 ns + half of the 0.2 ns dac_bridge edge
-abridge_in [pd clk th6 th5 th4 th3 th2 th1 th0]
-+          [d_pd d_clk d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0] logic_in
-adwa       [d_pd d_clk d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0]
+abridge_in [pd clk ckf th6 th5 th4 th3 th2 th1 th0]
++          [d_pd d_clk d_ckf d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0] logic_in
+adwa       [d_pd d_clk d_ckf d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0]
 +          [d_dout2 d_dout1 d_dout0 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] dwa_logic
 abridge_out [d_dout2 d_dout1 d_dout0 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0]
 +           [dout2 dout1 dout0 sel6 sel5 sel4 sel3 sel2 sel1 sel0] logic_out
@@ -100,12 +104,12 @@ cdout2 dout2 0 5f
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save clk th0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 dout0 dout1 dout2
+save clk ckf th0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 dout0 dout1 dout2
 tran 5p 157n
-linearize clk th0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 dout0 dout1 dout2
+linearize clk ckf th0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 dout0 dout1 dout2
 
-* therm to sel, cycle 0 (cell 0 turns on); falling clock to sel (pointer moves)
-meas tran sel_delay trig v(th0) val=$&vhalf rise=1 targ v(sel0) val=$&vhalf rise=1
+* flash clock to sel, cycle 0 (cell 0 turns on); falling clock to sel (pointer moves)
+meas tran sel_delay trig v(ckf) val=$&vhalf rise=1 targ v(sel0) val=$&vhalf rise=1
 meas tran clk_to_sel trig v(clk) val=$&vhalf fall=1 targ v(sel0) val=$&vhalf fall=1
 let sel_delay_ns = sel_delay * 1e9
 let clk_to_sel_ns = clk_to_sel * 1e9

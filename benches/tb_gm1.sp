@@ -3,6 +3,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../ip/bias.spice
 .include ../ip/gm1.spice
 .include ../ip/gm2.spice
 .include ../ip/captrim.spice
@@ -11,14 +12,16 @@
 .param vcm=0.90
 
 * ----------------------------------------------------------------------------
-* supplies, bias and trim code 1
+* supplies, bias blocks and trim code 1
 * ----------------------------------------------------------------------------
 vdda  vdda  0     {vdd}
 vdda2 vdd2  0     {vdd}
 vdd1  vddd  0     {vddd}
 vpd   pd    0     0
-ib1   vdda  ib1   10u
-ib2   vdd2  ib2   10u
+* The bias blocks' other outputs are left open, and i_supply_ua holds the
+* bias block of that supply.
+xbias vdda  0     pd    ib1   nc1   nc2   nc3   nc4   nc5   bias
+xbias2 vdd2 0     pd    nc6   ib2   nc7   nc8   nc9   nc10  bias
 
 * ----------------------------------------------------------------------------
 * input through 100 Ohm per side, unit differential AC

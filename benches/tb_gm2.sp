@@ -3,6 +3,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../ip/bias.spice
 .include ../ip/gm2.spice
 .include ../ip/gm3.spice
 .include ../ip/captrim.spice
@@ -11,15 +12,17 @@
 .param vcm=0.63
 
 * ----------------------------------------------------------------------------
-* supplies, bias and trim code 1
+* supplies, bias blocks and trim code 1
 * ----------------------------------------------------------------------------
 vdda  vdda  0     {vdd}
 vdda4 vdd4  0     {vdd}
 vdda3 vdd3  0     {vdd}
 vdd1  vddd  0     {vddd}
 vpd   pd    0     0
-ib2   vdda  ib2   10u
-ib3   vdd3  ib3   10u
+* The bias blocks' other outputs are left open, and i_supply_ua holds the
+* bias block of that supply.
+xbias vdda  0     pd    nc1   ib2   nc3   nc4   nc5   nc6   bias
+xbias3 vdd3 0     pd    nc7   nc8   ib3   nc9   nc10  nc11  bias
 
 * ----------------------------------------------------------------------------
 * v1 at the common mode of gm1 at tt, from 5 kOhm per side like the first integrator
@@ -51,7 +54,7 @@ ehn   hn    hc    hd    0     -0.5
 rhp   hp    inhp  5k
 rhn   hn    inhn  5k
 xgm2h vdd4  0     inhp  inhn  v2hp  v2hn  vcm2h ib2h  pd  gm2
-ib2h  vdd4  ib2h  10u
+xbiash vdd4 0     pd    nc12  ib2h  nc13  nc14  nc15  nc16  bias
 vhp   v2hp  0     0.66
 vhn   v2hn  0     0.66
 

@@ -3,19 +3,22 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../ip/bias.spice
 .include ../ip/gm3.spice
 
 .param vdd=1.2 vddd=1.2
 .param vcm2=0.66 vcm1=0.60 vpeak=0.0855 fin=1meg
 
 * ----------------------------------------------------------------------------
-* supplies and bias
+* supplies and bias blocks
 * ----------------------------------------------------------------------------
 vdda  vdda  0     {vdd}
 vdda2 vdd2  0     {vdd}
 vpd   pd    0     0
-ib3   vdda  ib3   10u
-ib3h  vdd2  ib3h  10u
+* The bias blocks' other outputs are left open, and i_supply_ua holds the
+* bias block of that supply.
+xbias vdda  0     pd    nc1   nc2   ib3   nc3   nc4   nc5   bias
+xbiash vdd2 0     pd    nc6   nc7   ib3h  nc8   nc9   nc10  bias
 
 * ----------------------------------------------------------------------------
 * v2 through 1 kOhm per side: unit AC, and 171 mV peak differential at 1 MHz

@@ -5,7 +5,9 @@
 .lib cornerCAP.lib cap_typ
 .include ../ip/bias.spice
 .include ../ip/vtoi.spice
-.include ../ip/dacunit.spice
+.include ../ip/ladder.spice
+.include ../ip/dacarray.spice
+.include ../ip/daccell.spice
 .include ../ip/dacpcomp.spice
 
 .param vdd=1.2 vddd=1.2
@@ -35,42 +37,33 @@ xd6    ibdmp2 ibdmp2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u 
 * unit under test
 xvtoi  vddv 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad vtoi
 
-* ladder, eight taps of 1.53 kOhm onto the comparators' common mode
-xlad   ilad ladb 0 rppd w=1u l=47.4u b=0
-vladb  ladb 0 0.58
+* ladder
+vmlad  ilad t6 0
+xlad   0 t0 t1 t2 t3 t4 t5 t6 ladder
 
-* all 28 units, drains on v1 and v2 at their lowest
+* every unit and cell, outputs on v1 and v2 at their lowest, unit 0 of DAC2 measured
 vv1    v1 0 0.50
 vv2    v2 0 0.45
-vmeas  v1 d1 0
-xu1  d1 vgdac vcdac 0 dacunit
-xu2  v1 vgdac vcdac 0 dacunit
-xu3  v1 vgdac vcdac 0 dacunit
-xu4  v1 vgdac vcdac 0 dacunit
-xu5  v1 vgdac vcdac 0 dacunit
-xu6  v1 vgdac vcdac 0 dacunit
-xu7  v1 vgdac vcdac 0 dacunit
-xu8  v1 vgdac vcdac 0 dacunit
-xu9  v1 vgdac vcdac 0 dacunit
-xu10 v1 vgdac vcdac 0 dacunit
-xu11 v1 vgdac vcdac 0 dacunit
-xu12 v1 vgdac vcdac 0 dacunit
-xu13 v1 vgdac vcdac 0 dacunit
-xu14 v1 vgdac vcdac 0 dacunit
-xu15 v1 vgdac vcdac 0 dacunit
-xu16 v1 vgdac vcdac 0 dacunit
-xu17 v1 vgdac vcdac 0 dacunit
-xu18 v1 vgdac vcdac 0 dacunit
-xu19 v1 vgdac vcdac 0 dacunit
-xu20 v1 vgdac vcdac 0 dacunit
-xu21 v1 vgdac vcdac 0 dacunit
-xu22 v2 vgdac vcdac 0 dacunit
-xu23 v2 vgdac vcdac 0 dacunit
-xu24 v2 vgdac vcdac 0 dacunit
-xu25 v2 vgdac vcdac 0 dacunit
-xu26 v2 vgdac vcdac 0 dacunit
-xu27 v2 vgdac vcdac 0 dacunit
-xu28 v2 vgdac vcdac 0 dacunit
+vhi    hi 0 {vddd}
+xarr   vgdac 0
++      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
++      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
++      d2m ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
+vmeas  ns2_0 d2m 0
+xs1_0  v1 v1 v1 ns1_0 hi 0 0 vgdac vcdac 0 daccell units=3
+xs1_1  v1 v1 v1 ns1_1 hi 0 0 vgdac vcdac 0 daccell units=3
+xs1_2  v1 v1 v1 ns1_2 hi 0 0 vgdac vcdac 0 daccell units=3
+xs1_3  v1 v1 v1 ns1_3 hi 0 0 vgdac vcdac 0 daccell units=3
+xs1_4  v1 v1 v1 ns1_4 hi 0 0 vgdac vcdac 0 daccell units=3
+xs1_5  v1 v1 v1 ns1_5 hi 0 0 vgdac vcdac 0 daccell units=3
+xs1_6  v1 v1 v1 ns1_6 hi 0 0 vgdac vcdac 0 daccell units=3
+xs2_0  v2 v2 v2 ns2_0 hi 0 0 vgdac vcdac 0 daccell units=1
+xs2_1  v2 v2 v2 ns2_1 hi 0 0 vgdac vcdac 0 daccell units=1
+xs2_2  v2 v2 v2 ns2_2 hi 0 0 vgdac vcdac 0 daccell units=1
+xs2_3  v2 v2 v2 ns2_3 hi 0 0 vgdac vcdac 0 daccell units=1
+xs2_4  v2 v2 v2 ns2_4 hi 0 0 vgdac vcdac 0 daccell units=1
+xs2_5  v2 v2 v2 ns2_5 hi 0 0 vgdac vcdac 0 daccell units=1
+xs2_6  v2 v2 v2 ns2_6 hi 0 0 vgdac vcdac 0 daccell units=1
 
 * compensation in its pulse phase, outputs at the top of their windows
 vck    ck  0 0
@@ -87,7 +80,7 @@ set num_threads=1
 tran 2n 4u
 meas tran unit      avg i(vmeas)       from=2u to=2.9u
 meas tran pcomp     avg i(vmeasp)      from=2u to=2.9u
-meas tran lad       avg i(vladb)       from=2u to=2.9u
+meas tran lad       avg i(vmlad)       from=2u to=2.9u
 meas tran ibias     avg i(vbias)       from=2u to=2.9u
 meas tran ivtoi     avg i(vvtoi)       from=2u to=2.9u
 meas tran ibias_pd  avg i(vbias)       from=3.5u to=4u
@@ -98,7 +91,7 @@ meas tran vin       avg v(vref)        from=2u to=2.9u
 meas tran vgd       avg v(vgdac)       from=2u to=2.9u
 meas tran vcd       avg v(vcdac)       from=2u to=2.9u
 meas tran vgp       avg v(vgpc)        from=2u to=2.9u
-meas tran vns       avg v(xu1.ns)      from=2u to=2.9u
+meas tran vns       avg v(ns2_0)       from=2u to=2.9u
 meas tran vxp       avg v(xpc1.xp)     from=2u to=2.9u
 meas tran vgd_pd    avg v(vgdac)       from=3.5u to=4u
 meas tran vgp_pd    avg v(vgpc)        from=3.5u to=4u

@@ -5,7 +5,9 @@ Hodrin design review findings
 The plan of the modulator was reviewed before any design work by reviewers
 who had only the requirements and the plan. They worked concrete cases by
 reading and arithmetic, with an ideal model of the loop, and ran no circuit.
-A second review of the plan added cases S1 to S3. Each finding below has its
+A second review of the plan added cases S1 to S3, and a review of the first
+cut, by reading its netlists and results and by runs of the whole modulator,
+added F1 to F6. Each finding below has its
 failing case, its severity, the fix taken in the plan or the design, and the
 test or run that covers it. Where the covering part is not built yet, the
 finding names that part, and the part stands in signoff/pending.
@@ -130,6 +132,52 @@ The table lists every finding with the run that covers it.
      - costs linearity
      - Input common-mode range moved to 0.90 V +-50 mV.
      - row gm1_hd3_input_cm: gm1_hd3 at 0.85 V and 0.95 V at ss_cold
+   * - F1
+     - The cascode drains of dacpcomp and the common nodes of the DAC cells
+       were switched between each integrator node and the dump node every
+       cycle, a conductance of C f: 0.024 of v1 and about 0.28 of v2 per
+       cycle. The ideal loop loses about 10 dB of peak SQNR at these leaks.
+     - blocks sndr_peak
+     - Switches below the cascodes in daccell and dacpcomp, so every cascode
+       drain stays on its own output, with keep-alive currents in the idle
+       cascodes.
+     - int_leak bench at every corner, rows int1_leak (0.009) and int2_leak
+       (0.03); test_loop.py carries a v2 leak
+   * - F2
+     - Rv was moved from 27 to 28.5 units because the DC row read 2.7% FS
+       low, with the cause left open; the Rv unit was not Gm1's
+       degeneration unit and 2/gm was not in its equation.
+     - hides faults
+     - Rv = 10.697 (2 Ru + 2/gm) from the loop coefficients, in Gm1's unit,
+       with 2/gm from tb_gm1; the ladder follows in the same unit.
+     - DC rows at every corner, `make dc-levels` at tt
+   * - F3
+     - The crossings of the specification's ranges were never run, and the
+       code gain goes as Ru/(2 Ru + 2/gm), which the locked corners barely
+       move.
+     - corners not closed
+     - Each block's shortest bench and the DC bench run at three crossings.
+     - crossings/crossings.toml, table in the README
+   * - F4
+     - The bench sampled the flash word on an ideal 1.1 ns strobe, later
+       than the comparator's 1.28 ns decision near threshold at ss_cold.
+     - misleads the loop-delay figures
+     - rtl/dwa.sv registers the flash word on ckf, a delayed clock that
+       clkbuf makes from transistors.
+     - modulator bench prints cmp_decision_ns, flash_clock_ns and
+       flash_margin_ns at every corner
+   * - F5
+     - The trim search, gm1_hd3 and cmfb ran Gm1 and Gm2 from an ideal
+       10 uA with only captrim on v1.
+     - can pick the wrong trim code
+     - Bias from ip/bias.spice, v1 and v2 loaded by their real next stages.
+     - ugf_trimmed, gm1_hd3 and cmfb rows
+   * - F6
+     - No run drove the whole modulator on transistors with a sine, so
+       noise shaping and loop distortion were never seen.
+     - the model is unchecked on transistors
+     - `make spectrum`, kept out of CI.
+     - spectrum at tt and ss_cold in the README
 
 2. Results of the second review
 ===============================
@@ -157,3 +205,51 @@ S3, fixed. The input common-mode range is now 0.90 V +-50 mV. The row
 gm1_hd3_input_cm (`signoff sim signoff/hodrin.toml gm1_hd3 --corner ss_cold
 --at vcm=0.85,0.95`) gives -65.97 dBc at 0.85 V and -67.56 dBc at 0.95 V,
 and the sign-off run gives -66.88 dBc at 0.90 V.
+
+3. Results of the review of the first cut
+=========================================
+
+The figures below are schematic, except the DAC array, which is extracted.
+Each names the run that gave it.
+
+F1, fixed in the DAC, open on Gm2. daccell and dacpcomp now put their
+switches below one cascode for each branch, and a keep-alive current holds
+each idle cascode on. The int_leak bench (`signoff sim signoff/hodrin.toml
+int_leak` at each corner) reads int1_leak 0.0042, 0.0056, 0.0032 and 0.0047
+per cycle at tt, ss_hot, ss_cold and ff_cold, against 0.009. int2_leak reads
+0.126, 0.117, 0.093 and 0.139 against 0.03: the switched DAC nodes now add
+about 0.007 of it, and Gm2's own output conductance, about 25 uS a side,
+sets the rest. The row stands in signoff/pending until Gm2 is cascoded.
+tests/test_loop.py carries a v2 leak: 0.28 per cycle costs more than 5 dB of
+peak SQNR and 0.03 less than 1 dB.
+
+F2, fixed. Rv = 10.697 (2 Ru + 2/gm) from k1/b1 = 1.9631, with 2 Ru + 2/gm =
+3996 Ohm from tb_gm1 at tt and Ru = 1632 Ohm, gives 26.19 units of Gm1's
+degeneration unit, built as 26 in series and 5 in parallel. The ladder is
+built from the same unit and fed 0.936 of a unit current, so its step stays
+42.9 mV. The whole modulator at tt then read a mean code of 5.234 and a DC
+error of 0.45% FS (tools/modulator.py, 2026-12-21). `make dc-levels` gives
+the transfer at three levels in the README.
+
+F3, run. crossings/crossings.toml runs each block's shortest bench and the
+modulator's DC bench at ff 1.08 V 85 C, at ss with bcs passives 1.08 V 85 C,
+and at ff with wcs passives 1.32 V -40 C; the table is in the README.
+
+F4, fixed. rtl/dwa.sv registers the flash word on ckf, which clkbuf makes
+from ckl with four slow inverters. The modulator bench first runs the flash
+on the real ladder, clock and C2 with v2 1 mV from the centre threshold and
+prints the latest decision and the ckf edge after clk. At tt it read
+0.947 ns and 1.632 ns, a margin of 0.68 ns; the decision deck alone at
+ss_cold read 1.85 ns and 2.03 ns, a margin of 0.18 ns.
+
+F5, fixed. The trim search, gm1_hd3, cmfb and tb_int1_ac now run on
+benches/core.inc: both integrators biased by ip/bias.spice and the V-to-I,
+loaded by Gm2, Gm3, the unit array, fourteen DAC cells, both compensation
+blocks, both dump buffers and the flash, with the switches held in the
+return-to-zero state. On these loads cmfb1_phase_margin reads 63.1 deg or
+more and ugf_trimmed 3.82% or less at every corner, and gm1_hd3 misses at
+three corners (signoff/pending).
+
+F6, not run. `make spectrum` is written, but at about 10.5 s of CPU a cycle
+its 576 cycles take about 1.7 h a corner, and it was not run on this
+revision; it stands in signoff/pending.

@@ -13,28 +13,47 @@ XMsourcep  xp      vgpc    vdda    vdda    sg13_lv_pmos w={98u*units} l=1u ng={1
 XMsourcen  xn      vgpc    vdda    vdda    sg13_lv_pmos w={98u*units} l=1u ng={14*units}
 +        ad={98u*units*0.17u} as={98u*units*0.17u} pd={98u*units} ps={98u*units}
 
-* cascodes, gm/ID 19 at L 1 um so 0.1 V holds them near saturation at 85 C
-XMcascp    yp      vcpc    xp      vdda    sg13_lv_pmos w={140u*units} l=1u ng={14*units}
-+        ad={140u*units*0.17u} as={140u*units*0.17u} pd={140u*units} ps={140u*units}
-XMcascn    yn      vcpc    xn      vdda    sg13_lv_pmos w={140u*units} l=1u ng={14*units}
-+        ad={140u*units*0.17u} as={140u*units*0.17u} pd={140u*units} ps={140u*units}
-
-* The switches follow the cascodes, so the cascode drain capacitance is
-* carried between v1 and the dump node each cycle, about 38 uS a side at
-* 160 MHz with units=3.
-
 * pulse switches, on while ck is low, 12 um per unit keeps the drop near 15 mV
-XMpulsep   outp    ck      yp      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
+XMpulsep   yp      ck      xp      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
 +        ad={12u*units*0.17u} as={12u*units*0.17u} pd={12u*units} ps={12u*units}
-XMpulsen   outn    ck      yn      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
+XMpulsen   yn      ck      xn      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
 +        ad={12u*units*0.17u} as={12u*units*0.17u} pd={12u*units} ps={12u*units}
 
-* return-to-zero switches, on while ck is high, 4 um per unit, because the
-* dump node sits at vcm and a narrow switch injects less charge into it
-XMdumpp    dump    ckb     yp      vdda    sg13_lv_pmos w={4u*units} l=0.13u ng={units}
-+        ad={4u*units*0.34u} as={4u*units*0.34u} pd={2*(4u*units+0.34u*units)} ps={2*(4u*units+0.34u*units)}
-XMdumpn    dump    ckb     yn      vdda    sg13_lv_pmos w={4u*units} l=0.13u ng={units}
-+        ad={4u*units*0.34u} as={4u*units*0.34u} pd={2*(4u*units+0.34u*units)} ps={2*(4u*units+0.34u*units)}
+* return-to-zero switches, on while ck is high, sized as the pulse switches
+XMdumpp    zp      ckb     xp      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
++        ad={12u*units*0.17u} as={12u*units*0.17u} pd={12u*units} ps={12u*units}
+XMdumpn    zn      ckb     xn      vdda    sg13_lv_pmos w={12u*units} l=0.13u ng={2*units}
++        ad={12u*units*0.17u} as={12u*units*0.17u} pd={12u*units} ps={12u*units}
+
+* Output cascodes, W/L 140 per unit as in the first cut but at L 0.35 um,
+* because their gate area sits on the switched source node. At L 1 um the
+* 2.6 pF of DAC2's cascode gates settled with about 1 ns and left 56 mV pp
+* of common mode on v2, and 30 mV pp at L 0.5 um.
+XMcascp    outp    vcpc    yp      vdda    sg13_lv_pmos w={49u*units} l=0.35u ng={7*units}
++        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
+XMcascn    outn    vcpc    yn      vdda    sg13_lv_pmos w={49u*units} l=0.35u ng={7*units}
++        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
+
+* dump cascodes
+XMcasdp    dump    vcpc    zp      vdda    sg13_lv_pmos w={49u*units} l=0.35u ng={7*units}
++        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
+XMcasdn    dump    vcpc    zn      vdda    sg13_lv_pmos w={49u*units} l=0.35u ng={7*units}
++        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
+
+* Keep-alive sources at the source density. The seven NMOS cells sink a
+* quarter of their current in every branch, and a side carries 3.5 cells, so
+*   output:  Ika = 7 x Icell / 4       = Iside / 2
+*   dump:    Ika = 7 x Icell / 4 / 2   = Iside / 4  (each side)
+* and neither the integrator's common mode nor the dump buffer carries the
+* keep-alive current.
+XMkeepp    yp      vgpc    vdda    vdda    sg13_lv_pmos w={49u*units} l=1u ng={7*units}
++        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
+XMkeepn    yn      vgpc    vdda    vdda    sg13_lv_pmos w={49u*units} l=1u ng={7*units}
++        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
+XMkeepdp   zp      vgpc    vdda    vdda    sg13_lv_pmos w={24.5u*units} l=1u ng={7*units}
++        ad={24.5u*units*0.17u} as={24.5u*units*0.17u} pd={24.5u*units} ps={24.5u*units}
+XMkeepdn   zn      vgpc    vdda    vdda    sg13_lv_pmos w={24.5u*units} l=1u ng={7*units}
++        ad={24.5u*units*0.17u} as={24.5u*units*0.17u} pd={24.5u*units} ps={24.5u*units}
 
 Cwvgpc     vgpc    vdda    50f     $ estimated wiring
 Cwvcpc     vcpc    vdda    50f     $ estimated wiring

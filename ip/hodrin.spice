@@ -12,7 +12,7 @@
 .include captrim.spice
 .include ladder.spice
 .include comparator.spice
-.include dacunit.spice
+.include dacarray.spice
 .include daccell.spice
 .include dacpcomp.spice
 .include dumpbuf.spice
@@ -21,7 +21,7 @@
 
 .subckt hodrin vdda vssa vddd vssd inp inn vref clk pd trim1_0 trim1_1 trim2_0 trim2_1
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 ckl
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 ckl ckf
 
 * bias and references
 xbias  vdda vssa pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
@@ -49,7 +49,7 @@ xcmp5  vddd vssd ckc v2p v2n t5 t1 therm5 thermb5 comparator
 xcmp6  vddd vssd ckc v2p v2n t6 t0 therm6 thermb6 comparator
 
 * clock
-xclk   vddd vssd clk pd ckc ck ckb ckl clkbuf
+xclk   vddd vssd clk pd ckc ck ckb ckl ckf clkbuf
 
 * retiming, one latch and driver for cell k of both DACs, so both get the same edges
 xrt0   vddd vssd ck ckb sel0 sp_0 sn_0 sd_0 retime
@@ -60,53 +60,31 @@ xrt4   vddd vssd ck ckb sel4 sp_4 sn_4 sd_4 retime
 xrt5   vddd vssd ck ckb sel5 sp_5 sn_5 sd_5 retime
 xrt6   vddd vssd ck ckb sel6 sp_6 sn_6 sd_6 retime
 
+* DAC unit array, the three drains of a DAC1 cell joined on its own node
+xarr   vgdac vssa
++      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
++      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
++      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
+
 * DAC1, seven cells of three units
-xu1_0_0 com1_0 vgdac vcdac vssa dacunit
-xu1_0_1 com1_0 vgdac vcdac vssa dacunit
-xu1_0_2 com1_0 vgdac vcdac vssa dacunit
-xs1_0   v1p v1n dump1 com1_0 sp_0 sn_0 sd_0 vssa daccell units=3
-xu1_1_0 com1_1 vgdac vcdac vssa dacunit
-xu1_1_1 com1_1 vgdac vcdac vssa dacunit
-xu1_1_2 com1_1 vgdac vcdac vssa dacunit
-xs1_1   v1p v1n dump1 com1_1 sp_1 sn_1 sd_1 vssa daccell units=3
-xu1_2_0 com1_2 vgdac vcdac vssa dacunit
-xu1_2_1 com1_2 vgdac vcdac vssa dacunit
-xu1_2_2 com1_2 vgdac vcdac vssa dacunit
-xs1_2   v1p v1n dump1 com1_2 sp_2 sn_2 sd_2 vssa daccell units=3
-xu1_3_0 com1_3 vgdac vcdac vssa dacunit
-xu1_3_1 com1_3 vgdac vcdac vssa dacunit
-xu1_3_2 com1_3 vgdac vcdac vssa dacunit
-xs1_3   v1p v1n dump1 com1_3 sp_3 sn_3 sd_3 vssa daccell units=3
-xu1_4_0 com1_4 vgdac vcdac vssa dacunit
-xu1_4_1 com1_4 vgdac vcdac vssa dacunit
-xu1_4_2 com1_4 vgdac vcdac vssa dacunit
-xs1_4   v1p v1n dump1 com1_4 sp_4 sn_4 sd_4 vssa daccell units=3
-xu1_5_0 com1_5 vgdac vcdac vssa dacunit
-xu1_5_1 com1_5 vgdac vcdac vssa dacunit
-xu1_5_2 com1_5 vgdac vcdac vssa dacunit
-xs1_5   v1p v1n dump1 com1_5 sp_5 sn_5 sd_5 vssa daccell units=3
-xu1_6_0 com1_6 vgdac vcdac vssa dacunit
-xu1_6_1 com1_6 vgdac vcdac vssa dacunit
-xu1_6_2 com1_6 vgdac vcdac vssa dacunit
-xs1_6   v1p v1n dump1 com1_6 sp_6 sn_6 sd_6 vssa daccell units=3
+xs1_0  v1p v1n dump1 ns1_0 sp_0 sn_0 sd_0 vgdac vcdac vssa daccell units=3
+xs1_1  v1p v1n dump1 ns1_1 sp_1 sn_1 sd_1 vgdac vcdac vssa daccell units=3
+xs1_2  v1p v1n dump1 ns1_2 sp_2 sn_2 sd_2 vgdac vcdac vssa daccell units=3
+xs1_3  v1p v1n dump1 ns1_3 sp_3 sn_3 sd_3 vgdac vcdac vssa daccell units=3
+xs1_4  v1p v1n dump1 ns1_4 sp_4 sn_4 sd_4 vgdac vcdac vssa daccell units=3
+xs1_5  v1p v1n dump1 ns1_5 sp_5 sn_5 sd_5 vgdac vcdac vssa daccell units=3
+xs1_6  v1p v1n dump1 ns1_6 sp_6 sn_6 sd_6 vgdac vcdac vssa daccell units=3
 xpc1   vdda v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
 xdb1   vdda vssa dump1 vcm1 ib_dmp1 pd dumpbuf
 
 * DAC2, seven cells of one unit
-xu2_0_0 com2_0 vgdac vcdac vssa dacunit
-xs2_0   v2p v2n dump2 com2_0 sp_0 sn_0 sd_0 vssa daccell units=1
-xu2_1_0 com2_1 vgdac vcdac vssa dacunit
-xs2_1   v2p v2n dump2 com2_1 sp_1 sn_1 sd_1 vssa daccell units=1
-xu2_2_0 com2_2 vgdac vcdac vssa dacunit
-xs2_2   v2p v2n dump2 com2_2 sp_2 sn_2 sd_2 vssa daccell units=1
-xu2_3_0 com2_3 vgdac vcdac vssa dacunit
-xs2_3   v2p v2n dump2 com2_3 sp_3 sn_3 sd_3 vssa daccell units=1
-xu2_4_0 com2_4 vgdac vcdac vssa dacunit
-xs2_4   v2p v2n dump2 com2_4 sp_4 sn_4 sd_4 vssa daccell units=1
-xu2_5_0 com2_5 vgdac vcdac vssa dacunit
-xs2_5   v2p v2n dump2 com2_5 sp_5 sn_5 sd_5 vssa daccell units=1
-xu2_6_0 com2_6 vgdac vcdac vssa dacunit
-xs2_6   v2p v2n dump2 com2_6 sp_6 sn_6 sd_6 vssa daccell units=1
+xs2_0  v2p v2n dump2 ns2_0 sp_0 sn_0 sd_0 vgdac vcdac vssa daccell units=1
+xs2_1  v2p v2n dump2 ns2_1 sp_1 sn_1 sd_1 vgdac vcdac vssa daccell units=1
+xs2_2  v2p v2n dump2 ns2_2 sp_2 sn_2 sd_2 vgdac vcdac vssa daccell units=1
+xs2_3  v2p v2n dump2 ns2_3 sp_3 sn_3 sd_3 vgdac vcdac vssa daccell units=1
+xs2_4  v2p v2n dump2 ns2_4 sp_4 sn_4 sd_4 vgdac vcdac vssa daccell units=1
+xs2_5  v2p v2n dump2 ns2_5 sp_5 sn_5 sd_5 vgdac vcdac vssa daccell units=1
+xs2_6  v2p v2n dump2 ns2_6 sp_6 sn_6 sd_6 vgdac vcdac vssa daccell units=1
 xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
 xdb2   vdda vssa dump2 vcm2 ib_dmp2 pd dumpbuf
 

@@ -6,41 +6,41 @@
 .subckt ladder vssa t0 t1 t2 t3 t4 t5 t6
 
 * tap string, one unit a step
-xrt0  t1 t0  vssa rppd w=1u l=5.97u                $ Rv unit of vtoi, so a step is vref/28.5: 42.1 mV differential
-xrt1  t2 t1  vssa rppd w=1u l=5.97u                $ as xrt0
-xrt2  t3 t2  vssa rppd w=1u l=5.97u                $ as xrt0
-xrt3  t4 t3  vssa rppd w=1u l=5.97u                $ as xrt0
-xrt4  t5 t4  vssa rppd w=1u l=5.97u                $ as xrt0
-xrt5  t6 t5  vssa rppd w=1u l=5.97u                $ as xrt0
+xrt0  t1 t0  vssa rppd w=1u l=6.08u                $ Rv unit of vtoi, ilad Ru = 0.936 vref / 26.2: 42.9 mV differential
+xrt1  t2 t1  vssa rppd w=1u l=6.08u                $ as xrt0
+xrt2  t3 t2  vssa rppd w=1u l=6.08u                $ as xrt0
+xrt3  t4 t3  vssa rppd w=1u l=6.08u                $ as xrt0
+xrt4  t5 t4  vssa rppd w=1u l=6.08u                $ as xrt0
+xrt5  t6 t5  vssa rppd w=1u l=6.08u                $ as xrt0
 
-* bottom leg, 27 units in series so the centre tap sits at 30/28.5 vref
-xrb0  t0   b1   vssa rppd w=1u l=5.97u               $ same unit as the taps, so the common mode tracks vref
-xrb1  b1   b2   vssa rppd w=1u l=5.97u               $ as xrb0
-xrb2  b2   b3   vssa rppd w=1u l=5.97u               $ as xrb0
-xrb3  b3   b4   vssa rppd w=1u l=5.97u               $ as xrb0
-xrb4  b4   b5   vssa rppd w=1u l=5.97u               $ as xrb0
-xrb5  b5   b6   vssa rppd w=1u l=5.97u               $ as xrb0
-xrb6  b6   b7   vssa rppd w=1u l=5.97u               $ as xrb0
-xrb7  b7   b8   vssa rppd w=1u l=5.97u               $ as xrb0
-xrb8  b8   b9   vssa rppd w=1u l=5.97u               $ as xrb0
-xrb9  b9   b10  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb10 b10  b11  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb11 b11  b12  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb12 b12  b13  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb13 b13  b14  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb14 b14  b15  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb15 b15  b16  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb16 b16  b17  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb17 b17  b18  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb18 b18  b19  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb19 b19  b20  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb20 b20  b21  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb21 b21  b22  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb22 b22  b23  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb23 b23  b24  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb24 b24  b25  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb25 b25  b26  vssa rppd w=1u l=5.97u               $ as xrb0
-xrb26 b26  vssa vssa rppd w=1u l=5.97u               $ as xrb0
+* bottom leg, 27 units in series so the centre tap sits at 30 x 21.4 mV = 0.64 V
+xrb0  t0   b1   vssa rppd w=1u l=6.08u               $ same unit as the taps, so the common mode tracks vref
+xrb1  b1   b2   vssa rppd w=1u l=6.08u               $ as xrb0
+xrb2  b2   b3   vssa rppd w=1u l=6.08u               $ as xrb0
+xrb3  b3   b4   vssa rppd w=1u l=6.08u               $ as xrb0
+xrb4  b4   b5   vssa rppd w=1u l=6.08u               $ as xrb0
+xrb5  b5   b6   vssa rppd w=1u l=6.08u               $ as xrb0
+xrb6  b6   b7   vssa rppd w=1u l=6.08u               $ as xrb0
+xrb7  b7   b8   vssa rppd w=1u l=6.08u               $ as xrb0
+xrb8  b8   b9   vssa rppd w=1u l=6.08u               $ as xrb0
+xrb9  b9   b10  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb10 b10  b11  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb11 b11  b12  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb12 b12  b13  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb13 b13  b14  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb14 b14  b15  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb15 b15  b16  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb16 b16  b17  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb17 b17  b18  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb18 b18  b19  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb19 b19  b20  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb20 b20  b21  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb21 b21  b22  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb22 b22  b23  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb23 b23  b24  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb24 b24  b25  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb25 b25  b26  vssa rppd w=1u l=6.08u               $ as xrb0
+xrb26 b26  vssa vssa rppd w=1u l=6.08u               $ as xrb0
 
 * tap decoupling against comparator kickback
 xct0  t0   vssa cap_cmim w=14u l=14u                    $ 0.29 pF, kick of seven comparators under 1 mV

@@ -36,52 +36,63 @@ XMloado    vg      nd      vdda    vdda    sg13_lv_pmos w=4.6u l=1u ng=1
 XMpass     fb      vg      vdda    vdda    sg13_lv_pmos w=6.4u l=1u ng=1
 +        ad=2.176p      as=2.176p      pd=13.48u      ps=13.48u
 
-* Rv, 28.5 units of the Gm1 degeneration resistor in series. 27 units read
-* 2.7% FS low at half scale in the whole modulator at tt. The charge that
-* the switched DAC nodes carry from v1 to the dump node each cycle is the
-* likely part of it, not yet separated, so Rv sets the DAC step against Gm1
-* with that loss taken in.
-XRv1       fb      r1      vssa    rppd         w=1u l=5.97u b=0
-XRv2       r1      r2      vssa    rppd         w=1u l=5.97u b=0
-XRv3       r2      r3      vssa    rppd         w=1u l=5.97u b=0
-XRv4       r3      r4      vssa    rppd         w=1u l=5.97u b=0
-XRv5       r4      r5      vssa    rppd         w=1u l=5.97u b=0
-XRv6       r5      r6      vssa    rppd         w=1u l=5.97u b=0
-XRv7       r6      r7      vssa    rppd         w=1u l=5.97u b=0
-XRv8       r7      r8      vssa    rppd         w=1u l=5.97u b=0
-XRv9       r8      r9      vssa    rppd         w=1u l=5.97u b=0
-XRv10      r9      r10     vssa    rppd         w=1u l=5.97u b=0
-XRv11      r10     r11     vssa    rppd         w=1u l=5.97u b=0
-XRv12      r11     r12     vssa    rppd         w=1u l=5.97u b=0
-XRv13      r12     r13     vssa    rppd         w=1u l=5.97u b=0
-XRv14      r13     r14     vssa    rppd         w=1u l=5.97u b=0
-XRv15      r14     r15     vssa    rppd         w=1u l=5.97u b=0
-XRv16      r15     r16     vssa    rppd         w=1u l=5.97u b=0
-XRv17      r16     r17     vssa    rppd         w=1u l=5.97u b=0
-XRv18      r17     r18     vssa    rppd         w=1u l=5.97u b=0
-XRv19      r18     r19     vssa    rppd         w=1u l=5.97u b=0
-XRv20      r19     r20     vssa    rppd         w=1u l=5.97u b=0
-XRv21      r20     r21     vssa    rppd         w=1u l=5.97u b=0
-XRv22      r21     r22     vssa    rppd         w=1u l=5.97u b=0
-XRv23      r22     r23     vssa    rppd         w=1u l=5.97u b=0
-XRv24      r23     r24     vssa    rppd         w=1u l=5.97u b=0
-XRv25      r24     r25     vssa    rppd         w=1u l=5.97u b=0
-XRv26      r25     r26     vssa    rppd         w=1u l=5.97u b=0
-XRv27      r26     r27     vssa    rppd         w=1u l=5.97u b=0
-XRv28      r27     r28     vssa    rppd         w=1u l=5.97u b=0
-XRv29      r28     vssa    vssa    rppd         w=1u l=2.985u b=0
+* Rv sets the unit current vref/Rv against Gm1. The DAC1 step must be k1/b1 =
+* 1.9631 times Gm1's full-scale current 2 x 0.3 V / (2 Ru + 2/gm) over its 21
+* units, so Rv = 21 (2 Ru + 2/gm) / 1.9631 = 10.697 (2 Ru + 2/gm). tb_gm1 at
+* tt gives 2 Ru + 2/gm = 2 / 0.5005 mS = 3996 Ohm with Ru = 1632 Ohm, so
+* Rv = 42.74 kOhm = 26.19 Ru: 26 units in series and 5 in parallel (26.2 Ru).
+* Every unit is Gm1's degeneration unit, l = 6.08 um.
+XRv1       fb      r1      vssa    rppd         w=1u l=6.08u b=0
+XRv2       r1      r2      vssa    rppd         w=1u l=6.08u b=0
+XRv3       r2      r3      vssa    rppd         w=1u l=6.08u b=0
+XRv4       r3      r4      vssa    rppd         w=1u l=6.08u b=0
+XRv5       r4      r5      vssa    rppd         w=1u l=6.08u b=0
+XRv6       r5      r6      vssa    rppd         w=1u l=6.08u b=0
+XRv7       r6      r7      vssa    rppd         w=1u l=6.08u b=0
+XRv8       r7      r8      vssa    rppd         w=1u l=6.08u b=0
+XRv9       r8      r9      vssa    rppd         w=1u l=6.08u b=0
+XRv10      r9      r10     vssa    rppd         w=1u l=6.08u b=0
+XRv11      r10     r11     vssa    rppd         w=1u l=6.08u b=0
+XRv12      r11     r12     vssa    rppd         w=1u l=6.08u b=0
+XRv13      r12     r13     vssa    rppd         w=1u l=6.08u b=0
+XRv14      r13     r14     vssa    rppd         w=1u l=6.08u b=0
+XRv15      r14     r15     vssa    rppd         w=1u l=6.08u b=0
+XRv16      r15     r16     vssa    rppd         w=1u l=6.08u b=0
+XRv17      r16     r17     vssa    rppd         w=1u l=6.08u b=0
+XRv18      r17     r18     vssa    rppd         w=1u l=6.08u b=0
+XRv19      r18     r19     vssa    rppd         w=1u l=6.08u b=0
+XRv20      r19     r20     vssa    rppd         w=1u l=6.08u b=0
+XRv21      r20     r21     vssa    rppd         w=1u l=6.08u b=0
+XRv22      r21     r22     vssa    rppd         w=1u l=6.08u b=0
+XRv23      r22     r23     vssa    rppd         w=1u l=6.08u b=0
+XRv24      r23     r24     vssa    rppd         w=1u l=6.08u b=0
+XRv25      r24     r25     vssa    rppd         w=1u l=6.08u b=0
+XRv26      r25     r26     vssa    rppd         w=1u l=6.08u b=0
+XRvp1      r26     vssa    vssa    rppd         w=1u l=6.08u b=0
+XRvp2      r26     vssa    vssa    rppd         w=1u l=6.08u b=0
+XRvp3      r26     vssa    vssa    rppd         w=1u l=6.08u b=0
+XRvp4      r26     vssa    vssa    rppd         w=1u l=6.08u b=0
+XRvp5      r26     vssa    vssa    rppd         w=1u l=6.08u b=0
 
-* Miller compensation, 1 pF with a 10 kOhm nulling resistor
-XRzero     vg      nr      vssa    rppd         w=1u l=40u b=0
+* Miller compensation, 1 pF with a 15.6 kOhm nulling resistor. The feed of
+* sixteen reference units puts about 1 pF on vg, so the output pole falls
+* near the unity-gain frequency. Rz = (1 + (Cvg + Cfb)/Cc + Cvg Cfb/Cc^2)/gm
+* of the pass device puts the zero on that pole at 22 kOhm at ff_cold (Cvg
+* 1.05 pF, Cfb 0.52 pF, gm 138 uS), but the loop then rang through start-up
+* at the slow corners, so the zero sits 1.4 times above the pole.
+XRzero     vg      nr      vssa    rppd         w=1u l=60u b=0
 XCcomp     nz      fb      cap_cmim     w=25.8u l=25.8u
 
 * The gate switch opens the Miller branch in power-down and nz is held at
 * vssa, so the capacitor starts near its final charge and the amplifier does
-* not slew 1.2 V when pd falls.
-XMccn      nr      pdb     nz      vssa    sg13_lv_nmos w=2u l=0.13u ng=1
-+        ad=0.68p       as=0.68p       pd=4.68u       ps=4.68u
-XMccp      nr      pd      nz      vdda    sg13_lv_pmos w=2u l=0.13u ng=1
-+        ad=0.68p       as=0.68p       pd=4.68u       ps=4.68u
+* not slew 1.2 V when pd falls. It passes vg near 0.46 V, where at 1.08 V
+* and ss_cold both devices are close to off. At 2 um it read 0.48 Rz at
+* ss_cold and let the Miller branch open as vg rose during start-up, so the
+* devices are 8 um wide (0.09 Rz at ss_cold, 0.03 Rz at ff_cold).
+XMccn      nr      pdb     nz      vssa    sg13_lv_nmos w=8u l=0.13u ng=2
++        ad=1.36p       as=1.36p       pd=8u          ps=8u
+XMccp      nr      pd      nz      vdda    sg13_lv_pmos w=8u l=0.13u ng=2
++        ad=1.36p       as=1.36p       pd=8u          ps=8u
 XMpdnz     nz      pd      vssa    vssa    sg13_lv_nmos w=0.5u l=0.13u ng=1
 +        ad=0.17p       as=0.17p       pd=1.68u       ps=1.68u
 
@@ -89,84 +100,102 @@ XMpdnz     nz      pd      vssa    vssa    sg13_lv_nmos w=0.5u l=0.13u ng=1
 * DAC gate lines
 * ----------------------------------------------------------------------------
 
-* feed of the reference diode, eight units, so the line settles with 30 ns
-XMfdac     vgdac   vg      vdda    vdda    sg13_lv_pmos w=51.2u l=1u ng=8
-+        ad=8.704p      as=8.704p      pd=51.2u       ps=51.2u
+* Feed of the reference diode, sixteen units. The gate line carries about
+* 35 pF (array, reference, replicas and keep-alive sinks), so the diode's
+* 1.3 mS settles it with about 28 ns; eight units left 50 ns.
+XMfdac     vgdac   vg      vdda    vdda    sg13_lv_pmos w=102.4u l=1u ng=16
++        ad=17.41p      as=17.41p      pd=102.4u      ps=102.4u
 
-* reference diode, eight dacunit copies
-XMrsrc     nrs     vgdac   vssa    vssa    sg13_lv_nmos w=54.4u l=8.8u ng=8
-+        ad=9.248p      as=9.248p      pd=54.4u       ps=54.4u
-XMrcas     vgdac   vcdac   nrs     vssa    sg13_lv_nmos w=54.4u l=0.75u ng=8
-+        ad=9.248p      as=9.248p      pd=54.4u       ps=54.4u
+* Reference diode, sixteen array units under a steering switch held on and a
+* cascode at the cells' density (13.6 um per 1.25 units), so its drain sits
+* where the array's drains sit.
+XMrsrc     nrs     vgdac   vssa    vssa    sg13_lv_nmos w=128u l=10.4u ng=16
++        ad=21.76p      as=21.76p      pd=128u        ps=128u
+XMrsw      nrw     vdda    nrs     vssa    sg13_lv_nmos w=32u l=0.13u ng=4
++        ad=5.44p       as=5.44p       pd=32u         ps=32u
+XMrcas     vgdac   vcdac   nrw     vssa    sg13_lv_nmos w=176.8u l=0.75u ng=26
++        ad=30.06p      as=30.06p      pd=176.8u      ps=176.8u
 
-* cascode line, 28 uA, 0.30 V on Rc under a cascode replica
-XMfcas     vcdac   vg      vdda    vdda    sg13_lv_pmos w=12.8u l=1u ng=2
-+        ad=2.176p      as=2.176p      pd=12.8u       ps=12.8u
-XMccas     vcdac   vcdac   nrc     vssa    sg13_lv_nmos w=13.6u l=0.75u ng=2
-+        ad=2.312p      as=2.312p      pd=13.6u       ps=13.6u
-XRc        nrc     vssa    vssa    rppd         w=1u l=41.5u b=0
+* Cascode line, 56 uA, 0.366 V on Rc under a cascode replica, so the unit
+* drains sit near 0.35 V behind the steering switch. At 0.30 V the unit was
+* still in the knee of its output curve (11 uS at ss_hot against 4.6 uS at
+* 0.35 V, operating point of one unit at 14 uA). The line carries the 21
+* cell cascodes (about 8 pF), and 56 uA halves its 15 kOhm of the first cut.
+XMfcas     vcdac   vg      vdda    vdda    sg13_lv_pmos w=25.6u l=1u ng=4
++        ad=4.352p      as=4.352p      pd=25.6u       ps=25.6u
+XMccas     vcdac   vcdac   nrc     vssa    sg13_lv_nmos w=40.8u l=0.75u ng=6
++        ad=6.936p      as=6.936p      pd=40.8u       ps=40.8u
+XRc        nrc     vssa    vssa    rppd         w=1u l=25.3u b=0
 
 * ----------------------------------------------------------------------------
 * Compensation gate lines and ladder current
 * ----------------------------------------------------------------------------
 
-* DAC1 source line, four replica units into four copies of one dacpcomp side
-* at 4/14 width, with a pulse switch held on. The replicas have a quarter of
+* DAC1 source line, four replica units into a copy of one dacpcomp side at
+* 0.381 of its width (56 uA against 147 uA): source, pulse switch held on and
+* cascode, in the cell's order. The copy has no keep-alive source, so its
+* cascode is 37 um wide for the density of the cell's output cascode, which
+* carries 1.5 Iside on 147 um at L 0.35 um. The replicas have a quarter of
 * the unit's area, so the line charges its 5 pF of compensation gates in the
-* start-up time without loading vgdac much. At the unit's W/L they carried 16%
-* less than the unit (narrow-width effect of the 3.4 um fingers, startup bench
-* at tt), so they are 19% wider.
-XMqsrc     nqs     vgdac   vssa    vssa    sg13_lv_nmos w=16.24u l=4.4u ng=4
-+        ad=2.761p      as=2.761p      pd=16.24u      ps=16.24u
-XMqcas     vgpc    vcdac   nqs     vssa    sg13_lv_nmos w=27.2u l=0.75u ng=8
-+        ad=4.624p      as=4.624p      pd=27.2u      ps=27.2u
+* start-up time without loading vgdac much. At the unit's W/L (4 um by 5.2 um)
+* a finger carried 17% less than the unit (narrow-width effect, operating
+* point at tt with 0.3 V on both), so the fingers are 4.7 um wide.
+XMqsrc     nqs     vgdac   vssa    vssa    sg13_lv_nmos w=18.8u l=5.2u ng=4
++        ad=3.196p      as=3.196p      pd=18.8u      ps=18.8u
+XMqcas     vgpc    vcdac   nqs     vssa    sg13_lv_nmos w=40.8u l=0.75u ng=6
++        ad=6.936p      as=6.936p      pd=40.8u      ps=40.8u
 XMpcs      xr      vgpc    vdda    vdda    sg13_lv_pmos w=112u l=1u ng=16
 +        ad=19.04p      as=19.04p      pd=112u      ps=112u
-XMpcw      vgpc    vssa    xrw     vdda    sg13_lv_pmos w=13.6u l=0.13u ng=4
+XMpcw      xrw     vssa    xr      vdda    sg13_lv_pmos w=13.6u l=0.13u ng=4
 +        ad=2.312p      as=2.312p      pd=13.6u      ps=13.6u
-XMpcc      xrw     vcpc    xr      vdda    sg13_lv_pmos w=160u l=1u ng=16
-+        ad=27.2p      as=27.2p      pd=160u      ps=160u
+XMpcc      vgpc    vcpc    xrw     vdda    sg13_lv_pmos w=37u l=0.35u ng=5
++        ad=6.29p       as=6.29p       pd=37u       ps=37u
 
 * DAC1 cascode line, four quarter-area replica units through Rb into a diode
 * at the cascode density, so the sources keep a drop near 0.17 V at every
-* corner and the line settles with the source line
-XMbsrc     nbs     vgdac   vssa    vssa    sg13_lv_nmos w=16.24u l=4.4u ng=4
-+        ad=2.761p      as=2.761p      pd=16.24u      ps=16.24u
-XMbcas     vcpc    vcdac   nbs     vssa    sg13_lv_nmos w=27.2u l=0.75u ng=8
-+        ad=4.624p      as=4.624p      pd=27.2u      ps=27.2u
+* corner and the line settles with the source line. The output cascode
+* carries 1.5 Iside (keep-alive included) on 49 um / 0.35 um per unit, so the
+* diode is W/L = 56 uA / (220.5 uA / 420) = 107 at L 0.35 um.
+XMbsrc     nbs     vgdac   vssa    vssa    sg13_lv_nmos w=18.8u l=5.2u ng=4
++        ad=3.196p      as=3.196p      pd=18.8u      ps=18.8u
+XMbcas     vcpc    vcdac   nbs     vssa    sg13_lv_nmos w=40.8u l=0.75u ng=6
++        ad=6.936p      as=6.936p      pd=40.8u      ps=40.8u
 XRb        vdda    nb      vssa    rppd         w=1u l=15.6u b=0
-XMpcb      vcpc    vcpc    nb      vdda    sg13_lv_pmos w=160u l=1u ng=16
-+        ad=27.2p      as=27.2p      pd=160u      ps=160u
+XMpcb      vcpc    vcpc    nb      vdda    sg13_lv_pmos w=37u l=0.35u ng=5
++        ad=6.29p       as=6.29p       pd=37u       ps=37u
 
-* The switched cascode drains kick the line every clock edge, and the line
-* is about 30 kOhm, so it is held to vdda by 2 pF.
+* The cascode sources swing by tens of millivolts each clock edge and kick
+* the line through their gates, and the line is about 30 kOhm, so it is held
+* to vdda by 2 pF.
 XCdc       vcpc    vdda    cap_cmim     w=36u l=36u
 
 * DAC2 lines, for dacpcomp units=4 at 49 uA a side, so its sources run in weak
 * inversion with 0.09 V across them, because v2 at 0.90 V leaves the
 * compensation 0.18 V at 1.08 V
-XMq2src    nq2     vgdac   vssa    vssa    sg13_lv_nmos w=16.24u l=4.4u ng=4
-+        ad=2.761p      as=2.761p      pd=16.24u      ps=16.24u
-XMq2cas    vgpc2   vcdac   nq2     vssa    sg13_lv_nmos w=27.2u l=0.75u ng=8
-+        ad=4.624p      as=4.624p      pd=27.2u      ps=27.2u
+XMq2src    nq2     vgdac   vssa    vssa    sg13_lv_nmos w=18.8u l=5.2u ng=4
++        ad=3.196p      as=3.196p      pd=18.8u      ps=18.8u
+XMq2cas    vgpc2   vcdac   nq2     vssa    sg13_lv_nmos w=40.8u l=0.75u ng=6
++        ad=6.936p      as=6.936p      pd=40.8u      ps=40.8u
 XMpcs2     xr2     vgpc2   vdda    vdda    sg13_lv_pmos w=448u l=1u ng=64
 +        ad=76.16p      as=76.16p      pd=448u      ps=448u
-XMpcw2     vgpc2   vssa    xrw2    vdda    sg13_lv_pmos w=54.4u l=0.13u ng=8
+XMpcw2     xrw2    vssa    xr2     vdda    sg13_lv_pmos w=54.4u l=0.13u ng=8
 +        ad=9.248p      as=9.248p      pd=54.4u      ps=54.4u
-XMpcc2     xrw2    vcpc2   xr2     vdda    sg13_lv_pmos w=640u l=1u ng=64
-+        ad=108.8p      as=108.8p      pd=640u      ps=640u
-XMb2src    nb2s    vgdac   vssa    vssa    sg13_lv_nmos w=8.12u l=4.4u ng=2
-+        ad=1.38p      as=1.38p      pd=8.12u      ps=8.12u
-XMb2cas    vcpc2   vcdac   nb2s    vssa    sg13_lv_nmos w=13.6u l=0.75u ng=4
-+        ad=2.312p      as=2.312p      pd=13.6u      ps=13.6u
+XMpcc2     vgpc2   vcpc2   xrw2    vdda    sg13_lv_pmos w=149u l=0.35u ng=16
++        ad=25.33p      as=25.33p      pd=149u      ps=149u
+XMb2src    nb2s    vgdac   vssa    vssa    sg13_lv_nmos w=9.4u l=5.2u ng=2
++        ad=1.598p      as=1.598p      pd=9.4u       ps=9.4u
+XMb2cas    vcpc2   vcdac   nb2s    vssa    sg13_lv_nmos w=20.4u l=0.75u ng=3
++        ad=3.468p      as=3.468p      pd=20.4u      ps=20.4u
 XRb2       vdda    nb2     vssa    rppd         w=1u l=18u b=0
-XMpcb2     vcpc2   vcpc2   nb2     vdda    sg13_lv_pmos w=320u l=1u ng=32
-+        ad=54.4p      as=54.4p      pd=320u      ps=320u
+XMpcb2     vcpc2   vcpc2   nb2     vdda    sg13_lv_pmos w=75u l=0.35u ng=8
++        ad=12.75p      as=12.75p      pd=75u       ps=75u
 XCdc2      vcpc2   vdda    cap_cmim     w=36u l=36u
 
-* ladder current, one unit
-XMflad     ilad    vg      vdda    vdda    sg13_lv_pmos w=6.4u l=1u ng=1
-+        ad=2.176p      as=2.176p      pd=13.48u      ps=13.48u
+* Ladder current, 0.936 of a unit. The quantizer's differential step of 2/7
+* of 0.15 V needs ilad Ru = 21.43 mV = vref Ru / (28 Ru), and Rv is 26.2 Ru,
+* so ilad = 26.2 / 28 = 0.936 of vref/Rv, 6.0 um of the 6.4 um unit.
+XMflad     ilad    vg      vdda    vdda    sg13_lv_pmos w=6u l=1u ng=1
++        ad=2.04p       as=2.04p       pd=12.68u      ps=12.68u
 
 * ----------------------------------------------------------------------------
 * Start-up booster
@@ -174,8 +203,8 @@ XMflad     ilad    vg      vdda    vdda    sg13_lv_pmos w=6.4u l=1u ng=1
 
 * replica comparison, on below 60% of the replica current, a narrow replica
 * reads 2.3 uA where a quarter unit would carry 3.5 uA
-XMcmpn     ncmp    vgdac   vssa    vssa    sg13_lv_nmos w=1.7u l=8.8u ng=1
-+        ad=0.578p      as=0.578p      pd=4.08u       ps=4.08u
+XMcmpn     ncmp    vgdac   vssa    vssa    sg13_lv_nmos w=2u l=10.4u ng=1
++        ad=0.68p       as=0.68p       pd=4.68u       ps=4.68u
 XMcmpp     ncmp    vg      vdda    vdda    sg13_lv_pmos w=0.64u l=1u ng=1
 +        ad=0.218p      as=0.218p      pd=1.96u       ps=1.96u
 
@@ -192,6 +221,11 @@ XMnan2     nna     pdb     vssa    vssa    sg13_lv_nmos w=1u l=0.13u ng=1
 * booster, about 0.5 mA onto the gate line
 XMboost    vgdac   nbg     vdda    vdda    sg13_lv_pmos w=3u l=0.5u ng=1
 +        ad=1.02p       as=1.02p       pd=6.68u       ps=6.68u
+
+* The cascode line is boosted with the gate line. An overshoot puts the
+* reference cascode in triode, so this booster is a third of the gate line's.
+XMboostc   vcdac   nbg     vdda    vdda    sg13_lv_pmos w=1u l=0.5u ng=1
++        ad=0.34p       as=0.34p       pd=2.68u       ps=2.68u
 
 * ----------------------------------------------------------------------------
 * Power-down clamps

@@ -4,22 +4,32 @@
 
 module dwa (
     input  logic       clk,
+    input  logic       clk_flash,
     input  logic       pd,
     input  logic [6:0] therm,
     output logic [6:0] sel,
     output logic [2:0] dout
 );
 
+    logic [6:0] flash;
     logic [2:0] ptr;
     logic [2:0] count;
     logic [6:0] run;
     logic [3:0] sum;
 
+    // flash word, taken once the slowest comparator has decided
+    always_ff @(posedge clk_flash or posedge pd) begin
+        if (pd)
+            flash <= 7'd0;
+        else
+            flash <= therm;
+    end
+
     // ones in the flash word, bubbles included
     always_comb begin
         count = 3'd0;
         for (int i = 0; i < 7; i++)
-            count = count + {2'b00, therm[i]};
+            count = count + {2'b00, flash[i]};
     end
 
     // count cells from the pointer, modulo 7

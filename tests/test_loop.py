@@ -124,3 +124,25 @@ def test_bad_input_raises():
         loop.simulate(np.zeros(10), cycles=7)
     with pytest.raises(ValueError):
         loop.simulate(0.5, cycles=10, steps=15)
+
+
+def test_second_integrator_leak():
+    # the first cut's switched compensation drains lost 0.28 of v2 per cycle
+    ideal = loop.sqnr(-2.0)
+    assert loop.sqnr(-2.0, leak2=0.28) < ideal - 5.0
+    assert loop.sqnr(-2.0, leak2=0.03) > ideal - 1.0
+
+
+def test_both_leaks_at_their_limits():
+    ideal = loop.sqnr(-2.0)
+    assert loop.sqnr(-2.0, leak=0.009, leak2=0.03) > ideal - 1.0
+    assert loop.sqnr(-2.0, leak=0.024, leak2=0.28) < ideal - 8.0
+
+
+def test_leak_arguments_are_checked():
+    with pytest.raises(ValueError):
+        loop.simulate(0.5, cycles=10, leak=0.01, gain=100)
+    with pytest.raises(ValueError):
+        loop.simulate(0.5, cycles=10, leak2=-0.01)
+    with pytest.raises(ValueError):
+        loop.simulate(0.5, cycles=10, loop=ctdt.Loop(), leak2=0.03)

@@ -95,3 +95,24 @@ def test_signal_bin_outside_band_raises():
         sndr.sndr(data, 1, 1)
     with pytest.raises(ValueError):
         sndr.sndr(data, POINTS // 32 + 5, 16)
+
+
+def test_floor_around_a_harmonic_reads_white_noise():
+    # white noise of a known rms: each bin holds 2/N of its power relative to
+    # the tone's bins, so three bins sit 10 log10(3 / (N/2)) under the SNR
+    amplitude, noise = 0.8, 1e-3
+    expected = -known_snr(amplitude, noise, 1) + 10 * np.log10(3 / (POINTS / 2))
+    floors = [sndr.sndr(record(amplitude, noise, seed=seed), SIGNAL_BIN, 1).floors_dbc[3]
+              for seed in range(24)]
+    mean_db = 10 * np.log10(np.mean(10 ** (np.array(floors) / 10)))
+    assert abs(mean_db - expected) < 0.5
+    doubled = [sndr.sndr(record(amplitude, noise * np.sqrt(2), seed=seed), SIGNAL_BIN, 1).floors_dbc[3]
+               for seed in range(24)]
+    assert abs(10 * np.log10(np.mean(10 ** (np.array(doubled) / 10))) - (expected + 3.01)) < 0.5
+
+
+def test_harmonic_told_from_its_floor():
+    clear = sndr.sndr(record(0.8, 1e-4, hd3=10 ** (-60 / 20)), SIGNAL_BIN, 1)
+    assert clear.harmonics_dbc[3] - clear.floors_dbc[3] > 20.0
+    buried = sndr.sndr(record(0.8, 1e-4), SIGNAL_BIN, 1)
+    assert abs(buried.harmonics_dbc[3] - buried.floors_dbc[3]) < 8.0

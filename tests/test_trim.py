@@ -57,11 +57,26 @@ def test_error_pct():
 # ----------------------------------------------------------------------------
 def test_deck_sets_code_bits():
     text = trim.deck("int1", "header.spice", "cells.spice")
-    assert "xcp0  op0 0 0 0 captrim" in text
-    assert "xcp1  op1 0 vddd 0 captrim" in text
-    assert "xcp2  op2 0 0 vddd captrim" in text
-    assert "xcp3  op3 0 vddd vddd captrim" in text
-    assert "cnom=9.9e-12" in text
+    assert "vref0 pd 0 0 0 0 op0 on0" in text
+    assert "vref1 pd vddd 0 vddd 0 op1 on1" in text
+    assert "vref2 pd 0 vddd 0 vddd op2 on2" in text
+    assert "vref3 pd vddd vddd vddd vddd op3 on3" in text
+    assert text.count("hodrin_core") == len(trim.CODES)
+
+
+def test_deck_loads_both_integrators():
+    text = trim.deck("int2", "header.spice", "cells.spice")
+    assert f'.include "{trim.FIXTURE}"' in text
+    assert text.count("flash_idle") == len(trim.CODES)
+    assert "xrw0  wp0 wn0 0 rppd" in text
+
+
+def test_deck_takes_each_stage_alone():
+    # a swapped pair of nodes would report Gm2's figure for the first integrator
+    first = trim.deck("int1", "header.spice", "cells.spice")
+    second = trim.deck("int2", "header.spice", "cells.spice")
+    assert "let ugf2 = 1e+06 / imag((v(ip2) - v(in2)) / (v(op2) - v(on2)))" in first
+    assert "let ugf2 = 1e+06 / imag((v(op2) - v(on2)) / (v(wp2) - v(wn2)))" in second
 
 
 def test_parse_reads_all_codes():

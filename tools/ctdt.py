@@ -7,7 +7,7 @@
 Time is in cycles, v2 in quantizer full scales and v1 in its own scale:
 
     dv1/dt = b1 u - g v2 - k1 y(t) - leak v1
-    dv2/dt = c v1 - k2 y(t)
+    dv2/dt = c v1 - k2 y(t) - leak2 v2
 
 Only the products c g, c k1, c b1 and k2 matter, so the routines take and
 return those.
@@ -80,6 +80,7 @@ class Loop:
     cb1: float = None
     leak: float = 0.0
     c: float = C_NOMINAL
+    leak2: float = 0.0
 
     def __post_init__(self):
         if self.cb1 is None:
@@ -98,7 +99,7 @@ class Loop:
         return self.cb1 / self.c
 
     def system(self):
-        return np.array([[-self.leak, -self.g], [self.c, 0.0]])
+        return np.array([[-self.leak, -self.g], [self.c, -self.leak2]])
 
     def dac_column(self):
         return np.array([-self.k1, -self.k2])

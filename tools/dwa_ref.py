@@ -4,8 +4,10 @@
 # ============================================================================
 """Cycle model of rtl/dwa.sv: modulo-7 pointer, cell selection and code.
 
-Within a cycle sel follows therm and the pointer combinationally. On the
-falling edge the pointer moves on by n and dout takes n. pd holds both at 0.
+The flash word is registered in the high half, and sel follows it and the
+pointer combinationally. On the falling edge the pointer moves on by n and
+dout takes n. pd clears the flash register and holds the pointer and dout
+at 0.
 """
 
 import sys
@@ -64,7 +66,7 @@ class Dwa:
 
     def step(self, therm, pd=False):
         """One clock cycle for a flash word, with pd held through it."""
-        count = ones(therm)
+        count = 0 if pd else ones(therm)
         if pd:
             self.reset()
         sel = selection(self.pointer, count)

@@ -73,21 +73,28 @@ class Result:
 
 def simulate(u, cycles=None, steps=16, loop=None, quantizer_gain=1.0,
              gain=None, tau=ctdt.TAU1, mismatch1=None, mismatch2=None,
-             offsets=None, rotate=True):
+             offsets=None, rotate=True, leak=None, leak2=0.0):
     """Run the loop for an input held per cycle (or per sub-step).
 
     u is a scalar, or an array of one value per cycle or per sub-step.
     mismatch1 and mismatch2 are the relative errors of the seven DAC1 and
     DAC2 cells, which then follow the DWA rotation (or the plain thermometer
     order with rotate off). offsets shift the seven thresholds in quantizer
-    full scales.
+    full scales. leak and leak2 are the losses of v1 and v2 per cycle,
+    conductance times T over C, as the int_leak bench prints them; leak
+    and gain are two forms of the same v1 loss, so only one may be given.
     """
     if steps < 2 or steps % 2:
         raise ValueError("steps per cycle must be even so the pulse starts on a step")
+    if leak is not None and gain is not None:
+        raise ValueError("give the v1 loss as leak or as gain, not both")
     if loop is None:
-        loop = ctdt.Loop(leak=ctdt.leak_rate(gain, tau))
-    elif gain is not None:
-        raise ValueError("give the leak in the loop or as gain, not both")
+        first = leak if leak is not None else ctdt.leak_rate(gain, tau)
+        if first < 0 or leak2 < 0:
+            raise ValueError("a leak per cycle can't be negative")
+        loop = ctdt.Loop(leak=first, leak2=leak2)
+    elif gain is not None or leak is not None or leak2:
+        raise ValueError("give the leaks in the loop or as arguments, not both")
 
     # input per sub-step
     u = np.asarray(u, dtype=float)

@@ -31,6 +31,9 @@ VREF = 0.60
 VCM_IN = 0.90
 FULL_SCALE = 0.30
 FIRST, LAST = loop.WINDOW_FIRST, loop.WINDOW_LAST
+DECISION_OVERDRIVE = 1e-3
+DECISION_CYCLES = 10
+DECISION_FIRST = 4
 
 SAVED = ["clk", "dout0", "dout1", "dout2", "xtop.ck",
          "xtop.v1p", "xtop.v1n", "xtop.v2p", "xtop.v2n", "xtop.t0", "xtop.t6",
@@ -50,7 +53,7 @@ def trim_codes(folder, given):
     return trim.search("int1", folder)["code"], trim.search("int2", folder)["code"]
 
 
-def deck(header, netlist, top, vdd, vddd, trims, level, stop, step="100p", options="", probes=()):
+def deck(header, netlist, top, vdd, vddd, trims, level, stop, step="100p", options="", probes=(), sine=None):
     bits = {f"trim1_{b}": (trims[0] >> b) & 1 for b in range(2)} | {f"trim2_{b}": (trims[1] >> b) & 1 for b in range(2)}
     trim_sources = "\n".join(f"vt_{name} {name}_s 0 pwl(0 0 {RAMP} {bit * vddd})\nrt_{name} {name}_s {name} 1k"
                              for name, bit in bits.items())
@@ -59,8 +62,16 @@ def deck(header, netlist, top, vdd, vddd, trims, level, stop, step="100p", optio
     digital_in = " ".join(f"d_therm{k}" for k in reversed(range(7)))
     digital_out = " ".join(f"d_sel{k}" for k in reversed(range(7)))
     saved = " ".join(f"v({name})" for name in [*SAVED, *probes])
-    half = level * FULL_SCALE / 2
-    return f"""* modulator transient, half-scale DC from power-up
+    if sine is None:
+        half = level * FULL_SCALE / 2
+        inputs = (f"* DC input of {level:g} FS through the driver's impedance\n"
+                  f"vinp  inp_s 0 {VCM_IN + half}\nvinn  inn_s 0 {VCM_IN - half}")
+    else:
+        amplitude, frequency = sine
+        half = amplitude * FULL_SCALE / 2
+        inputs = (f"* sine of {amplitude:g} FS peak at {frequency:g} Hz through the driver's impedance\n"
+                  f"vinp  inp_s 0 sin({VCM_IN} {half} {frequency})\nvinn  inn_s 0 sin({VCM_IN} {-half} {frequency})")
+    return f"""* modulator transient from power-up
 .include "{header}"
 .include "{netlist}"
 {top}
@@ -78,9 +89,7 @@ vclk  clk_s 0 pulse(0 {vddd} {PERIOD - 25e-12} 50p 50p {PERIOD / 2 - 50e-12} {PE
 rclk  clk_s clk 50
 vpd   pd 0 0
 
-* half-scale DC input through the driver's impedance
-vinp  inp_s 0 {VCM_IN + half}
-vinn  inn_s 0 {VCM_IN - half}
+{inputs}
 rinp  inp_s inp 50
 rinn  inn_s inn 50
 
@@ -90,22 +99,15 @@ rinn  inn_s inn 50
 * the modulator
 xtop  vdda 0 vddd 0 inp inn vref clk pd trim1_0 trim1_1 trim2_0 trim2_1
 +     {therm}
-+     {sel} ckl hodrin
++     {sel} ckl ckf hodrin
 
 * DWA logic: adc_bridge 0.2 ns + d_cosim 0.7 ns + half of the 0.2 ns dac_bridge edge = 1.0 ns.
-* d_cosim posts only the last of several output updates made inside one analog
-* timestep, so flash bits that arrive a few ps apart lose their sel updates.
-* The flash word therefore enters the logic at one instant, sampled 1.1 ns after
-* the logic clock's rising edge reaches the bench's bridges.
-abridge_in [pd ckl] [d_pd d_ckl] logic_in
-abridge_th [{" ".join(f"therm{k}" for k in reversed(range(7)))}] [{" ".join(f"d_raw{k}" for k in reversed(range(7)))}] logic_in
-astrobe    d_ckl d_strobe strobe
-{chr(10).join(f"asample{k}   d_raw{k} d_strobe NULL NULL d_therm{k} NULL sample" for k in reversed(range(7)))}
-adwa       [d_pd d_ckl {digital_in}] [d_dout2 d_dout1 d_dout0 {digital_out}] dwa_logic
+* The logic registers the flash word on ckf, the delayed clock from clkbuf.
+abridge_in [pd ckl ckf] [d_pd d_ckl d_ckf] logic_in
+abridge_th [{" ".join(f"therm{k}" for k in reversed(range(7)))}] [{digital_in}] logic_in
+adwa       [d_pd d_ckl d_ckf {digital_in}] [d_dout2 d_dout1 d_dout0 {digital_out}] dwa_logic
 abridge_out [d_dout2 d_dout1 d_dout0 {digital_out}] [dout2 dout1 dout0 {" ".join(f"sel_l{k}" for k in reversed(range(7)))}] logic_out
 .model logic_in  adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=0.2n fall_delay=0.2n)
-.model strobe    d_buffer(rise_delay=1.1n fall_delay=1.1n)
-.model sample    d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model dwa_logic d_cosim(simulation="{ROOT}/build/cosim/dwa_cosim.so" delay=0.7n)
 .model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} input_load=1f t_rise=0.2n t_fall=0.2n)
 {chr(10).join(f"rsel{k} sel_l{k} sel{k} 1k" for k in range(7))}
@@ -123,12 +125,98 @@ write modulator.raw {saved} i(vdda) i(vddd)
 """
 
 
-def figures(plot, vdd, vddd, level):
+def decision_deck(header, netlist, vdd, vddd, cycles=DECISION_CYCLES):
+    """The flash on the real ladder and clock, with v2 held 1 mV from the centre threshold.
+
+    v2 is one pair of nodes with C2 on each side under all seven comparators,
+    as in the modulator. The overdrive changes sign every two cycles, so the
+    centre comparator flips on every second edge, its slowest case. The centre
+    threshold is zero by symmetry, so 1 mV is the overdrive it sees.
+    """
+    half = DECISION_OVERDRIVE / 2
+    comparators = "\n".join(f"xcmp{k} vddd 0 ckc v2p v2n t{k} t{6 - k} q{k} qb{k} comparator\ncq{k}  q{k} 0 2f"
+                            for k in range(7))
+    saved = "v(clk) v(ckf) v(q3)"
+    return f"""* flash decision at 1 mV overdrive against the flash clock
+.include "{header}"
+.include "{netlist}"
+
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vddd}
+vpd   pd   0 0
+vref  vref_s 0 {VREF}
+rref  vref_s vref 1k
+vclk  clk_s 0 pulse(0 {vddd} {PERIOD - 25e-12} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+rclk  clk_s clk 50
+
+* bias, V-to-I, ladder and clock as in the modulator
+xbias vdda 0 pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
+xvtoi vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xlad  0 t0 t1 t2 t3 t4 t5 t6 ladder
+xclk  vddd 0 clk pd ckc ck ckb ckl ckf clkbuf
+cckl  ckl 0 2f
+cckf  ckf 0 2f
+
+* v2 follows the centre tap through a 1 us filter, so the kickback on the tap
+* does not reach it as well; the sign changes in the low half of every
+* second cycle
+rft3  t3 ft3 100k
+cft3  ft3 0 10p
+vsign sign 0 pulse(-1 1 {1.75 * PERIOD} 50p 50p {2 * PERIOD - 50e-12} {4 * PERIOD})
+bv2p  v2ps 0 v = v(ft3) + {half} * v(sign)
+bv2n  v2ns 0 v = v(ft3) - {half} * v(sign)
+rv2p  v2ps v2p 1k
+rv2n  v2ns v2n 1k
+xc2p  v2p 0 cap_cmim w=27.9u l=27.9u
+xc2n  v2n 0 cap_cmim w=27.9u l=27.9u
+
+{comparators}
+
+.option reltol=1e-4 abstol=1e-10 chgtol=1e-15
+.control
+set num_threads=1
+set filetype=binary
+save {saved}
+tran 5p {cycles * PERIOD + PERIOD / 2}
+write decision.raw {saved}
+.endc
+.end
+"""
+
+
+def decision_figures(plot, vddd, first=DECISION_FIRST):
+    """Latest decision of the centre comparator and the flash clock edge, both after clk, in ns."""
     t = plot.scale
-    edges = np.arange(1, LAST + 1) * PERIOD
+    edges = waves.crossings(t, plot["v(clk)"], vddd / 2, +1)[first - 1:-1]
+    q = plot["v(q3)"]
+    moves = np.sort(np.concatenate([waves.crossings(t, q, vddd / 2, +1), waves.crossings(t, q, vddd / 2, -1)]))
+    flips = []
+    for edge in edges:
+        after = moves[(moves > edge) & (moves < edge + PERIOD / 2)]
+        if after.size:
+            flips.append(float(after[0] - edge))
+    # the sign changes every second cycle, so half the edges must flip
+    if len(flips) < len(edges) // 2 or not flips:
+        raise waves.WaveError(f"the centre comparator flipped on {len(flips)} of {len(edges)} edges")
+    flash = waves.crossings(t, plot["v(ckf)"], vddd / 2, +1)
+    delays = [float(flash[flash > edge][0] - edge) for edge in edges]
+    latest = max(flips)
+    return {"cmp_decision_ns": latest * 1e9,
+            "flash_clock_ns": min(delays) * 1e9,
+            "flash_margin_ns": (min(delays) - latest) * 1e9}
+
+
+def read_codes(plot, vddd, count):
+    """Codes 1 to count, code n taken at the n-th rising clock edge."""
+    edges = np.arange(1, count + 1) * PERIOD
     # dout moves about 1.3 ns after the falling edge that follows edge n
     at = edges + 0.5 * PERIOD + 2.2e-9
-    codes = waves.codes(t, [plot["v(dout0)"], plot["v(dout1)"], plot["v(dout2)"]], at, vddd / 2)
+    return waves.codes(plot.scale, [plot["v(dout0)"], plot["v(dout1)"], plot["v(dout2)"]], at, vddd / 2)
+
+
+def figures(plot, vdd, vddd, level):
+    t = plot.scale
+    codes = read_codes(plot, vddd, LAST)
     chosen = codes[FIRST - 1:LAST]
     start, stop = FIRST * PERIOD, LAST * PERIOD
 
@@ -174,6 +262,9 @@ def main(argv=None):
     text = deck(header, netlist, top_netlist(), vdd, vddd, trims, arguments.level, arguments.cycles * PERIOD,
                 arguments.step, arguments.options, arguments.probe)
 
+    spicerun.run(decision_deck(header, netlist, vdd, vddd), folder, "decision")
+    decisions = decision_figures(rawfile.read(folder / "decision.raw"), vddd)
+
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spicerun.run(text, folder, "modulator")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
@@ -184,7 +275,7 @@ def main(argv=None):
     print("codes 1 to 128: " + "".join(str(code) for code in codes))
     print(f"trim1 = {trims[0]}")
     print(f"trim2 = {trims[1]}")
-    for name, value in values.items():
+    for name, value in {**values, **decisions}.items():
         print(f"{name} = {value:.6g}")
     print(f"transient_cpu_s = {cpu:.1f}")
     return 0

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 import numpy as np
 
 SIGNAL_SIDE = 1
+FLOOR_SIDE = 4
 DC_BINS = 2
 MIN_POINTS = 64
 
@@ -27,6 +28,7 @@ class Spectrum:
     noise_power: float
     band_bin: int
     harmonics_dbc: dict
+    floors_dbc: dict
 
     @property
     def hd3_dbc(self):
@@ -101,19 +103,38 @@ def sndr(samples, signal_bin=None, osr=1, harmonics=(2, 3, 5)):
         raise ValueError("no noise power in band")
 
     levels = {}
-    for order in harmonics:
-        centre = _fold(order * signal_bin, points)
+    floors = {}
+    taken = set(signal_bins)
+    centres = {order: _fold(order * signal_bin, points) for order in harmonics}
+    for centre in centres.values():
+        taken |= set(_tone_bins(centre, len(power) - 1))
+    for order, centre in centres.items():
         bins = _tone_bins(centre, len(power) - 1)
         if set(bins) & set(signal_bins) or centre < DC_BINS:
             continue
         levels[order] = 10.0 * np.log10(float(np.sum(power[bins])) / signal_power)
+        floors[order] = _floor_dbc(power, centre, taken, signal_power, len(bins))
 
     return Spectrum(sndr_db=10.0 * np.log10(signal_power / noise_power),
                     signal_bin=signal_bin,
                     signal_power=signal_power,
                     noise_power=noise_power,
                     band_bin=band,
-                    harmonics_dbc=levels)
+                    harmonics_dbc=levels,
+                    floors_dbc=floors)
+
+
+def _floor_dbc(power, centre, taken, signal_power, width):
+    """Noise of the bins around a harmonic, scaled to the harmonic's own width.
+
+    The neighbours are the FLOOR_SIDE bins on each side that hold no tone and
+    no DC, so a harmonic can be told from the floor it sits on.
+    """
+    near = [k for k in range(centre - FLOOR_SIDE - SIGNAL_SIDE, centre + FLOOR_SIDE + SIGNAL_SIDE + 1)
+            if DC_BINS <= k < len(power) and k not in taken]
+    if not near:
+        raise ValueError(f"no free bins around bin {centre}")
+    return 10.0 * np.log10(float(np.mean(power[near])) * width / signal_power)
 
 
 def main(argv=None):

@@ -25,7 +25,7 @@ CORNERS = {
 }
 
 LEAVES = ["bias", "vtoi", "gm1", "gm2", "gm3", "captrim", "ladder", "comparator",
-          "dacunit", "daccell", "dacpcomp", "dumpbuf", "retime", "clkbuf"]
+          "dacarray", "daccell", "dacpcomp", "dumpbuf", "retime", "clkbuf"]
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|undefined parameter|too (few|many) parameters|could not find",

@@ -7,6 +7,12 @@
 Each code's unity-gain frequency Gm/(2 pi C) is taken from an AC run at
 1 MHz as f / Im(vin/vout), which removes the integrator's finite output
 resistance. Code 1 is the nominal code of captrim.
+
+Both integrators run as in the modulator (benches/core.inc): Gm1 and Gm2 from
+the bias block, v1 loaded by Gm2, Gm3, the DAC1 cells and compensation, v2 by
+Gm3, the DAC2 cells, compensation and the seven comparators. The DAC switches
+are held in their return-to-zero state, and v2 is held small by an rppd so
+that the loop needs no clock.
 """
 
 import math
@@ -24,9 +30,16 @@ NOMINAL_CODE = 1
 CODES = range(4)
 PROBE_HZ = 1e6
 
+INPUT_CM = 0.90
+VREF = 0.60
+CELLS = ["bias", "vtoi", "ladder", "gm1", "gm2", "gm3", "captrim", "dacarray", "daccell", "dacpcomp",
+         "dumpbuf", "comparator"]
+FIXTURE = spicerun.ROOT / "benches" / "core.inc"
+
+# Each block's figure is f / Im(input / output) of its own stage
 BLOCKS = {
-    "int1": {"cell": "gm1", "gm": 0.4993e-3, "cnom": 9.9e-12, "input_cm": 0.90, "pin": "vcm1"},
-    "int2": {"cell": "gm2", "gm": 300e-6, "cnom": 1.17e-12, "input_cm": 0.60, "pin": "vcm2"},
+    "int1": {"gm": 0.4993e-3, "cnom": 9.9e-12, "input": ("ip", "in"), "output": ("op", "on")},
+    "int2": {"gm": 300e-6, "cnom": 1.17e-12, "input": ("op", "on"), "output": ("wp", "wn")},
 }
 
 
@@ -59,26 +72,32 @@ def deck(block, header, cells):
         f"* trim search, {block}",
         f'.include "{header}"',
         f'.include "{cells}"',
+        f'.include "{FIXTURE}"',
         "vdda  vdda  0  {vdd}",
         "vddd  vddd  0  {vddd}",
         "vpd   pd    0  0",
+        f"vrefs vrefs 0  {VREF}",
     ]
     for code in CODES:
         t0 = "vddd" if code & 1 else "0"
         t1 = "vddd" if code & 2 else "0"
+        taps = " ".join(f"t{code}_{tap}" for tap in range(7))
         lines += [
-            f"ib{code}   vdda  ib{code}  10u",
-            f"vsp{code}  sp{code}  0  dc {spec['input_cm']} ac 0.5",
-            f"vsn{code}  sn{code}  0  dc {spec['input_cm']} ac -0.5",
+            f"rref{code}  vrefs  vref{code}  1k",
+            f"vsp{code}  sp{code}  0  dc {INPUT_CM} ac 0.5",
+            f"vsn{code}  sn{code}  0  dc {INPUT_CM} ac -0.5",
             f"rsp{code}  sp{code}  ip{code}  100",
             f"rsn{code}  sn{code}  in{code}  100",
-            f"xgm{code}  vdda 0 ip{code} in{code} op{code} on{code} cm{code} ib{code} pd {spec['cell']}",
-            f"xcp{code}  op{code} 0 {t0} {t1} captrim cnom={spec['cnom']:.4g}",
-            f"xcn{code}  on{code} 0 {t0} {t1} captrim cnom={spec['cnom']:.4g}",
+            f"xcore{code}  vdda 0 vddd ip{code} in{code} vref{code} pd {t0} {t1} {t0} {t1} op{code} on{code} "
+            f"wp{code} wn{code} cma{code} cmb{code} {taps} 0 0 vddd vddd 0 hodrin_core",
+            f"xfl{code}  vddd 0 wp{code} wn{code} {taps} flash_idle",
+            f"xrw{code}  wp{code} wn{code} 0 rppd w=1u l=3.6u",
         ]
     lines += [".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
+    (inp, inn), (outp, outn) = spec["input"], spec["output"]
     for code in CODES:
-        lines.append(f"let ugf{code} = {PROBE_HZ:g} / imag((v(ip{code}) - v(in{code})) / (v(op{code}) - v(on{code})))")
+        lines.append(f"let ugf{code} = {PROBE_HZ:g} / imag((v({inp}{code}) - v({inn}{code})) / "
+                     f"(v({outp}{code}) - v({outn}{code})))")
     lines += ["print " + " ".join(f"ugf{code}" for code in CODES), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -103,7 +122,7 @@ def simulate(block, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = spicerun.header(folder)
-    cells = spicerun.netlist(folder, [BLOCKS[block]["cell"], "captrim"])
+    cells = spicerun.netlist(folder, CELLS)
     log = spicerun.run(deck(block, header, cells), folder, f"trim_{block}")
     return parse(log)
 

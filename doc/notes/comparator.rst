@@ -31,3 +31,57 @@ on a few millivolts of kickback rather than on the input. The tail is now
 The bench stopped with 'timestep too small' at the first corner of its
 input PWL source with method=gear and reltol=1e-4. abstol=1e-10 with
 chgtol=1e-15, or reltol=1e-3, ran through; the bench sets the former.
+
+4. Offsets with the clock buffer and the ladder
+-----------------------------------------------
+
+benches/offsets.sp drives each of the seven comparators with its own ramp of +-90 mV
+about its nominal threshold, riding on v2 so that the inputs sit at the common mode that
+Gm2 gives v2, with the real clock buffer and the ladder fed by the V-to-I. The offset is
+the trip point less the comparator's own tap difference, so the ladder's mismatch is not
+in it. A run at reltol 1e-4 moved no trip point by more than 0.001 mV against the bench's
+1e-3. The first ramp of +-24 mV let the first sample's comparators trip on the ramp's
+first edge, and +-60 mV still left a sample within 7 mV of its end, so the ramp is now
++-90 mV. The output latches come out of the operating point near half supply, and in
+one sample of the 30-sample run (sample 12) the latch of comparator 4 settled high on the
+first edge, which the bench then read as a trip 187 mV low. Decisions now count from
+9 ns, after the second edge, so a trip outside the ramp fails its measure.
+
+Without mismatch the bench (then +-60 mV in 4 mV steps) gives a threshold gain near 0.77
+against the taps at tt:
++34.3, +26.6, +18.9, +3.2, -4.6, -20.3 and -28.0 mV for comparators 0 to 6 (the 4 mV
+ramp step leaves +-2 mV on each). v2 sits at 0.683 V and the ladder's centre tap at
+0.637 V, and the two input pairs of each comparator then work at different
+transconductance. With the ramps at a fixed 0.66 V common mode the same bench gave
++18.3 mV to -20.0 mV, a gain near 0.85, so the threshold gain moves by about 0.4% per mV
+of common-mode difference. The quantizer gain must stay within 10% of 1, so the ladder's
+centre and v2's common mode must be placed together. Neither is changed here.
+
+
+The table below gives the 30-sample run at tt (`signoff sim signoff/hodrin.toml offsets
+--samples 30`), schematic, of which samples 12 and 20 were voided by the latch start-up
+described above, before the bench counted decisions from 9 ns. Full scale is the
+quantizer's 0.15 V differential.
+
++------------+-----------+------------+-----------+------------------+
+| comparator | mean, mV  | sigma, mV  | sigma, FS | range, mV        |
++============+===========+============+===========+==================+
+| 0          | +36.10    | 13.70      | 9.14%     | +13.1 to +73.3   |
++------------+-----------+------------+-----------+------------------+
+| 1          | +27.75    | 17.89      | 11.92%    | -15.4 to +63.0   |
++------------+-----------+------------+-----------+------------------+
+| 2          | +13.71    | 13.78      | 9.19%     | -16.4 to +43.6   |
++------------+-----------+------------+-----------+------------------+
+| 3          | +6.09     | 15.72      | 10.48%    | -26.0 to +44.0   |
++------------+-----------+------------+-----------+------------------+
+| 4          | -6.87     | 13.61      | 9.07%     | -35.7 to +24.3   |
++------------+-----------+------------+-----------+------------------+
+| 5          | -18.42    | 13.25      | 8.83%     | -36.0 to +5.0    |
++------------+-----------+------------+-----------+------------------+
+| 6          | -26.41    | 14.50      | 9.67%     | -45.7 to +4.7    |
++------------+-----------+------------+-----------+------------------+
+
+The sigma of 13 mV to 18 mV is about three times the 5.5 mV that the input pairs were
+sized for. The means follow the threshold gain of the common-mode difference above.
+With decisions counted from 9 ns, a hand run of seed 12 (the draw of sample 12) gives
++3.4 mV for comparator 4 and values within the table's ranges for the others.

@@ -1,17 +1,49 @@
 DAC notes
 =========
 
-Each DAC unit is a cascoded NMOS source (source device 6.8 um by 8.8 um at
-gm/ID 6, cascode 6.8 um by 0.75 um), and each cell steers its units with
-three NMOS switches to outp, outn or the dump node. The pulsed PMOS
-compensation sources half the full scale into each side during the pulse
-and into the dump node in the return-to-zero half. Its sources (L = 1 um)
-are cascoded (L = 1 um) from their own gate lines, and the pulse and dump
-switches follow the cascodes. DAC1 runs dacpcomp with units=3 on vgpc and
-vcpc. DAC2 runs it with units=4 on vgpc2 and vcpc2 at 49 uA a side, so its
-sources run in weak inversion with about 0.11 V across them. A one-stage
-buffer with a 1 pF reservoir holds each dump node at vcm. Figures are from
-schematic runs of dac_match.sp, tb_dac.sp and tb_dumpbuf.sp.
+The unit current sources of both DACs sit in one array (dacarray, 28 units
+of 8 um by 10.4 um at gm/ID 6, with 26 dummies). A DAC1 cell joins three
+units on its node ns and a DAC2 cell one. Each cell (daccell) steers ns with
+three NMOS switches, and above each switch a cascode (gate vcdac) goes to
+outp, outn or the dump node. The cascode drains therefore stay on their own
+output, and the switched nodes (ns and the three cascode sources) are
+shielded from the integrators. Every cascode source carries a keep-alive
+sink of a quarter of the cell current (gate vgdac), so an idle cascode stays
+on and its source moves by about 60 mV between the on and idle states.
+
+The pulsed PMOS compensation (dacpcomp) sources half the full scale into
+each side during the pulse and into the dump node in the return-to-zero
+half. On each side the source (L = 1 um, gate vgpc) feeds a pulse switch and
+a dump switch, and each switch feeds its own cascode (L = 0.35 um, gate
+vcpc) to the output or to the dump node. PMOS keep-alive sources on the
+cascode sources balance the NMOS keep-alive sinks, so the integrators'
+common-mode loops and the dump buffers carry none of it. A side carries 3.5
+cells, so
+
+    Ika(output) = 7 Icell / 4 = Iside / 2,   Ika(dump) = Iside / 4 per side.
+
+DAC1 runs dacpcomp with units=3 on vgpc and vcpc, DAC2 with units=4 on
+vgpc2 and vcpc2 at 49 uA a side, so its sources run in weak inversion with
+about 0.13 V across them. A one-stage buffer with a 1 pF reservoir holds
+each dump node near vcm. Figures are from schematic runs of int_leak.sp,
+tb_dumpbuf.sp, tb_dac.sp and dac_match.sp.
+
+The daccell pins are listed below in order.
+
+=========  ==================================================================
+pin        meaning
+=========  ==================================================================
+outp       positive integrator node (v1p or v2p)
+outn       negative integrator node (v1n or v2n)
+dump       dump node of the same DAC
+ns         the cell's unit drains in the array
+sp         steer to outp, high during the pulse for sel high
+sn         steer to outn, high during the pulse for sel low
+sd         steer to dump, high in the return-to-zero half
+vgdac      unit gate line, biases the keep-alive sinks
+vcdac      cascode gate line
+vssa       analog ground
+=========  ==================================================================
 
 The dacpcomp pins are listed below in order.
 
@@ -28,36 +60,41 @@ ck         clock, the pulse switches conduct while it is low
 ckb        inverted clock, the dump switches conduct while it is low
 =========  ==================================================================
 
-The schematic figures below come from tb_dac.sp (static part, and the HRZ
-transient of 100 ns), tb_dumpbuf.sp and dac_match.sp. Output resistance is
-per side during the pulse, and twice that averaged over the cycle. The
-compensation loss compares v1 at 0.78 V with 0.64 V, and v2 at 0.90 V with
-0.66 V.
+The schematic figures below come from the int_leak and dumpbuf benches
+(sign-off tool, signoff sim at each corner). The leak is the conductance
+per side times T over the node capacitance per side at trim code 1, with
+Gm, Gm3, captrim, the DAC cells, the compensation, the dump buffers, the
+flash on v2 and the real clock path switching codes 3 and 4 in turn.
+
+The figures are listed below, per corner.
 
 =========================================  ======  =======  =======  =======
-figure                                     tt      ss_cold  ss_hot   ff_cold
+figure                                     tt      ss_hot   ss_cold  ff_cold
 =========================================  ======  =======  =======  =======
-DAC1 compensation Rout, per side (MOhm)    3.05    1.88     1.07     3.35
-DAC1 compensation Rout, averaged (MOhm)    6.10    3.75     2.14     6.69
-DAC1 compensation loss at 0.78 V (%)       0.04    0.13     0.33     0.03
-DAC2 compensation loss at 0.90 V (%)       0.09    0.20     0.87     0.06
-DAC1 source drop at 0.78 V (V)             0.198   0.185    0.189    0.195
-DAC1 cascode drop at 0.78 V (V)            0.202   0.091    0.088    0.326
-DAC2 source drop at 0.90 V (V)             0.114   0.106    0.109    0.113
-DAC2 cascode drop at 0.90 V (V)            0.182   0.070    0.067    0.304
-cells and compensation on v1, DC (MOhm)    1.74    3.22     1.24     1.53
-dump1 swing (mV pp)                        61.7    36.0     39.7     75.1
-dump2 swing (mV pp)                        25.3    17.5     21.9     28.9
-dump1 offset from vcm1 (mV)                55.6    21.4     28.0     55.4
-v1 common-mode ripple (mV pp)              7.8     8.3      8.7      6.9
-v2 common-mode ripple (mV pp)              20.9    16.7     16.7     26.4
-compensation supply (uA)                   430     389      390      471
-dump buffer phase margin (deg)             86.6    87.1     88.5     84.5
-dump buffer supply (uA)                    32.5    21.7     32.0     31.9
+int1_leak, per cycle                       0.0042  0.0056   0.0032   0.0047
+int2_leak, per cycle                       0.126   0.117    0.093    0.139
+conductance on v1, per side (uS)           6.20    9.01     5.17     6.34
+conductance on v2, per side (uS)           26.4    26.5     21.0     27.0
+v1 capacitance, trim code 1 (pF)           9.26    10.09    9.95     8.48
+v2 capacitance, trim code 1 (pF)           1.32    1.42     1.41     1.22
+v1 common-mode ripple (mV pp)              3.6     3.7      8.4      2.5
+v2 common-mode ripple (mV pp)              26.7    17.8     25.2     37.1
+dump1 mean (V)                             0.653   0.627    0.593    0.671
+dump2 mean (V)                             0.701   0.661    0.654    0.737
+dump1 buffer phase margin (deg)            90.4    93.6     90.6     88.4
+dump2 buffer phase margin (deg)            88.3    90.8     88.9     86.3
 =========================================  ======  =======  =======  =======
 
-dac_match.sp at tt gave a unit sigma of 0.343% over 30 samples (sign-off
-tool, schematic).
+The dump buffer figures come from tb_dumpbuf.sp, where each buffer drives
+its DAC's seven dump cascodes and the two compensation dump cascodes in the
+return-to-zero state, biased from the bias block and the V-to-I. tb_dac.sp
+at tt (hand run, 100 ns from the operating point) reads a DAC1 step of
+38.1 mV against 39.8 mV for 9.9 pF, 3.7 mV pp of common mode on v1 and
+30.2 mV pp on v2, 23.9 mV pp on dump1 and 52.3 mV pp on dump2, and 703 uA of
+compensation supply (392 uA of compensation and 294 uA of keep-alive). Its
+static part gives 2.6 MOhm for one DAC1 cell and 0.78 MOhm a side for the
+DAC1 compensation at tt, and a current loss under 0.21% at the window edges
+for every cell and compensation.
 
 1. Unit sigma near the limit
 ----------------------------
@@ -108,25 +145,53 @@ the wider cascoded compensation switches were in. The switch charge of each
 clock edge kicked the node by up to 175 mV, and the fixed sink pulled it back
 far more slowly than the drive pushed. The buffer is now one stage (30 uA
 tail) driving the node directly with a 1 pF reservoir as its dominant pole,
-so it sinks and sources up to 30 uA, and the compensation dump switches are
-4 um per unit. tb_dac.sp then gives 36 mV to 75 mV pp on dump1 over the
-corners (table above), and 45 mV at tt once the lines have settled
-(section 7). ff_cold and the unsettled tt run stay above 50 mV.
+so it sinks and sources up to 30 uA, and the compensation dump switches
+were made 4 um per unit. tb_dac.sp then gave 36 mV to 75 mV pp on dump1 over
+the corners of the first cut. With the switches below the cascodes the
+dump switches no longer touch the dump node and are sized as the pulse
+switches, and the dump node only has to keep the dump cascodes saturated.
 
-6. Switched cascode drains leak v1 to the dump node
----------------------------------------------------
+6. Switched cascode drains leak the integrators to the dump node
+-----------------------------------------------------------------
 
-A clocked run of DAC1's compensation at tt with its outputs held 0.1 V away
-from the dump node moved 3.8 uA a side between the pulse and the dump half.
-The cascode drains are switched between v1 and the dump node, so their
-capacitance (about 250 fF a side) carries C(vdump - v1) into v1 every cycle.
-This acts as a conductance of about 38 uS from each side of v1 to the dump
-node, which swamps the 2 MOhm of the cascoded sources. The NMOS cells'
-common nodes are switched the same way. Moving the switches below the cascodes removed the leak (1 uS
-a side), but the idle branch's cascode then discharged its own source each
-half cycle, and recharging that node through the large cascode gate made
-tb_dac.sp at tt show 90 mV pp of common mode on v2 and 27 mV on v1. A
-keep-alive current for the idle cascode is needed. This is unmet.
+In the first cut the switches followed the cascodes, so the cascode drains
+of dacpcomp and the common nodes of the NMOS cells were carried between
+each integrator node and the dump node every cycle. Each carried C (v - vdump)
+per cycle, a conductance of C f to the dump node. A clocked run of DAC1's
+compensation at tt moved 3.8 uA a side with its outputs 0.1 V from the dump
+node, about 38 uS a side on v1 (0.024 of v1 per cycle). DAC2's compensation,
+four units wide on C2, gave about 50 uS and 0.27 of v2 per cycle, a pole
+inside the band.
+
+The switches now sit below the cascodes in both the cells and the
+compensation, with a keep-alive current in every idle branch. The charge
+that a cascode source takes when its branch turns on is returned when it
+turns off and does not depend on the output voltage, so it leaves no leak.
+A static breakdown at tt (operating point and a 1 kHz admittance per block,
+hand run) gives per side on v1 0.74 uS for Gm1, 0.44 uS for Gm3, 3.2 uS for
+the DAC1 cells and 0.59 uS for the compensation, with the unit drains at
+0.30 V. The unit was then in the knee of its output curve (5.4 uS at 14 uA),
+and vcdac now puts the unit drains near 0.35 V (vtoi notes, section 10).
+The clocked int_leak bench gives the figures in the table above.
+
+On v2 the same breakdown gives 25 uS a side for Gm2, against 1.1 uS for the
+DAC2 cells, 0.2 uS for the compensation and nothing measurable for the flash
+at DC. int2_leak is therefore set by Gm2's output resistance (about 40 kOhm a
+side, an uncascoded pair and PMOS loads), and it misses the 0.03 row at
+every corner by a factor of about 4. The DAC side of v2 adds about 1.5 uS,
+0.007 per cycle. This is unmet and needs a cascoded Gm2.
+
+The int_leak bench holds each integrator's differential voltage with a
+floating source, so the common mode stays with its own CMFB, and takes three
+runs from the operating point. A step inside one run left a slow tail from
+Gm1's cascode boosters for more than ten cycles (0.77 to 0.49 uA), so each
+value of dv has its own run. The node capacitance comes from the same
+sources' admittance at 5 MHz, so it includes every load on the node. With
+the trim code 1 of the current captrim it reads 9.26 pF a side on v1 and
+1.32 pF a side on v2 at tt. A breakdown of v2 at tt with the earlier captrim
+(hand run) put about 0.3 pF of it in the L = 1 um compensation cascodes,
+0.13 pF in Gm2, 0.08 pF in the cells and 0.02 pF in the flash; the cascodes
+at L = 0.35 um took about 0.2 pF off.
 
 7. Compensation current high while its lines settle
 ---------------------------------------------------
@@ -141,12 +206,28 @@ from the 100 ns deck, so they carry this settling. The dump buffer's
 one-stage output moves about 4 mV per microampere of mismatch current, so
 the offset follows the excess current.
 
-8. Common-mode ripple on v2
----------------------------
+8. Common-mode ripple from the keep-alive swing
+-----------------------------------------------
 
-The settled run above still shows 19 mV pp of common mode on v2 against
-4.5 mV with the first compensation. The DAC2 compensation is four unit
-sizes wide, so its switched cascode drains carry more charge between v2 and
-dump2 each cycle (section 6), and C2 is only 1.17 pF. The ripple is within
-the 30 mV of the design review, but a keep-alive fix for section 6 would
-remove it as well.
+The first version with the switches below the cascodes kept the
+compensation cascodes of the first cut (L = 1 um, 140 um per unit). Their
+gate area sits on the switched cascode source, and on DAC2 the 2.6 pF
+settled with about 1 ns after each edge. A clocked run at tt (DAC2 with
+codes 3 and 4 in turn, hand run) read 56 mV pp of common mode on v2. The
+charge that the PMOS cascode sources give up at the end of the pulse was
+not matched by the NMOS cascode sources, which are far smaller. At L = 0.5
+um the run read 30 mV pp, and at L = 0.35 um (same W/L) 21 mV pp, with
+dump2 at 37 mV pp. The int_leak bench, with the flash's kickback, reads
+17.8 mV to 37.1 mV pp on v2 over the corners, so ff_cold misses the 30 mV of
+the design review. This is unmet; the PMOS cascode sources still give up
+more charge at each edge than the NMOS ones take.
+
+9. Compensation replica with a keep-alive source
+------------------------------------------------
+
+The first replica of a dacpcomp side in vtoi included a keep-alive source
+beside its source device. The replica units' 56 uA was then shared between
+the two, and vgpc set the compensation 32% low (99.5 uA against 147 uA a
+side for DAC1, operating point at tt). The replica has no keep-alive source
+now, and its cascode is sized for the density of the cell's output cascode.
+

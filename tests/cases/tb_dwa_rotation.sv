@@ -10,6 +10,7 @@ module tb_dwa_rotation;
     localparam int MAX_ROWS = 256;
 
     logic       clk = 1'b1;
+    logic       clk_flash = 1'b0;
     logic       pd = 1'b0;
     logic [6:0] therm = 7'd0;
     logic [6:0] sel;
@@ -20,7 +21,7 @@ module tb_dwa_rotation;
     int         rows;
     int         failures = 0;
 
-    dwa dut (.clk(clk), .pd(pd), .therm(therm), .sel(sel), .dout(dout));
+    dwa dut (.clk(clk), .clk_flash(clk_flash), .pd(pd), .therm(therm), .sel(sel), .dout(dout));
 
     task automatic check(string what, int row, logic [7:0] got, logic [7:0] want);
         if (got !== want) begin
@@ -46,10 +47,12 @@ module tb_dwa_rotation;
             clk = 1'b1;
             #1 pd = table_words[FIELDS * row][0];
             therm = table_words[FIELDS * row + 1][6:0];
-            #3;
+            #1 clk_flash = 1'b1;
+            #2;
             check("pointer", row, {5'd0, dut.ptr}, table_words[FIELDS * row + 2]);
             check("sel", row, {1'b0, sel}, table_words[FIELDS * row + 3]);
             #1 clk = 1'b0;
+            clk_flash = 1'b0;
             #2;
             check("next", row, {5'd0, dut.ptr}, table_words[FIELDS * row + 4]);
             check("dout", row, {5'd0, dout}, table_words[FIELDS * row + 5]);
