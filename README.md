@@ -33,62 +33,127 @@ inp/inn --> [gm1] --> v1 (captrim) --> [gm2] --> v2 (captrim) --+--> [7 x compar
 
 ## 2. Results
 
-The figures below come from one run of `signoff run signoff/hodrin.toml` on this revision (2026-12-20), all on
-the schematic netlists in transistors, with the DWA logic in Verilator through d_cosim. The corners are tt (1.2 V,
-27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their
-high extreme in the slow corners and their low extreme in the fast one.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of this revision (2026-12-21), all
+schematic in transistors except the DAC unit array, which is extracted. The corners are tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their high extreme
+in the slow corners and their low extreme in the fast one.
 
-| row                     | limit       | tt      | ss_hot  | ss_cold | ff_cold | status                      |
-|-------------------------|-------------|---------|---------|---------|---------|-----------------------------|
-| dc_half_scale_typ (% FS)| <= 1.5      | 0.00    |         |         |         | met                         |
-| dc_half_scale (% FS)    | <= 3        | 0.00    | 1.79    | 1.34    | 1.79    | met                         |
-| power (mW)              | <= 6        | 3.33    |         |         |         | met, logic not included     |
-| powerdown_current (uA)  | <= 3        | 1.69 at 85 C |    |         |         | met                         |
-| ugf_trimmed (%)         | <= 10       | 4.41    | 3.71    | 6.14    | 5.01    | met                         |
-| ugf_untrimmed (%)       | reported    | 4.41    | 16.65   | 6.14    | 33.02   | stretch, reported           |
-| gm1_hd3 (dBc)           | <= -62      | -63.40  | -59.29  | -66.88  | -63.25  | missed at ss_hot, pending   |
-| dac_unit_sigma (%)      | <= 0.4      | 0.387   |         |         |         | met on the schematic, 30 samples; the array is not drawn |
-| vtoi_phase_margin (deg) | >= 60       | 67.2    | 73.9    | 88.3    | 58.8    | missed at ff_cold, pending  |
-| cmfb1_phase_margin (deg)| >= 45       | 49.2    | 53.2    | 53.1    | 44.5    | missed at ff_cold, pending  |
-| cmfb2_phase_margin (deg)| >= 45       | 65.6    | 66.5    | 66.5    | 63.8    | met                         |
-| bias_startup (ns)       | <= 200      | 161.9   | 195.8   | 199.1   | 175.6   | met                         |
-| sndr_peak, model_agreement, DWA bench, reset and flow rows | |   |         |         |         | not built, pending          |
+### 2.1 Rows of the specification
 
-The project adds three rows of its own for the second review's cases. Their figures come from `signoff sim` of each
-bench at each corner on this revision, schematic.
+| row                      | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                          |
+|--------------------------|-----------|---------|---------|---------|---------|---------------------------------|
+| ugf_trimmed (%)          | <= 10     | 2.50    | 3.10    | 3.82    | 0.48    | met                             |
+| ugf_untrimmed (%)        | reported  | 2.50    | 17.50   | 12.01   | 28.48   | stretch, reported               |
+| gm1_hd3 (dBc)            | <= -62    | -61.62  | -54.64  | -57.35  | -64.17  | missed, pending, three attempts |
+| dac_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, extracted array, 30 samples |
+| vtoi_phase_margin (deg)  | >= 60     | 66.6    | 68.6    | 77.7    | 62.9    | met                             |
+| cmfb1_phase_margin (deg) | >= 45     | 64.9    | 64.7    | 70.4    | 63.1    | met                             |
+| cmfb2_phase_margin (deg) | >= 45     | 65.4    | 66.8    | 66.2    | 63.3    | met                             |
+| bias_startup (ns)        | <= 200    | 155.6   | 175.7   | 169.5   | 137.5   | met                             |
+| sndr_peak, model_agreement, DWA bench, reset and flow rows | | |  |         |         | not built, pending              |
 
-| row                     | limit       | tt      | ss_hot  | ss_cold | ff_cold | status                      |
-|-------------------------|-------------|---------|---------|---------|---------|-----------------------------|
-| gm2_full_swing (%)      | -3 to 3     | 0.55    | 0.60    | 0.96    | 0.50    | met                         |
-| gm3_distortion (dBFS)   | <= -75      | -106.1  | -108.1  | -105.8  | -104.1  | met                         |
-| gm1_hd3_input_cm (dBc)  | <= -62      |         |         | -65.97 at 0.85 V, -67.56 at 0.95 V | | met             |
+The DC, power and power-down rows are in section 2.3. By hand, `signoff sim` of dac_match with 30 samples on the
+extracted array gave 0.190%, 0.159%, 0.241% and 0.230% at tt, ss_hot, ss_cold and ff_cold.
 
-The power figure covers both supplies of the transistor circuit. The DWA logic runs in Verilator, so its power is
-not in it. Yosys maps it to 6 flip-flops and 77 generic gates; at 3 fF a cell with a third of the cells switching
-each cycle that is about 0.02 mW, an estimate that no simulation has checked yet.
+### 2.2 Rows of the project
 
-The modulator bench also prints the design review's evidence, taken over codes 65 to 128 of the same run.
+The project adds rows of its own: the second review's cases, the integrator leaks of review finding F1 and the
+dump buffers' stability.
 
-| figure                              | tt      | ss_hot  | ss_cold | ff_cold |
-|-------------------------------------|---------|---------|---------|---------|
-| trim codes C1, C2                   | 1, 1    | 0, 0    | 1, 0    | 3, 3    |
-| mean code (ideal 5.25)              | 5.250   | 5.188   | 5.297   | 5.313   |
-| v1 common mode, mV pp (R1)          | 10.7    | 21.5    | 25.4    | 5.6     |
-| v2 common mode, mV pp (R1)          | 23.0    | 38.4    | 40.5    | 17.4    |
-| v1 range, V (R2)                    | 0.586 to 0.711 | 0.556 to 0.701 | 0.533 to 0.669 | 0.606 to 0.736 |
-| v2 range, V (R2)                    | 0.572 to 0.717 | 0.498 to 0.688 | 0.541 to 0.718 | 0.602 to 0.769 |
-| differential tap step, mV (R7)      | 41.7    | 41.6    | 41.4    | 41.8    |
-| clock low phase at the DAC, ps (R10)| 3133    | 3120    | 3125    | 3124    |
-| sel before the falling edge, ns (R9)| 1.067   | 1.094   | 1.077   | 1.064   |
-| CPU time of the transient, s        | 825     | 756     | 838     | 865     |
+| row                        | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                      |
+|----------------------------|-----------|---------|---------|---------|---------|-----------------------------|
+| int1_leak (per cycle)      | <= 0.009  | 0.0042  | 0.0056  | 0.0032  | 0.0047  | met                         |
+| int2_leak (per cycle)      | <= 0.03   | 0.126   | 0.117   | 0.093   | 0.139   | missed, pending: Gm2's output resistance |
+| dumpbuf1_phase_margin (deg)| >= 45     | 90.4    | 93.6    | 90.6    | 88.4    | met                         |
+| dumpbuf2_phase_margin (deg)| >= 45     | 88.3    | 90.8    | 88.9    | 86.3    | met                         |
+| gm2_full_swing (%)         | -3 to 3   | 0.55    | 0.60    | 0.96    | 0.50    | met                         |
+| gm3_distortion (dBFS)      | <= -75    | -106.5  | -108.5  | -100.2  | -103.7  | met                         |
+| gm1_hd3_input_cm (dBc)     | <= -62    |         |         | -56.57 at 0.85 V, -57.68 at 0.95 V | | missed with gm1_hd3 |
+| array_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, signoff/dacarray.toml  |
 
-The plan bounds the modulator transient at 12 minutes of CPU time at one corner. Inside the sign-off run, with
-other benches beside it on the machine, it took 12.6 to 14.4 minutes; an earlier run of the same deck at tt alone
-(before the last change of Rv) took 10.9 minutes. Both are recorded, and the bound is not met under load.
+The offsets bench prints the mismatch sigma of Gm1's input offset and of the seven comparators (30 fixed seeds
+at tt) as stretch rows.
 
-The effective DAC pulse width, charge over current, is 3126.9 ps at tt against 3125 ps in benches/tb_retime.sp,
-which drives a stand-in switch trio.
+| block         | sigma (mV) | sigma (% of its full scale) |
+|---------------|------------|-----------------------------|
+| Gm1, input    | 2.73       | 0.91 of 300 mV              |
+| comparator 0  | 13.8       | 9.2 of 150 mV               |
+| comparator 1  | 17.8       | 11.8                        |
+| comparator 2  | 13.9       | 9.3                         |
+| comparator 3  | 16.2       | 10.8                        |
+| comparator 4  | 13.4       | 8.9                         |
+| comparator 5  | 13.0       | 8.7                         |
+| comparator 6  | 14.5       | 9.7                         |
 
+The comparators' offsets are a third of a threshold step and are not trimmed; the model of the next step takes
+them.
+
+### 2.3 Whole modulator
+
+The modulator rows and the design review's evidence come from the sign-off run of `.ci/run` on a clean clone of
+this revision (2026-12-21, SIGNOFF OPEN for signoff/hodrin.toml, SIGNOFF PASS for signoff/dacarray.toml, 1825 s),
+taken over codes 65 to 128 of each corner's transient.
+
+| row or figure                         | limit      | tt      | ss_hot  | ss_cold | ff_cold |
+|---------------------------------------|------------|---------|---------|---------|---------|
+| dc_half_scale_typ (% FS)              | <= 1.5     | 0.89    |         |         |         |
+| dc_half_scale (% FS)                  | <= 3       | 0.89    | 1.79    | 1.79    | 0.00    |
+| power (mW)                            | <= 6       | 4.00    |         |         |         |
+| powerdown_current (uA), 1.2 V, 85 C   | <= 3       | 1.67    |         |         |         |
+| dac_unit_sigma (%), extracted array   | <= 0.4     | 0.223   |         |         |         |
+| trim codes C1, C2                     |            | 1, 0    | 0, 0    | 0, 0    | 3, 0    |
+| mean code (ideal 5.25)                |            | 5.219   | 5.188   | 5.313   | 5.250   |
+| v1 common mode, mV pp (R1)            | 30         | 9.9     | 43.6    | 144.8   | 2.5     |
+| v2 common mode, mV pp (R1)            | 30         | 39.1    | 101.6   | 214.9   | 44.0    |
+| v1 range, V (R2)                      |            | 0.555 to 0.690 | 0.551 to 0.705 | 0.525 to 0.868 | 0.544 to 0.721 |
+| v2 range, V (R2)                      |            | 0.586 to 0.800 | 0.425 to 0.717 | 0.270 to 0.762 | 0.529 to 0.978 |
+| differential tap step, mV (R7)        | 42.9       | 42.6    | 42.4    | 42.2    | 42.7    |
+| DAC pulse width, ps (R10)             | 3125 +- 10 | 3139.6  | 3129.0  | 3134.3  | 3127.3  |
+| sel before the falling edge, ns (R9)  |            | 0.946   | 0.373   | 0.806   | 1.331   |
+| latest decision at 1 mV after clk, ns |            | 0.947   | 1.544   | 1.848   | 0.629   |
+| flash clock ckf after clk, ns         |            | 1.632   | 2.462   | 2.032   | 1.106   |
+| flash margin, ns (F4)                 | > 0        | 0.684   | 0.918   | 0.184   | 0.477   |
+| CPU time of the transient, s          | 720 (plan) | 1463    | 1231    | 1398    | 1479    |
+
+The common mode of v1 and v2 swings far beyond the design review's 30 mV at ss_hot and ss_cold, and the DAC pulse
+is up to 14.6 ps wider than half a period; both stand in signoff/pending with these figures.
+
+`make dc-levels` (2026-12-21, tt, trim codes 1 and 0) gives the DC transfer at three levels.
+
+| input (FS) | mean code | ideal code | error (% FS) |
+|------------|-----------|------------|--------------|
+| -0.5       | 1.781     | 1.750      | 0.89         |
+| +0.25      | 4.359     | 4.375      | 0.45         |
+| +0.5       | 5.219     | 5.250      | 0.89         |
+
+The power figure covers both supplies of the transistor circuit (4.07 mW in the dc-levels runs). The DWA logic
+runs in Verilator, so its power is not in it; Yosys maps it to about 80 cells, an estimate of 0.02 mW that no
+simulation has checked yet. The transient of 130 cycles took 1368 s of CPU at tt alone, against the plan's 12
+minutes.
+
+`make spectrum` was not run on this revision: at about 10.5 s of CPU a cycle its 576 cycles take about 1.7 h a
+corner. It stands in signoff/pending.
+
+### 2.4 Crossings
+
+`signoff run crossings/crossings.toml` (2026-12-21) ran each block's shortest bench and the DC bench at the
+three crossings of the ranges. The ugf_trim entries were rerun alone after a stale cell list in the
+configuration stopped them.
+
+| figure                     | bar       | ff, 1.08 V, 85 C | ss, bcs, 1.08 V, 85 C | ff, wcs, 1.32 V, -40 C |
+|----------------------------|-----------|------------------|-----------------------|------------------------|
+| dc_error_pct_fs (% FS)     | <= 3      | 2.23             | 2.23                  | no figure: time-out     |
+| gm1_hd3 (dBc)              | <= -62    | -50.76           | -51.41                | -65.35                 |
+| vtoi_phase_margin (deg)    | >= 60     | 68.2             | 60.5                  | 74.9                   |
+| cmfb1_phase_margin (deg)   | >= 45     | 37.6             | 59.3                  | 65.2                   |
+| cmfb2_phase_margin (deg)   | >= 45     | 66.7             | 64.7                  | 66.0                   |
+| bias_startup (ns)          | <= 200    | 152.0            | 153.4                 | 143.5                  |
+| int1_leak (per cycle)      | <= 0.009  | 0.0063           | 0.0104                | 0.0034                 |
+| int2_leak (per cycle)      | <= 0.03   | 0.147            | 0.167                 | 0.101                  |
+| ugf_trimmed (%)            | <= 10     | 2.39             | 1.16                  | 6.60                   |
+| flash margin (ns)          | reported  | 0.94             | 0.93                  | no figure              |
+
+The misses stand in signoff/pending under the crossing keys.
 
 ## 3. Ports
 
