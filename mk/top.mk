@@ -5,7 +5,7 @@
 DC_LEVELS := -0.5 0.25 0.5
 TOP_RUN   := build/run
 
-.PHONY: dc-levels spectrum decision
+.PHONY: dc-levels spectrum
 
 # ----------------------------------------------------------------------------
 # DC transfer at three levels, tt, side by side
@@ -23,7 +23,7 @@ dc-levels: cosim $(PYTHON)
 	done
 
 # ----------------------------------------------------------------------------
-# Sine spectrum of the transistors at one corner, about 1.5 h of one core
+# Sine spectrum of the transistors at one corner, about 1.7 h of one core
 # ----------------------------------------------------------------------------
 spectrum: cosim $(PYTHON)
 	mkdir -p $(TOP_RUN)/spectrum
