@@ -11,7 +11,8 @@ PYTHON  := $(VENV)/bin/python3
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := modulator powerdown ugf_trim gm1_hd3 dac_match bias_loop cmfb startup gm2_swing gm3_hd3 int_leak
+BENCHES := modulator powerdown ugf_trim gm1_hd3 dac_match bias_loop cmfb startup gm2_swing gm3_hd3 int_leak \
+           dumpbuf offsets clkbuf
 
 .PHONY: all tables test signoff run $(BENCHES) clean
 

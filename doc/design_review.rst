@@ -212,16 +212,19 @@ and the sign-off run gives -66.88 dBc at 0.90 V.
 The figures below are schematic, except the DAC array, which is extracted.
 Each names the run that gave it.
 
-F1, fixed in the DAC, open on Gm2. daccell and dacpcomp now put their
-switches below one cascode for each branch, and a keep-alive current holds
-each idle cascode on. The int_leak bench (`signoff sim signoff/hodrin.toml
-int_leak` at each corner) reads int1_leak 0.0042, 0.0056, 0.0032 and 0.0047
-per cycle at tt, ss_hot, ss_cold and ff_cold, against 0.009. int2_leak reads
-0.126, 0.117, 0.093 and 0.139 against 0.03: the switched DAC nodes now add
-about 0.007 of it, and Gm2's own output conductance, about 25 uS a side,
-sets the rest. The row stands in signoff/pending until Gm2 is cascoded.
-tests/test_loop.py carries a v2 leak: 0.28 per cycle costs more than 5 dB of
-peak SQNR and 0.03 less than 1 dB.
+F1, fixed in the DAC, open on Gm2. daccell and dacpcomp put their switches
+below one cascode for each branch, and a keep-alive current holds each idle
+cascode on. Dummy switches on the compensation cascode sources cancel the
+charge of the pulse switches' edges (DAC notes, section 10). The int_leak
+bench (`signoff sim signoff/hodrin.toml int_leak` at each corner) meets
+int1_leak at every corner (README, section 2.2). int2_leak misses at every
+corner: the switched DAC nodes add about 0.007 per cycle, and Gm2's own
+output conductance, about 25 uS a side, sets the rest. A cascoded Gm2 met
+int2_leak at every corner on its block benches (0.021 to 0.028 per cycle)
+but left the whole modulator stuck at codes 3 and 4 after power-up, with
+the cause not found, so it was withdrawn (gm2 notes, section 7). The row
+stands in signoff/pending. tests/test_loop.py carries a v2 leak: 0.28 per
+cycle costs more than 5 dB of peak SQNR and 0.03 less than 1 dB.
 
 F2, fixed. Rv = 10.697 (2 Ru + 2/gm) from k1/b1 = 1.9631, with 2 Ru + 2/gm =
 3996 Ohm from tb_gm1 at tt and Ru = 1632 Ohm, gives 26.19 units of Gm1's

@@ -40,6 +40,20 @@ XMcasdp    dump    vcpc    zp      vdda    sg13_lv_pmos w={49u*units} l=0.35u ng
 XMcasdn    dump    vcpc    zn      vdda    sg13_lv_pmos w={49u*units} l=0.35u ng={7*units}
 +        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
 
+* Charge-cancelling dummies on the cascode sources, half a switch wide with
+* source and drain tied, gated by the opposite clock. Without them each edge
+* of ck kicked yp by about 38 mV through the pulse switch (channel and
+* overlap), and the cascodes passed that charge to the integrator, which left
+* 25 mV pp of common mode on v2 at tt.
+XMdummyp   yp      ckb     yp      vdda    sg13_lv_pmos w={6u*units} l=0.13u ng={units}
++        ad={6u*units*0.17u} as={6u*units*0.17u} pd={6u*units} ps={6u*units}
+XMdummyn   yn      ckb     yn      vdda    sg13_lv_pmos w={6u*units} l=0.13u ng={units}
++        ad={6u*units*0.17u} as={6u*units*0.17u} pd={6u*units} ps={6u*units}
+XMdummydp  zp      ck      zp      vdda    sg13_lv_pmos w={6u*units} l=0.13u ng={units}
++        ad={6u*units*0.17u} as={6u*units*0.17u} pd={6u*units} ps={6u*units}
+XMdummydn  zn      ck      zn      vdda    sg13_lv_pmos w={6u*units} l=0.13u ng={units}
++        ad={6u*units*0.17u} as={6u*units*0.17u} pd={6u*units} ps={6u*units}
+
 * Keep-alive sources at the source density. The seven NMOS cells sink a
 * quarter of their current in every branch, and a side carries 3.5 cells, so
 *   output:  Ika = 7 x Icell / 4       = Iside / 2

@@ -12,7 +12,7 @@ xmt1  sp    ib    vssa  vssa sg13_lv_nmos w=100u l=2u ng=25 ad=34p as=34p pd=200
 xmt2  sn    ib    vssa  vssa sg13_lv_nmos w=100u l=2u ng=25 ad=34p as=34p pd=200.7u ps=200.7u           $ matches xmt1
 
 * fold sources, fixed part and common-mode part
-xmp1  fp    vbp   vdda  vdda sg13_lv_pmos w=2280u l=2u ng=114 ad=775.2p as=775.2p pd=4561u ps=4561u     $ 28.5 x xmbp, 305 uA, gm/ID 17 so it stays saturated at 0.2 V
+xmp1  fp    vbp   vdda  vdda sg13_lv_pmos w=2280u l=2u ng=114 ad=775.2p as=775.2p pd=4561u ps=4561u     $ 28.5 x the 80 um unit of xmbp, 305 uA, gm/ID 17 so it stays saturated at 0.2 V
 xmp2  fn    vbp   vdda  vdda sg13_lv_pmos w=2280u l=2u ng=114 ad=775.2p as=775.2p pd=4561u ps=4561u     $ matches xmp1
 xmq1  fp    cmx   vdda  vdda sg13_lv_pmos w=120u l=0.5u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u     $ 6 x xmx, 120 uA nominal, L 0.5 keeps the cmx pole above the loop's crossover
 xmq2  fn    cmx   vdda  vdda sg13_lv_pmos w=120u l=0.5u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u     $ matches xmq1
@@ -22,16 +22,16 @@ xmc1  outp  vcp   fp    vdda sg13_lv_pmos w=512u l=0.7u ng=32 ad=174.1p as=174.1
 xmc2  outn  vcp   fn    vdda sg13_lv_pmos w=512u l=0.7u ng=32 ad=174.1p as=174.1p pd=1025u ps=1025u     $ matches xmc1
 xmk1  outp  gkp   xp    vssa sg13_lv_nmos w=320u l=2u ng=32 ad=108.8p as=108.8p pd=641.4u ps=641.4u   $ weak inversion at L 2, gate boosted for output resistance
 xmk2  outn  gkn   xn    vssa sg13_lv_nmos w=320u l=2u ng=32 ad=108.8p as=108.8p pd=641.4u ps=641.4u   $ matches xmk1
-xms1  xp    nbs   vssa  vssa sg13_lv_nmos w=128u l=2u ng=32 ad=43.52p as=43.52p pd=257.4u ps=257.4u    $ 32 x xmbs, 160 uA, gm/ID 11 at ss_hot so it saturates at vxr
+xms1  xp    nbs   vssa  vssa sg13_lv_nmos w=128u l=2u ng=32 ad=43.52p as=43.52p pd=257.4u ps=257.4u    $ 4 x xmbs, 160 uA, gm/ID 11 at ss_hot so it saturates at vxr
 xms2  xn    nbs   vssa  vssa sg13_lv_nmos w=128u l=2u ng=32 ad=43.52p as=43.52p pd=257.4u ps=257.4u    $ matches xms1
 
 * cascode boosters, PMOS pairs holding the sink drains at vxr
-xbt1  btp   vbp   vdda  vdda sg13_lv_pmos w=40u l=2u ng=2 ad=13.6p as=13.6p pd=80.68u ps=80.68u         $ 5 uA
+xbt1  btp   vbp   vdda  vdda sg13_lv_pmos w=160u l=2u ng=8 ad=54.4p as=54.4p pd=322.7u ps=322.7u       $ 20 uA, slews the 2.2 pF of gkp by 0.48 V in 60 ns at start-up
 xba1  gkp   xp    btp   vdda sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ narrow, so its source sits well above gkp
 xbb1  bdp   vxr   btp   vdda sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ matches xba1
 xbm1  gkp   bdp   vssa  vssa sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ mirror load
 xbd1  bdp   bdp   vssa  vssa sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ matches xbm1
-xbt2  btn   vbp   vdda  vdda sg13_lv_pmos w=40u l=2u ng=2 ad=13.6p as=13.6p pd=80.68u ps=80.68u         $ 5 uA
+xbt2  btn   vbp   vdda  vdda sg13_lv_pmos w=160u l=2u ng=8 ad=54.4p as=54.4p pd=322.7u ps=322.7u       $ matches xbt1
 xba2  gkn   xn    btn   vdda sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ matches xba1
 xbb2  bdn   vxr   btn   vdda sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ matches xba1
 xbm2  gkn   bdn   vssa  vssa sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ matches xbm1
@@ -51,13 +51,13 @@ xmy   cmy   cmy   vdda  vdda sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=4
 
 * bias
 xmb   ib    ib    vssa  vssa sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u                 $ 10 uA input, gm/ID 10 at L 2
-xmn1  vbp   ib    vssa  vssa sg13_lv_nmos w=64u l=2u ng=16 ad=10.88p as=10.88p pd=129.4u ps=129.4u     $ 160 uA, so the 32 pF of fold gates settle in the start-up time
-xmbp  vbp   vbp   vdda  vdda sg13_lv_pmos w=1280u l=2u ng=64 ad=217.6p as=217.6p pd=2561u ps=2561u      $ 160 uA, sixteen times the 10 uA density reference
+xmn1  vbp   ib    vssa  vssa sg13_lv_nmos w=128u l=2u ng=32 ad=21.76p as=21.76p pd=258.8u ps=258.8u    $ 320 uA, takes the 45 pF of vbp down 0.46 V in 65 ns; 160 uA left v1 unsettled at code 65
+xmbp  vbp   vbp   vdda  vdda sg13_lv_pmos w=2560u l=2u ng=128 ad=435.2p as=435.2p pd=5122u ps=5122u     $ 320 uA, sixteen times the 10 uA density reference
 xmn2  vcp   ib    vssa  vssa sg13_lv_nmos w=32u l=2u ng=8 ad=5.44p as=5.44p pd=64.7u ps=64.7u          $ 80 uA, for the 3 pF of cascode gates
 xmvp  vcp   vcp   vrp   vdda sg13_lv_pmos w=160u l=1u ng=16 ad=54.4p as=54.4p pd=321.4u ps=321.4u      $ same density as xmc1, so the fold nodes sit xrvp below vdda
 xmp3  vxr   vbp   vdda  vdda sg13_lv_pmos w=40u l=2u ng=2 ad=13.6p as=13.6p pd=80.68u ps=80.68u         $ 5 uA into xrx
-xmp5  nbs   vbp   vdda  vdda sg13_lv_pmos w=40u l=2u ng=2 ad=13.6p as=13.6p pd=80.68u ps=80.68u         $ 5 uA
-xmbs  nbs   nbs   vssa  vssa sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u                 $ sink reference at half the density of xmb
+xmp5  nbs   vbp   vdda  vdda sg13_lv_pmos w=320u l=2u ng=16 ad=108.8p as=108.8p pd=645.4u ps=645.4u     $ 40 uA, brings the 1.6 pF of nbs to 0.38 V within 20 ns
+xmbs  nbs   nbs   vssa  vssa sg13_lv_nmos w=32u l=2u ng=8 ad=5.44p as=5.44p pd=64.7u ps=64.7u          $ sink reference at half the density of xmb
 xmp4  vgd   vbp   vdda  vdda sg13_lv_pmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=160.7u ps=160.7u         $ 10 uA
 xmgd  vgd   vgd   vssa  vssa sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u                 $ foot of the vcm1 divider, one gate-source voltage
 xmpd  vtp   pd    vdda  vdda sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u              $ opens the divider in power-down

@@ -11,7 +11,6 @@ rising clock edge; codes 65 to 128 give the DC error.
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -262,12 +261,16 @@ def main(argv=None):
     text = deck(header, netlist, top_netlist(), vdd, vddd, trims, arguments.level, arguments.cycles * PERIOD,
                 arguments.step, arguments.options, arguments.probe)
 
-    spicerun.run(decision_deck(header, netlist, vdd, vddd), folder, "decision")
-    decisions = decision_figures(rawfile.read(folder / "decision.raw"), vddd)
-
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spicerun.run(text, folder, "modulator")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    # the decision deck runs beside the transient, on a core of its own
+    decision = spicerun.start(decision_deck(header, netlist, vdd, vddd), folder, "decision")
+    transient = spicerun.start(text, folder, "modulator")
+    try:
+        spicerun.finish(decision)
+        decisions = decision_figures(rawfile.read(folder / "decision.raw"), vddd)
+        spicerun.finish(transient)
+    finally:
+        transient.stop()
+    cpu = transient.cpu_s
     plot = rawfile.read(folder / "modulator.raw")
     codes, values = figures(plot, vdd, vddd, arguments.level)
 

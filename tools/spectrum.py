@@ -9,7 +9,6 @@ harmonic can be told from the floor it sits on.
 """
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -36,6 +35,8 @@ def main(argv=None):
 
     # HD3 must fall in band to be judged
     band = arguments.points // (2 * loop.OSR)
+    if not sndr.DC_BINS + sndr.SIGNAL_SIDE <= arguments.signal_cycles <= band - sndr.SIGNAL_SIDE:
+        parser.error(f"signal bin {arguments.signal_cycles} lies outside the band of {arguments.points} points")
     if 3 * arguments.signal_cycles > band:
         parser.error(f"the third harmonic of bin {arguments.signal_cycles} lies beyond the band edge, bin {band}")
 
@@ -51,9 +52,9 @@ def main(argv=None):
                           (total + 2) * modulator.PERIOD, options=arguments.options,
                           sine=(amplitude, frequency))
 
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spicerun.run(text, folder, "spectrum")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    transient = spicerun.start(text, folder, "spectrum")
+    spicerun.finish(transient)
+    cpu = transient.cpu_s
     codes = modulator.read_codes(rawfile.read(folder / "modulator.raw"), vddd, total)
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
     record = loop.code_to_y(codes[arguments.settle:])

@@ -82,20 +82,49 @@ def work_folder(name):
     return folder
 
 
-def run(deck, folder, stem):
-    """Run a deck text in folder. Returns the log; raises SpiceError on any failure."""
+class Job:
+    """One ngspice process in the background, with its deck and log paths."""
+
+    def __init__(self, process, path, log):
+        self.process, self.path, self.log = process, path, log
+        self.cpu_s = None
+
+    def stop(self):
+        """Kill the process if it still runs, so a failed bench leaves none behind."""
+        if self.process.returncode is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def start(deck, folder, stem):
+    """Write a deck into folder and start ngspice on it without waiting."""
     folder = Path(folder)
     path = folder / f"{stem}.sp"
     path.write_text(deck)
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         environment["SPICE_USERINIT_DIR"] = str(ROOT / "spice")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(log)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} on {path}")
+    log = folder / f"{stem}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                   stdout=stream, stderr=subprocess.STDOUT, text=True)
+    return Job(process, path, log)
+
+
+def finish(job):
+    """Wait for a job. Returns its log and sets job.cpu_s; raises SpiceError on any failure."""
+    # wait4 gives this child's own CPU time, so two runs may overlap
+    _, status, usage = os.wait4(job.process.pid, 0)
+    job.process.returncode = os.waitstatus_to_exitcode(status)
+    job.cpu_s = usage.ru_utime + usage.ru_stime
+    log = job.log.read_text()
+    if job.process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {job.process.returncode} on {job.path}")
     if found := ERRORS.search(log):
-        raise SpiceError(f"ngspice on {path}: {found.group(0).strip()}")
+        raise SpiceError(f"ngspice on {job.path}: {found.group(0).strip()}")
     return log
+
+
+def run(deck, folder, stem):
+    """Run a deck text in folder. Returns the log; raises SpiceError on any failure."""
+    return finish(start(deck, folder, stem))

@@ -37,9 +37,13 @@ CELLS = ["bias", "vtoi", "ladder", "gm1", "gm2", "gm3", "captrim", "dacarray", "
 FIXTURE = spicerun.ROOT / "benches" / "core.inc"
 
 # Each block's figure is f / Im(input / output) of its own stage
+# "hold" is the rppd length across v2. For int1 about 936 Ohm holds v2 near
+# zero, so Gm3 feeds nothing back into v1. For int2, v2 is the measured node:
+# about 94 kOhm sits near C2's own admittance at 1 MHz, because 936 Ohm, 290
+# times that admittance, multiplied Gm2's phase lag into a reading 16% low.
 BLOCKS = {
-    "int1": {"gm": 0.4993e-3, "cnom": 9.9e-12, "input": ("ip", "in"), "output": ("op", "on")},
-    "int2": {"gm": 300e-6, "cnom": 1.17e-12, "input": ("op", "on"), "output": ("wp", "wn")},
+    "int1": {"gm": 0.4993e-3, "cnom": 9.9e-12, "input": ("ip", "in"), "output": ("op", "on"), "hold": "3.6u"},
+    "int2": {"gm": 300e-6, "cnom": 1.17e-12, "input": ("op", "on"), "output": ("wp", "wn"), "hold": "360u"},
 }
 
 
@@ -91,7 +95,7 @@ def deck(block, header, cells):
             f"xcore{code}  vdda 0 vddd ip{code} in{code} vref{code} pd {t0} {t1} {t0} {t1} op{code} on{code} "
             f"wp{code} wn{code} cma{code} cmb{code} {taps} 0 0 vddd vddd 0 hodrin_core",
             f"xfl{code}  vddd 0 wp{code} wn{code} {taps} flash_idle",
-            f"xrw{code}  wp{code} wn{code} 0 rppd w=1u l=3.6u",
+            f"xrw{code}  wp{code} wn{code} 0 rppd w=1u l={spec['hold']}",
         ]
     lines += [".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
     (inp, inn), (outp, outn) = spec["input"], spec["output"]

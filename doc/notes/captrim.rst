@@ -43,3 +43,16 @@ schematic). The untrimmed figure is code 1.
 +-----------+--------------------------------------+------+-----------+-------------+
 
 The nominal unity-gain frequency is 8.027 MHz (Gm1 0.4993 mS on 9.9 pF).
+
+4. Resistor across v2 in the trim search
+----------------------------------------
+
+The trim search holds v2 with an rppd so that the loop needs no clock. For
+int2, where v2 is the measured node, 936 Ohm was about 290 times C2's
+admittance at 1 MHz, so a phase lag of 0.7 mrad in Gm2 took about 16% off the
+reading (gm2 notes, section 7, hand runs at the four corners). The int2
+search now uses about 94 kOhm (l = 360 um), near C2's own admittance, where
+that term falls to about 0.1% of the reading. The int1 search keeps 936 Ohm,
+because there v2 must stay near zero so that Gm3 feeds nothing back into v1.
+A first version that used the larger resistor for both searches read int1 at
+38.6 MHz at code 1 at tt instead of about 8.5 MHz.

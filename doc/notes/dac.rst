@@ -15,7 +15,9 @@ The pulsed PMOS compensation (dacpcomp) sources half the full scale into
 each side during the pulse and into the dump node in the return-to-zero
 half. On each side the source (L = 1 um, gate vgpc) feeds a pulse switch and
 a dump switch, and each switch feeds its own cascode (L = 0.35 um, gate
-vcpc) to the output or to the dump node. PMOS keep-alive sources on the
+vcpc) to the output or to the dump node. A dummy switch of half the width,
+gated by the opposite clock, sits on each cascode source and cancels the
+switch's clock charge (section 10). PMOS keep-alive sources on the
 cascode sources balance the NMOS keep-alive sinks, so the integrators'
 common-mode loops and the dump buffers carry none of it. A side carries 3.5
 cells, so
@@ -66,23 +68,26 @@ per side times T over the node capacitance per side at trim code 1, with
 Gm, Gm3, captrim, the DAC cells, the compensation, the dump buffers, the
 flash on v2 and the real clock path switching codes 3 and 4 in turn.
 
-The figures are listed below, per corner.
+The figures below were run (2026-12-21) with a cascoded Gm2 and a C2 of
+0.80 pF that were later withdrawn (gm2 notes, section 7). The v1 rows, the
+dump rows and the buffer margins do not depend on them. The int2 rows with
+the uncascoded Gm2 are in the README's tables.
 
 =========================================  ======  =======  =======  =======
 figure                                     tt      ss_hot   ss_cold  ff_cold
 =========================================  ======  =======  =======  =======
-int1_leak, per cycle                       0.0042  0.0056   0.0032   0.0047
-int2_leak, per cycle                       0.126   0.117    0.093    0.139
-conductance on v1, per side (uS)           6.20    9.01     5.17     6.34
-conductance on v2, per side (uS)           26.4    26.5     21.0     27.0
-v1 capacitance, trim code 1 (pF)           9.26    10.09    9.95     8.48
-v2 capacitance, trim code 1 (pF)           1.32    1.42     1.41     1.22
-v1 common-mode ripple (mV pp)              3.6     3.7      8.4      2.5
-v2 common-mode ripple (mV pp)              26.7    17.8     25.2     37.1
-dump1 mean (V)                             0.653   0.627    0.593    0.671
-dump2 mean (V)                             0.701   0.661    0.654    0.737
-dump1 buffer phase margin (deg)            90.4    93.6     90.6     88.4
-dump2 buffer phase margin (deg)            88.3    90.8     88.9     86.3
+int1_leak, per cycle                       0.0041  0.0055   0.0033   0.0046
+int2_leak, per cycle                       0.021   0.024    0.016    0.026
+conductance on v1, per side (uS)           6.11    8.96     5.19     6.22
+conductance on v2, per side (uS)           3.94    4.87     3.06     4.70
+v1 capacitance, trim code 1 (pF)           9.27    10.10    9.96     8.49
+v2 capacitance, trim code 1 (pF)           1.17    1.26     1.21     1.14
+v1 common-mode ripple (mV pp)              4.7     4.8      10.0     4.4
+v2 common-mode ripple (mV pp)              27.9    25.1     27.6     32.2
+dump1 mean (V)                             0.652   0.626    0.592    0.670
+dump2 mean (V)                             0.647   0.639    0.627    0.652
+dump1 buffer phase margin (deg)            90.4    93.5     90.6     88.4
+dump2 buffer phase margin (deg)            88.4    90.8     88.9     86.3
 =========================================  ======  =======  =======  =======
 
 The dump buffer figures come from tb_dumpbuf.sp, where each buffer drives
@@ -177,9 +182,10 @@ The clocked int_leak bench gives the figures in the table above.
 On v2 the same breakdown gives 25 uS a side for Gm2, against 1.1 uS for the
 DAC2 cells, 0.2 uS for the compensation and nothing measurable for the flash
 at DC. int2_leak is therefore set by Gm2's output resistance (about 40 kOhm a
-side, an uncascoded pair and PMOS loads), and it misses the 0.03 row at
+side, an uncascoded pair and PMOS loads), and it missed the 0.03 row at
 every corner by a factor of about 4. The DAC side of v2 adds about 1.5 uS,
-0.007 per cycle. This is unmet and needs a cascoded Gm2.
+0.007 per cycle. A cascoded Gm2 brought int2_leak under 0.03 at every corner (table
+above), but it was withdrawn (gm2 notes, section 7).
 
 The int_leak bench holds each integrator's differential voltage with a
 floating source, so the common mode stays with its own CMFB, and takes three
@@ -218,9 +224,9 @@ charge that the PMOS cascode sources give up at the end of the pulse was
 not matched by the NMOS cascode sources, which are far smaller. At L = 0.5
 um the run read 30 mV pp, and at L = 0.35 um (same W/L) 21 mV pp, with
 dump2 at 37 mV pp. The int_leak bench, with the flash's kickback, reads
-17.8 mV to 37.1 mV pp on v2 over the corners, so ff_cold misses the 30 mV of
-the design review. This is unmet; the PMOS cascode sources still give up
-more charge at each edge than the NMOS ones take.
+17.8 mV to 37.1 mV pp on v2 over the corners, so ff_cold missed the 30 mV of
+the design review. Most of the remaining charge came from the pulse switches
+themselves (section 10).
 
 9. Compensation replica with a keep-alive source
 ------------------------------------------------
@@ -230,4 +236,54 @@ beside its source device. The replica units' 56 uA was then shared between
 the two, and vgpc set the compensation 32% low (99.5 uA against 147 uA a
 side for DAC1, operating point at tt). The replica has no keep-alive source
 now, and its cascode is sized for the density of the cell's output cascode.
+
+10. Clock charge of the compensation pulse switches
+---------------------------------------------------
+
+A clocked hand run at tt (int_leak circuit with a series source at every
+output cascode drain, codes 5 and 6 in turn, both differentials held at
+zero) read 25.0 mV pp of common mode on v2 and 3.3 mV pp on v1. Each edge of
+ck moved the compensation cascode source yp by about 38 mV before the
+current changed (1.065 V to 1.104 V when the pulse ended, 1.027 V to
+0.990 V when it began), through the channel and overlap charge of the pulse
+switch. The cascode passed that charge to v2, so the net charge into v2 was
++36 fC in the nanosecond after the pulse and -43 fC after its start.
+
+Each cascode source now carries a dummy switch half as wide as the pulse
+switch, with source and drain tied and its gate on the opposite clock, so
+its channel and overlap charge cancel those of the switch. The same run then
+read 8.9 mV pp on v2 and 4.5 mV pp on v1. The edges of DAC1 are now set by
+its NMOS cells, which settle more slowly than its compensation.
+
+With the flash clocked in the same deck, v2 read 27.7 mV pp before the
+change and 26.2 mV pp after it. The comparators move v2's common mode by
+about 20 mV when they start to evaluate and back when they reset, and the
+DAC's edge charge had partly cancelled that step at the start of the pulse.
+The flash's kickback now sets the ripple on v2.
+
+The int_leak bench with the withdrawn cascoded Gm2 (schematic, hand runs of the
+sign-off deck with the previous dacpcomp) read 42.9 mV pp on v2 at ff_cold
+and 22.2 mV pp at ss_hot without the dummies, against 32.2 mV pp and
+25.1 mV pp with them (table above). The worst corner is therefore 10.7 mV
+lower, but ff_cold still misses the 30 mV of the design review, and the
+remaining ripple comes from the comparators.
+
+A first attempt matched the edges the other way, with 120 fF on each NMOS
+cascode source of DAC2 (18.2 mV pp in the same run). It was dropped because
+an idle branch then recovers on its 3.5 uA keep-alive current with about
+2 ns, so part of a pulse's charge would reach the integrator in the next
+cycle.
+
+The common-mode ripple of these hand runs is listed below. They are schematic
+runs with the uncascoded Gm2 and 1.17 pF for C2.
+
+=============================  ======  ===========  ===========
+deck                           corner  v1 (mV pp)   v2 (mV pp)
+=============================  ======  ===========  ===========
+cm_tt, without dummies         tt      3.3          25.0
+cm2_tt, 120 fF on DAC2 cells   tt      3.3          18.2
+cm3_tt, dummy switches         tt      4.5          8.9
+cmf_tt, no dummies, flash on   tt      3.1          27.7
+cm3f_tt, dummies, flash on     tt      4.6          26.2
+=============================  ======  ===========  ===========
 

@@ -187,3 +187,25 @@ section 2), the cmfb figures from runs before it. The row gm1_hd3_input_cm (ss_c
 compensation block the same bench gave -64.8 dBc at tt and -61.5 dBc at ss_hot (section
 8), so the DAC1 loads cost 3 dB to 7 dB here.
 
+
+12. Bias lines at start-up
+--------------------------
+
+The line vbp carries about 45 pF of fold-source gates, nbs about 1.6 pF and
+the booster outputs gkp about 2.2 pF. With 160 uA, 5 uA and 5 uA they were
+still moving at code 65 of the modulator bench at ss_cold, so the common mode
+of v1 and v2 was still settling in the DC window (top notes, section 4).
+Each feed now follows from I = C dV / t with t well inside the 400 ns before
+code 65: xmn1 320 uA (0.46 V in 65 ns), xmp5 40 uA and the booster tails
+xbt1 and xbt2 20 uA each. The diodes xmbp and xmbs are scaled with them, so
+the densities and the operating point do not move. The change costs about
+0.23 mA. The booster tails set the booster gain, so gm1_hd3 and cmfb were
+run again (top notes, section 4).
+
+The trim search at tt then read 8.53 MHz at code 1 against 8.23 MHz with the
+former feeds and the same other cells (hand runs, 2026-12-21), while Gm1 at
+1 MHz into a short stayed at 0.4975 mS (tb_gm1). The likely cause is the
+booster's bandwidth: a slow booster makes the boosted output impedance fall
+with frequency, which looks like extra capacitance on v1 at 1 MHz, and four
+times the tail current moves that roll-off up. This was not measured. The
+trim residual at tt is now 6.3% at code 1.

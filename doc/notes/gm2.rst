@@ -70,3 +70,41 @@ of section 2 of the captrim notes gives about 0.55 cnom of load on each side of 
 (0.65 pF: the compensation cascodes of DAC2, the DAC2 cells, Gm3 and the comparators),
 so the bank of C2 would need a fixed part near 0.25 cnom to reach ss_hot. It is left at
 the shared 0.64 cnom here.
+
+7. Cascoded Gm2, withdrawn
+--------------------------
+
+int2_leak reads about 0.12 per cycle against 0.03. An operating point of Gm2
+alone (hand run at tt) gave 24.5 uS of output conductance a side: about 16.6 uS
+from the degenerated pair (gds of 101 uS over 1 + (gm + gds) R = 6.1) and about
+9.5 uS from the L = 1 um output sources. A longer pair lowered its share by 16%
+to 35% only, so both sides were cascoded. PMOS cascodes sat below xmf and xmq
+with their gate 10 uA x 22 kOhm below vdda. NMOS cascodes sat above the pair
+with their gate line rebuilding twice the pair's source voltage from an eighth
+of the replica current, so the pair kept its own source voltage across it at
+every corner. The replica took vcm1 from Gm1, and the common-mode reference of
+Gm2 and of dump buffer 2 was the ladder's centre tap t3. C2's fixed part fell
+to 0.80 pF, so that code 1 gave 1.17 pF over the 0.54 pF of devices on v2.
+
+On the block benches this version met its rows. `signoff sim` gave int2_leak
+0.021, 0.024, 0.013 and 0.028 per cycle (tt, ss_hot, ss_cold, ff_cold),
+gm2_droop_pct 0.69%, 1.32%, 1.24% and 0.52%, and cmfb2_phase_margin 48.9 deg
+or more. Three attempts went before it, all hand runs of a Gm2-only deck. A
+fixed cascode drop from the bias current put the pair drains anywhere from
+0.32 V to 0.47 V over the corners. With 5/8 of the source voltage across the
+pair the droop read 16.5% at tt, and with 7/8 of it 2.8% at ss_hot.
+
+The whole modulator then failed. From power-up with a half-scale input the
+codes sat at 3 and 4 while v1 went to its rails (0.96 V and 0.15 V) and both
+sides of v2 stayed near 0.45 V, 0.19 V below t3. At ss_cold the loop never
+left that state (DC error 50% FS over codes 65 to 128), and at tt it left it
+near code 80 (8.5% FS). The same failure showed with the former gm1, and with
+the former clkbuf and dacpcomp, and did not show with the former Gm2 (hand
+runs of tools/modulator.py at ss_cold, 2026-12-21). Gm2 alone, with its
+inputs held at 0.964 V and 0.150 V and t3 from the real ladder, gave 1.08 V
+and 0.18 V at its outputs (operating point at ss_cold), so the block alone
+does respond. The cause within the loop was not found in the time left, so
+the cascoded Gm2 was withdrawn and int2_leak stands open. A likely suspect
+is start-up: t3 rises with the ladder, which takes about 100 cycles to
+settle at ss_cold, so Gm2's common-mode loop first holds v2 near ground,
+where the cascodes leave Gm2 without gain while v1 runs to its rails.

@@ -57,3 +57,40 @@ voltages 128 mV apart, so the unequal kicks no longer cancel. With all seven
 comparators on one pair of v2 nodes, as in the modulator, comparator 0
 tripped between -1 mV and +1 mV of its threshold at tt (static overdrives of
 -10, -3, -1, +1, +3, +10 and +20 mV). The deck now uses the shared nodes.
+
+4. Common mode after power-up
+-----------------------------
+
+The modulator bench read a common-mode swing over codes 65 to 128 of 9.9,
+43.6, 144.8 and 2.5 mV pp on v1 and 39.1, 101.6, 214.9 and 44.0 mV pp on v2
+(tt, ss_hot, ss_cold, ff_cold). Within one cycle the ripple is far smaller.
+At ss_cold, from cycle 80 on, it is 4.9 mV pp on v1 and 22 mV pp on v2. The
+swing is the tail of the start-up. At ss_cold v1 stays below 0.3 V until
+cycle 33, rises to 0.87 V at cycle 49 and settles at 0.59 V near cycle 77,
+and v2 moves the other way. The same sequence ends near cycle 60 at tt.
+
+A block run shows the same sequence with the loop open. It is the int_leak
+circuit with the supply ramp of the modulator bench and both differentials
+held at zero by floating sources (ss_cold, 78 cycles, hand run). Gm1 stays
+off until its line vbp has been pulled down from vdda, because xmn1 slews
+the fold gates with 160 uA (about 45 pF, 0.46 V, until cycle 33). The DAC1
+cells already sink while the compensation's cascode line vcpc is still
+settling, so v1 falls to near ground meanwhile. When the fold sources turn
+on, the sinks are not yet carrying their current. Their gate line nbs is
+charged from a 5 uA reference (about 1.6 pF, final 0.38 V near cycle 63) and
+the cascode boosters slew gkp with their 5 uA tails (about 2.2 pF, 0.45 V
+at cycle 78). The fold sources then drive v1 up to the triode edge of the
+PMOS cascodes, and the common-mode loop, which acts on only 120 uA of the
+fold current, cannot hold it there.
+
+Each of these lines must settle in a fraction of the 400 ns before code 65,
+so its feed follows from I = C dV / t. A copy of gm1 with booster tails of
+20 uA (2.2 pF, 0.48 V, 60 ns), an nbs reference of 40 uA and a vbp feed of
+320 uA, with the nbs and vbp diodes scaled to keep their density, settled v1
+at 0.590 V by cycle 45 in the same run, and held v1 and v2 within 0.2 mV from
+cycle 48 to cycle 69. It costs about 0.23 mA. These sizes are now in gm1
+(gm1 notes, section 12). With them, `signoff sim` gave gm1_hd3 -54.41 dBc at
+ss_hot (-54.64 before), cmfb1_phase_margin 61.3 deg at ff_cold and
+powerdown_current 1.81 uA at tt and 85 C, with a cascoded Gm2 that was later
+withdrawn (gm2 notes, section 7) in the tree. The sign-off figures of this
+revision are in the README.

@@ -185,10 +185,10 @@ Python packages of requirements.txt into build/venv, and the Verilator library o
 |-----------------------|-------------------------------------------------------------------------------|
 | `make run`            | the whole modulator at tt in transistors: trim search, transient from power-up at half-scale DC, codes and DC error |
 | `make test`           | builds the layout, pytest, then `signoff run` on signoff/hodrin.toml and signoff/dacarray.toml, whole (the command CI runs) |
-| `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup, gm2_swing, gm3_hd3, int_leak) |
+| `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup, gm2_swing, gm3_hd3, int_leak, dumpbuf, offsets, clkbuf) |
 | `make layout`         | draws the DAC array into build/gds/dacarray.gds; `make layout-png` also redraws doc/dacarray.png |
 | `make dc-levels`      | the whole modulator at tt with DC inputs of -0.5, +0.25 and +0.5 FS, side by side (kept out of CI) |
-| `make spectrum CORNER=X` | the whole modulator with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors (kept out of CI, about 1.7 h of one core) |
+| `make spectrum CORNER=X` | the whole modulator with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors (kept out of CI, about 50 minutes of one core) |
 | `make tables`         | regenerates the gm/ID tables in tables/ from the kit's models                  |
 
 Block benches (benches/tb_*.sp) run by hand from benches/ with `SPICE_USERINIT_DIR=$PWD/../spice ngspice -b
@@ -225,5 +225,8 @@ The design departs from the plan in these points, each with its reason in doc/no
 | switches below one cascode a branch, keep-alive currents | no switched node between an integrator and the dump node (review finding F1) |
 | unit source 8 um by 10.4 um                              | unit sigma with margin against 0.4% (review of the first cut) |
 | flash word registered in rtl/dwa.sv on ckf               | no ideal sampler between the flash and the logic (review finding F4) |
+| Gm2 cascoded on both sides, common mode at the ladder's centre tap | second-integrator leak (review finding F1) and the quantizer's gain (plan finding R7) |
+| C2's fixed part 0.80 pF                                  | 0.54 pF of device load on v2, so code 1 gives 1.17 pF |
+| Gm1's start-up feeds of 320, 40 and 20 uA                | its bias lines settle well before code 65 at ss_cold  |
 
 Design failures met so far, with cause and fix, are in doc/notes; the review table is doc/design_review.rst.
