@@ -221,8 +221,10 @@ int1_leak at every corner (README, section 2.2). int2_leak misses at every
 corner: the switched DAC nodes add about 0.007 per cycle, and Gm2's own
 output conductance, about 25 uS a side, sets the rest. A cascoded Gm2 met
 int2_leak at every corner on its block benches (0.021 to 0.028 per cycle)
-but left the whole modulator stuck at codes 3 and 4 after power-up, with
-the cause not found, so it was withdrawn (gm2 notes, section 7). The row
+but left the whole modulator stuck at codes 3 and 4 after power-up: its
+replica and NMOS cascode line feed each other and both stayed off. A
+start-up device broke an operating point, so it was withdrawn (gm2 notes,
+section 7). The row
 stands in signoff/pending. tests/test_loop.py carries a v2 leak: 0.28 per
 cycle costs more than 5 dB of peak SQNR and 0.03 less than 1 dB.
 
@@ -234,9 +236,11 @@ built from the same unit and fed 0.936 of a unit current, so its step stays
 error of 0.45% FS (tools/modulator.py, 2026-12-21). `make dc-levels` gives
 the transfer at three levels in the README.
 
-F3, run. crossings/crossings.toml runs each block's shortest bench and the
-modulator's DC bench at ff 1.08 V 85 C, at ss with bcs passives 1.08 V 85 C,
-and at ff with wcs passives 1.32 V -40 C; the table is in the README.
+F3, run. crossings/crossings.toml runs each block's shortest bench, the
+clock buffer bench and the modulator's DC bench at ff 1.08 V 85 C, at ss with
+bcs passives 1.08 V 85 C, and at ff with wcs passives 1.32 V -40 C. Its run
+on this revision's circuits (2026-12-21) is tabled in the README, and its
+misses stand in signoff/pending under the crossing keys.
 
 F4, fixed. rtl/dwa.sv registers the flash word on ckf, which clkbuf makes
 from ckl with four slow inverters. The modulator bench first runs the flash
@@ -253,6 +257,10 @@ return-to-zero state. On these loads cmfb1_phase_margin reads 63.1 deg or
 more and ugf_trimmed 3.82% or less at every corner, and gm1_hd3 misses at
 three corners (signoff/pending).
 
-F6, not run. `make spectrum` is written, but at about 10.5 s of CPU a cycle
-its 576 cycles take about 1.7 h a corner, and it was not run on this
-revision; it stands in signoff/pending.
+F6, run on the revision before. `make spectrum` drives the whole modulator
+with a -6 dBFS sine and prints the SNDR and both harmonics beside their
+floors. On the circuits of revision 0b4657d it read 61.64 dB at tt with both
+harmonics within their floors, and 57.90 dB at ss_cold with the second
+harmonic 3.9 dB above its floor (README, section 2.3). On this revision both
+runs stopped with "timestep too small" under trtol 7, and trtol 1 takes about
+1.6 h a corner; both stand in signoff/pending.

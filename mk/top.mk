@@ -23,7 +23,7 @@ dc-levels: cosim $(PYTHON)
 	done
 
 # ----------------------------------------------------------------------------
-# Sine spectrum of the transistors at one corner, about 50 minutes of one core
+# Sine spectrum of the transistors at one corner, about 1.6 h of one core
 # ----------------------------------------------------------------------------
 spectrum: cosim $(PYTHON)
 	mkdir -p $(TOP_RUN)/spectrum

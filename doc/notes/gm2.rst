@@ -103,8 +103,23 @@ the former clkbuf and dacpcomp, and did not show with the former Gm2 (hand
 runs of tools/modulator.py at ss_cold, 2026-12-21). Gm2 alone, with its
 inputs held at 0.964 V and 0.150 V and t3 from the real ladder, gave 1.08 V
 and 0.18 V at its outputs (operating point at ss_cold), so the block alone
-does respond. The cause within the loop was not found in the time left, so
-the cascoded Gm2 was withdrawn and int2_leak stands open. A likely suspect
-is start-up: t3 rises with the ladder, which takes about 100 cycles to
-settle at ss_cold, so Gm2's common-mode loop first holds v2 near ground,
-where the cascodes leave Gm2 without gain while v1 runs to its rails.
+does respond.
+
+A 70-cycle run at ss_cold that saved Gm2's inner nodes showed the cause. The
+replica branch and the NMOS cascode line feed each other: the line vbn
+takes its current from a copy of the replica's PMOS diode rd, and the
+replica conducts only through its own cascode, whose gate is vbn. After
+power-up both stayed off. At cycle 69 vbn sat at 0.151 V against about
+0.76 V in the operating point, rd at 0.902 V (1.08 V supply), and both pair
+drains near 0 V, so the pair had no path to the outputs and the loop ran
+open while v1 went to its rails. The operating point finds the conducting
+state, so the block benches, which start from it, never showed this.
+
+A start-up device was tried: an NMOS from vdda to vbn with its gate on rd,
+which conducts only while rd sits near vdda, with a PMOS switch that opens it
+in power-down. With it powerdown_current read 1.81 uA at tt and 85 C,
+gm2_droop_pct 1.32% at ss_hot and cmfb2_phase_margin 48.9 deg at ff_cold,
+but the operating point of the int_leak bench at ss_cold no longer
+converged ("timestep too small" in the transient operating point). No
+whole-modulator run with it finished in the time left, so the cascoded Gm2
+stays withdrawn and int2_leak stands open.

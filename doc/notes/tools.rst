@@ -45,20 +45,19 @@ no residue, against the 0.79% that was estimated. One code step in a
 
 With the XSPICE bridges and d_cosim in the deck, ngspice lowers trtol from 7
 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in
-the log), which nearly doubled the time points: 7949 points for 40 cycles at
-tt against 4422 with trtol 7. A cap of 200 ps on the time step in place of
-100 ps saved only 8%, so the step is set by the truncation error and not by
-the print step. The modulator and spectrum decks therefore set xtrtol to 7,
-the value of every other bench. The 40-cycle runs (tt, 2026-12-21, the same
-cells, side by side) took 402 s of wall time with trtol 1 and 231 s with
-trtol 7. Over the first 27 cycles v1 and v2 moved by 1.3 mV or less between
-the two. Codes 29 and 31, taken while the loop was still leaving its
-start-up overload, read 1 and 5 with trtol 1 against 0 and 7 with trtol 7,
-and the codes agree again from code 32 to the end of the run.
+the log), which nearly doubles the time points: 7949 points for 40 cycles at
+tt against 4422 with trtol 7 (set xtrtol=7). A cap of 200 ps on the time step
+in place of 100 ps saved only 8%, so the step is set by the truncation error
+and not by the print step. The 40-cycle runs (tt, 2026-12-21, the same cells,
+side by side) took 402 s of wall time with trtol 1, 231 s with trtol 7 and
+214 s with trtol 7 and the KLU solver. Over the first 27 cycles v1 and v2
+moved by 1.3 mV or less between trtol 1 and 7.
 
-The KLU solver saved another 7% at tt, but with it a whole run at ss_cold
-stopped at 682 ns with "timestep too small" after a singular-matrix warning
-at the V-to-I's node nr, and a spectrum run at ss_cold with the withdrawn
-Gm2 (gm2 notes, section 7) stopped the same way at 589 ns. The decks keep
-ngspice's default solver. The 130-cycle DC run then took 666 s of
-CPU at tt and 653 s at ss_cold (hand runs, 2026-12-21).
+trtol 7 was not kept. With it and KLU, a 130-cycle run at ss_cold stopped at
+682 ns with "timestep too small" after a singular-matrix warning at the
+V-to-I's node nr. Without KLU the 130-cycle runs at tt and ss_cold finished
+(666 s and 653 s of CPU), but both 578-cycle spectrum runs stopped the same
+way, at 951 ns (tt) and 1276 ns (ss_cold). The decks therefore keep trtol 1
+and ngspice's default solver. The decision deck now runs beside the
+transient on a core of its own, which takes its 2.7 minutes off the bench's
+wall time.

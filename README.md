@@ -33,42 +33,45 @@ inp/inn --> [gm1] --> v1 (captrim) --> [gm2] --> v2 (captrim) --+--> [7 x compar
 
 ## 2. Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of this revision (2026-12-21), all
-schematic in transistors except the DAC unit array, which is extracted. The corners are tt (1.2 V, 27 C), ss_hot
-(1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their high extreme
-in the slow corners and their low extreme in the fast one.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of revision 2709b0e (2026-12-21, 2550 s
+with two other transistor runs on the machine), whose circuits this revision keeps. All are schematic in
+transistors except the DAC unit array, which is extracted. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their high extreme in the
+slow corners and their low extreme in the fast one.
 
 ### 2.1 Rows of the specification
 
 | row                      | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                          |
 |--------------------------|-----------|---------|---------|---------|---------|---------------------------------|
-| ugf_trimmed (%)          | <= 10     | 2.50    | 3.10    | 3.82    | 0.48    | met                             |
-| ugf_untrimmed (%)        | reported  | 2.50    | 17.50   | 12.01   | 28.48   | stretch, reported               |
-| gm1_hd3 (dBc)            | <= -62    | -61.62  | -54.64  | -57.35  | -64.17  | missed, pending, three attempts |
+| ugf_trimmed (%)          | <= 10     | 6.31    | 0.99    | 7.32    | 2.51    | met                             |
+| ugf_untrimmed (%)        | reported  | 6.31    | 14.55   | 9.52    | 33.50   | stretch, reported               |
+| gm1_hd3 (dBc)            | <= -62    | -61.49  | -54.46  | -57.40  | -64.32  | missed, pending, three attempts |
 | dac_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, extracted array, 30 samples |
 | vtoi_phase_margin (deg)  | >= 60     | 66.6    | 68.6    | 77.7    | 62.9    | met                             |
-| cmfb1_phase_margin (deg) | >= 45     | 64.9    | 64.7    | 70.4    | 63.1    | met                             |
-| cmfb2_phase_margin (deg) | >= 45     | 65.4    | 66.8    | 66.2    | 63.3    | met                             |
+| cmfb1_phase_margin (deg) | >= 45     | 63.7    | 63.5    | 69.7    | 61.8    | met                             |
+| cmfb2_phase_margin (deg) | >= 45     | 65.4    | 66.8    | 66.1    | 63.3    | met                             |
 | bias_startup (ns)        | <= 200    | 155.6   | 175.7   | 169.5   | 137.5   | met                             |
 | sndr_peak, model_agreement, DWA bench, reset and flow rows | | |  |         |         | not built, pending              |
 
-The DC, power and power-down rows are in section 2.3. By hand, `signoff sim` of dac_match with 30 samples on the
+The DC, power and power-down rows are in section 2.3. The trim residual at tt grew from 2.5% to 6.3% with Gm1's
+faster start-up feeds (doc/notes/gm1.rst, section 12). By hand, `signoff sim` of dac_match with 30 samples on the
 extracted array gave 0.190%, 0.159%, 0.241% and 0.230% at tt, ss_hot, ss_cold and ff_cold.
 
 ### 2.2 Rows of the project
 
-The project adds rows of its own: the second review's cases, the integrator leaks of review finding F1 and the
-dump buffers' stability.
+The project adds rows of its own: the second review's cases, the integrator leaks of review finding F1, the dump
+buffers' stability and the DAC pulse width.
 
 | row                        | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                      |
 |----------------------------|-----------|---------|---------|---------|---------|-----------------------------|
-| int1_leak (per cycle)      | <= 0.009  | 0.0042  | 0.0056  | 0.0032  | 0.0047  | met                         |
-| int2_leak (per cycle)      | <= 0.03   | 0.126   | 0.117   | 0.093   | 0.139   | missed, pending: Gm2's output resistance |
-| dumpbuf1_phase_margin (deg)| >= 45     | 90.4    | 93.6    | 90.6    | 88.4    | met                         |
-| dumpbuf2_phase_margin (deg)| >= 45     | 88.3    | 90.8    | 88.9    | 86.3    | met                         |
+| int1_leak (per cycle)      | <= 0.009  | 0.0043  | 0.0055  | 0.0033  | 0.0047  | met                         |
+| int2_leak (per cycle)      | <= 0.03   | 0.126   | 0.117   | 0.096   | 0.138   | missed, pending: Gm2's output resistance |
+| dumpbuf1_phase_margin (deg)| >= 45     | 90.4    | 93.5    | 90.6    | 88.4    | met                         |
+| dumpbuf2_phase_margin (deg)| >= 45     | 88.4    | 90.8    | 88.9    | 86.3    | met                         |
+| dac_pulse_width (ps)       | 3115 to 3135 | 3126.2 | 3121.0 | 3128.3  | 3120.6  | met, clock buffer bench     |
 | gm2_full_swing (%)         | -3 to 3   | 0.55    | 0.60    | 0.96    | 0.50    | met                         |
-| gm3_distortion (dBFS)      | <= -75    | -106.5  | -108.5  | -100.2  | -103.7  | met                         |
-| gm1_hd3_input_cm (dBc)     | <= -62    |         |         | -56.57 at 0.85 V, -57.68 at 0.95 V | | missed with gm1_hd3 |
+| gm3_distortion (dBFS)      | <= -75    | -106.5  | -108.5  | -100.1  | -103.7  | met                         |
+| gm1_hd3_input_cm (dBc)     | <= -62    |         |         | -56.61 at 0.85 V, -57.70 at 0.95 V | | missed with gm1_hd3 |
 | array_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, signoff/dacarray.toml  |
 
 The offsets bench prints the mismatch sigma of Gm1's input offset and of the seven comparators (30 fixed seeds
@@ -76,47 +79,49 @@ at tt) as stretch rows.
 
 | block         | sigma (mV) | sigma (% of its full scale) |
 |---------------|------------|-----------------------------|
-| Gm1, input    | 2.73       | 0.91 of 300 mV              |
-| comparator 0  | 13.8       | 9.2 of 150 mV               |
-| comparator 1  | 17.8       | 11.8                        |
-| comparator 2  | 13.9       | 9.3                         |
+| Gm1, input    | 2.76       | 0.92 of 300 mV              |
+| comparator 0  | 14.7       | 9.8 of 150 mV               |
+| comparator 1  | 17.2       | 11.5                        |
+| comparator 2  | 14.1       | 9.4                         |
 | comparator 3  | 16.2       | 10.8                        |
-| comparator 4  | 13.4       | 8.9                         |
-| comparator 5  | 13.0       | 8.7                         |
-| comparator 6  | 14.5       | 9.7                         |
+| comparator 4  | 13.8       | 9.2                         |
+| comparator 5  | 13.3       | 8.9                         |
+| comparator 6  | 14.3       | 9.5                         |
 
 The comparators' offsets are a third of a threshold step and are not trimmed; the model of the next step takes
 them.
 
 ### 2.3 Whole modulator
 
-The modulator rows and the design review's evidence come from the sign-off run of `.ci/run` on a clean clone of
-this revision (2026-12-21, SIGNOFF OPEN for signoff/hodrin.toml, SIGNOFF PASS for signoff/dacarray.toml, 1825 s),
-taken over codes 65 to 128 of each corner's transient.
+The modulator rows and the design review's evidence come from the same sign-off run (SIGNOFF OPEN for
+signoff/hodrin.toml, SIGNOFF PASS for signoff/dacarray.toml), taken over codes 65 to 128 of each corner's
+transient.
 
 | row or figure                         | limit      | tt      | ss_hot  | ss_cold | ff_cold |
 |---------------------------------------|------------|---------|---------|---------|---------|
-| dc_half_scale_typ (% FS)              | <= 1.5     | 0.89    |         |         |         |
-| dc_half_scale (% FS)                  | <= 3       | 0.89    | 1.79    | 1.79    | 0.00    |
-| power (mW)                            | <= 6       | 4.00    |         |         |         |
-| powerdown_current (uA), 1.2 V, 85 C   | <= 3       | 1.67    |         |         |         |
+| dc_half_scale_typ (% FS)              | <= 1.5     | 0.00    |         |         |         |
+| dc_half_scale (% FS)                  | <= 3       | 0.00    | 2.23    | 1.34    | 0.45    |
+| power (mW)                            | <= 6       | 4.36    |         |         |         |
+| powerdown_current (uA), 1.2 V, 85 C   | <= 3       | 1.92    |         |         |         |
 | dac_unit_sigma (%), extracted array   | <= 0.4     | 0.223   |         |         |         |
-| trim codes C1, C2                     |            | 1, 0    | 0, 0    | 0, 0    | 3, 0    |
-| mean code (ideal 5.25)                |            | 5.219   | 5.188   | 5.313   | 5.250   |
-| v1 common mode, mV pp (R1)            | 30         | 9.9     | 43.6    | 144.8   | 2.5     |
-| v2 common mode, mV pp (R1)            | 30         | 39.1    | 101.6   | 214.9   | 44.0    |
-| v1 range, V (R2)                      |            | 0.555 to 0.690 | 0.551 to 0.705 | 0.525 to 0.868 | 0.544 to 0.721 |
-| v2 range, V (R2)                      |            | 0.586 to 0.800 | 0.425 to 0.717 | 0.270 to 0.762 | 0.529 to 0.978 |
+| trim codes C1, C2                     |            | 1, 0    | 0, 0    | 0, 0    | 3, 2    |
+| mean code (ideal 5.25)                |            | 5.250   | 5.172   | 5.203   | 5.266   |
+| v1 common mode, mV pp (R1)            | 30         | 4.2     | 6.1     | 6.8     | 2.8     |
+| v2 common mode, mV pp (R1)            | 30         | 27.6    | 24.4    | 26.5    | 26.1    |
+| v1 range, V (R2)                      |            | 0.550 to 0.694 | 0.550 to 0.669 | 0.525 to 0.656 | 0.556 to 0.709 |
+| v2 range, V (R2)                      |            | 0.563 to 0.812 | 0.539 to 0.712 | 0.567 to 0.760 | 0.603 to 0.880 |
 | differential tap step, mV (R7)        | 42.9       | 42.6    | 42.4    | 42.2    | 42.7    |
-| DAC pulse width, ps (R10)             | 3125 +- 10 | 3139.6  | 3129.0  | 3134.3  | 3127.3  |
-| sel before the falling edge, ns (R9)  |            | 0.946   | 0.373   | 0.806   | 1.331   |
-| latest decision at 1 mV after clk, ns |            | 0.947   | 1.544   | 1.848   | 0.629   |
-| flash clock ckf after clk, ns         |            | 1.632   | 2.462   | 2.032   | 1.106   |
-| flash margin, ns (F4)                 | > 0        | 0.684   | 0.918   | 0.184   | 0.477   |
-| CPU time of the transient, s          | 720 (plan) | 1463    | 1231    | 1398    | 1479    |
+| DAC pulse width, ps (R10)             | 3125 +- 10 | 3126.5  | 3121.6  | 3128.9  | 3120.7  |
+| sel before the falling edge, ns (R9)  |            | 0.956   | 0.381   | 0.808   | 1.333   |
+| latest decision at 1 mV after clk, ns |            | 0.820   | 1.352   | 1.661   | 0.544   |
+| flash clock ckf after clk, ns         |            | 1.497   | 2.250   | 1.816   | 1.018   |
+| flash margin, ns (F4)                 | > 0        | 0.677   | 0.898   | 0.155   | 0.473   |
+| CPU time of the transient, s          | 720 (plan) | 1526    | 1358    | 1522    | 1589    |
 
-The common mode of v1 and v2 swings far beyond the design review's 30 mV at ss_hot and ss_cold, and the DAC pulse
-is up to 14.6 ps wider than half a period; both stand in signoff/pending with these figures.
+In the run before (revision 0b4657d) the common mode of v1 swung 144.8 mV pp and that of v2 214.9 mV pp at
+ss_cold over the same codes. That was Gm1's bias lines still settling from power-up (doc/notes/top.rst,
+section 4); with faster start-up feeds in Gm1 every corner now stays within the design review's 30 mV. The clock
+drivers now balance the pulse edges on their real loads (doc/notes/retime.rst, section 4).
 
 `make dc-levels` (2026-12-21, tt, trim codes 1 and 0) gives the DC transfer at three levels.
 
@@ -126,32 +131,47 @@ is up to 14.6 ps wider than half a period; both stand in signoff/pending with th
 | +0.25      | 4.359     | 4.375      | 0.45         |
 | +0.5       | 5.219     | 5.250      | 0.89         |
 
-The power figure covers both supplies of the transistor circuit (4.07 mW in the dc-levels runs). The DWA logic
-runs in Verilator, so its power is not in it; Yosys maps it to about 80 cells, an estimate of 0.02 mW that no
-simulation has checked yet. The transient of 130 cycles took 1368 s of CPU at tt alone, against the plan's 12
-minutes.
+The power figure covers both supplies of the transistor circuit. The DWA logic runs in Verilator, so its power is
+not in it; Yosys maps it to about 80 cells, an estimate of 0.02 mW that no simulation has checked yet. The
+transient of 130 cycles took 1358 s to 1589 s of CPU a corner in the sign-off run, against the plan's 12 minutes
+(doc/notes/tools.rst, section 4).
 
-`make spectrum` was not run on this revision: at about 10.5 s of CPU a cycle its 576 cycles take about 1.7 h a
-corner. It stands in signoff/pending.
+`make spectrum` drives the whole modulator with a -6 dBFS sine at 1.5625 MHz (bin 5 of 512 codes after 64
+settling codes) and prints the SNDR and the second and third harmonics beside the mean of the noise bins around
+each. It ran to the end on the circuits of the revision before this one (0b4657d, 2026-12-21), from a deck with
+trtol 7 and the KLU solver, at tt and ss_cold side by side.
+
+| corner  | trim codes | SNDR (dB) | HD2 (dBc) | its floor (dBc) | HD3 (dBc) | its floor (dBc) | CPU (s) |
+|---------|------------|-----------|-----------|-----------------|-----------|-----------------|---------|
+| tt      | 1, 0       | 61.64     | -78.07    | -68.29          | -65.02    | -58.66          | 3020    |
+| ss_cold | 0, 0       | 57.90     | -61.86    | -65.76          | -65.92    | -60.98          | 2698    |
+
+At tt neither harmonic stands above its floor. At ss_cold the second harmonic stands 3.9 dB above its floor.
+On that revision Gm1's bias lines were still settling past code 64 at ss_cold (doc/notes/top.rst, section 4),
+which this revision fixes, but no run has shown that this was the source. On this revision both spectrum runs
+stopped with "timestep too small" under trtol 7 (951 ns at tt, 1276 ns at ss_cold), and with trtol 1 a run takes
+about 1.6 h of one core, which did not fit; both stand in signoff/pending.
 
 ### 2.4 Crossings
 
-`signoff run crossings/crossings.toml` (2026-12-21) ran each block's shortest bench and the DC bench at the
-three crossings of the ranges. The ugf_trim entries were rerun alone after a stale cell list in the
-configuration stopped them.
+`signoff run crossings/crossings.toml` (2026-12-21, on this revision's circuits) ran each block's shortest bench
+and the DC bench at the three crossings of the ranges. The DC runs of that hour set trtol to 7 in the modulator
+deck, which the decks no longer do (doc/notes/tools.rst, section 4).
 
 | figure                     | bar       | ff, 1.08 V, 85 C | ss, bcs, 1.08 V, 85 C | ff, wcs, 1.32 V, -40 C |
 |----------------------------|-----------|------------------|-----------------------|------------------------|
-| dc_error_pct_fs (% FS)     | <= 3      | 2.23             | 2.23                  | no figure: time-out     |
-| gm1_hd3 (dBc)              | <= -62    | -50.76           | -51.41                | -65.35                 |
-| vtoi_phase_margin (deg)    | >= 60     | 68.2             | 60.5                  | 74.9                   |
-| cmfb1_phase_margin (deg)   | >= 45     | 37.6             | 59.3                  | 65.2                   |
-| cmfb2_phase_margin (deg)   | >= 45     | 66.7             | 64.7                  | 66.0                   |
-| bias_startup (ns)          | <= 200    | 152.0            | 153.4                 | 143.5                  |
-| int1_leak (per cycle)      | <= 0.009  | 0.0063           | 0.0104                | 0.0034                 |
-| int2_leak (per cycle)      | <= 0.03   | 0.147            | 0.167                 | 0.101                  |
-| ugf_trimmed (%)            | <= 10     | 2.39             | 1.16                  | 6.60                   |
-| flash margin (ns)          | reported  | 0.94             | 0.93                  | no figure              |
+| dc_error_pct_fs (% FS)     | <= 3      | 1.79             | 2.68                  | 3.13                   |
+| gm1_hd3 (dBc)              | <= -62    | -50.54           | -51.40                | -65.39                 |
+| vtoi_phase_margin (deg)    | >= 60     | 62.8             | 55.8                  | 72.3                   |
+| cmfb1_phase_margin (deg)   | >= 45     | 36.0             | 57.8                  | 64.3                   |
+| cmfb2_phase_margin (deg)   | >= 45     | 66.7             | 64.7                  | 65.9                   |
+| bias_startup (ns)          | <= 200    | 172.2            | 166.3                 | 142.4                  |
+| int1_leak (per cycle)      | <= 0.009  | 0.0064           | 0.0104                | 0.0034                 |
+| int2_leak (per cycle)      | <= 0.03   | 0.146            | 0.168                 | 0.101                  |
+| ugf_trimmed (%)            | <= 10     | 1.61             | 4.85                  | 3.64                   |
+| dac_pulse_width (ps)       | 3115 to 3135 | 3113.3        | 3121.0                | 3120.5                 |
+| flash margin (ns)          | > 0       | 0.94             | 0.91                  | 0.47                   |
+| v1 / v2 common mode (mV pp)|           | 6.0 / 26.4       | 6.5 / 26.2            | 2.8 / 28.9             |
 
 The misses stand in signoff/pending under the crossing keys.
 
@@ -188,7 +208,7 @@ Python packages of requirements.txt into build/venv, and the Verilator library o
 | `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup, gm2_swing, gm3_hd3, int_leak, dumpbuf, offsets, clkbuf) |
 | `make layout`         | draws the DAC array into build/gds/dacarray.gds; `make layout-png` also redraws doc/dacarray.png |
 | `make dc-levels`      | the whole modulator at tt with DC inputs of -0.5, +0.25 and +0.5 FS, side by side (kept out of CI) |
-| `make spectrum CORNER=X` | the whole modulator with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors (kept out of CI, about 50 minutes of one core) |
+| `make spectrum CORNER=X` | the whole modulator with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors (kept out of CI, about 1.6 h of one core) |
 | `make tables`         | regenerates the gm/ID tables in tables/ from the kit's models                  |
 
 Block benches (benches/tb_*.sp) run by hand from benches/ with `SPICE_USERINIT_DIR=$PWD/../spice ngspice -b
@@ -225,8 +245,6 @@ The design departs from the plan in these points, each with its reason in doc/no
 | switches below one cascode a branch, keep-alive currents | no switched node between an integrator and the dump node (review finding F1) |
 | unit source 8 um by 10.4 um                              | unit sigma with margin against 0.4% (review of the first cut) |
 | flash word registered in rtl/dwa.sv on ckf               | no ideal sampler between the flash and the logic (review finding F4) |
-| Gm2 cascoded on both sides, common mode at the ladder's centre tap | second-integrator leak (review finding F1) and the quantizer's gain (plan finding R7) |
-| C2's fixed part 0.80 pF                                  | 0.54 pF of device load on v2, so code 1 gives 1.17 pF |
 | Gm1's start-up feeds of 320, 40 and 20 uA                | its bias lines settle well before code 65 at ss_cold  |
 
 Design failures met so far, with cause and fix, are in doc/notes; the review table is doc/design_review.rst.
