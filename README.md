@@ -123,13 +123,17 @@ ss_cold over the same codes. That was Gm1's bias lines still settling from power
 section 4); with faster start-up feeds in Gm1 every corner now stays within the design review's 30 mV. The clock
 drivers now balance the pulse edges on their real loads (doc/notes/retime.rst, section 4).
 
-`make dc-levels` (2026-12-21, tt, trim codes 1 and 0) gives the DC transfer at three levels.
+`make dc-levels` (2026-12-21, this revision's circuits, tt, trim codes 1 and 0, hand header) gives the DC
+transfer at three levels.
 
 | input (FS) | mean code | ideal code | error (% FS) |
 |------------|-----------|------------|--------------|
-| -0.5       | 1.781     | 1.750      | 0.89         |
-| +0.25      | 4.359     | 4.375      | 0.45         |
-| +0.5       | 5.219     | 5.250      | 0.89         |
+| -0.5       | 1.766     | 1.750      | 0.45         |
+| +0.25      | 4.344     | 4.375      | 0.89         |
+| +0.5       | 5.234     | 5.250      | 0.45         |
+
+The +0.5 FS run reads 0.45% FS where the sign-off run reads 0.00%: one code step in the 64-code window is
+0.446% FS, and the hand header and the sign-off header differ in their simulator options.
 
 The power figure covers both supplies of the transistor circuit. The DWA logic runs in Verilator, so its power is
 not in it; Yosys maps it to about 80 cells, an estimate of 0.02 mW that no simulation has checked yet. The
