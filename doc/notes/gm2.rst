@@ -71,6 +71,11 @@ of section 2 of the captrim notes gives about 0.55 cnom of load on each side of 
 so the bank of C2 would need a fixed part near 0.25 cnom to reach ss_hot. It is left at
 the shared 0.64 cnom here.
 
+These readings came from the search with 936 Ohm across v2, which reads about 16% low
+(captrim notes, section 4). With about 94 kOhm, the int2 searches of the sign-off run of
+2026-12-21 (schematic) read 40.67, 32.90, 35.34 and 50.77 MHz at code 0 (tt, ss_hot,
+ss_cold, ff_cold), so tt is now nominal at code 0 and ss_hot and ss_cold stay slow.
+
 7. Cascoded Gm2, withdrawn
 --------------------------
 

@@ -142,7 +142,7 @@ transient of 130 cycles took 1358 s to 1589 s of CPU a corner in the sign-off ru
 
 `make spectrum` drives the whole modulator with a -6 dBFS sine at 1.5625 MHz (bin 5 of 512 codes after 64
 settling codes) and prints the SNDR and the second and third harmonics beside the mean of the noise bins around
-each. It ran to the end on the circuits of the revision before this one (0b4657d, 2026-12-21), from a deck with
+each. It ran to the end on the schematic circuits of the revision before this one (0b4657d, 2026-12-21), from a deck with
 trtol 7 and the KLU solver, at tt and ss_cold side by side.
 
 | corner  | trim codes | SNDR (dB) | HD2 (dBc) | its floor (dBc) | HD3 (dBc) | its floor (dBc) | CPU (s) |
