@@ -50,13 +50,13 @@ vac1  aac1  0     dc 0 ac 1
 cac1  aac1  avcm1 1
 
 * ----------------------------------------------------------------------------
-* second integrator loop, injected at vcm2
+* second integrator loop, injected at the ladder centre t3
 * ----------------------------------------------------------------------------
 xcoreb vdda 0 vddd inb inb vrefb pd vddd 0 vddd 0 b1p b1n b2p b2n bvcm1 bvcm2
 +      bt0 bt1 bt2 bt3 bt4 bt5 bt6 0 0 vddd vddd 0 hodrin_core
 xflb   vddd 0 b2p b2n bt0 bt1 bt2 bt3 bt4 bt5 bt6 flash_idle
 vac2  aac2  0     dc 0 ac 1
-cac2  aac2  bvcm2 1
+cac2  aac2  bt3   1
 
 .control
 set num_threads=1
@@ -71,7 +71,7 @@ meas ac int1_ph find l1_deg at=int1_ugf_hz
 let int1_pm_deg = 180 + int1_ph
 meas ac int1_dc_gain find l1_mag at=1k
 
-let t2 = (v(b2p) + v(b2n)) / 2 / v(bvcm2)
+let t2 = (v(b2p) + v(b2n)) / 2 / v(bt3)
 let l2 = t2 / (1 - t2)
 let l2_mag = abs(l2)
 let l2_deg = 180 / pi * cph(l2)

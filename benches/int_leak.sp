@@ -107,9 +107,9 @@ xgm1   vdda 0 inp inn v1p v1n vcm1 ib_gm1 pd gm1
 xgm3   vdda 0 v2n v2p v1p v1n ib_gm3 pd gm3
 xc1p   v1p 0 trim1_0 trim1_1 captrim cnom=9.9p
 xc1n   v1n 0 trim1_0 trim1_1 captrim cnom=9.9p
-xgm2   vdda 0 v1p v1n v2p v2n vcm2 ib_gm2 pd gm2
-xc2p   v2p 0 trim2_0 trim2_1 captrim cnom=1.17p
-xc2n   v2n 0 trim2_0 trim2_1 captrim cnom=1.17p
+xgm2   vdda 0 v1p v1n v2p v2n vcm1 t3 ib_gm2 pd gm2
+xc2p   v2p 0 trim2_0 trim2_1 captrim cnom=0.80p
+xc2n   v2n 0 trim2_0 trim2_1 captrim cnom=0.80p
 
 * The differential voltage of each integrator is held by a floating source,
 * so the common mode stays with its own CMFB.
@@ -143,7 +143,7 @@ xs2_4  v2p v2n dump2 ns2_4 sp_4 sn_4 sd_4 vgdac vcdac 0 daccell units=1
 xs2_5  v2p v2n dump2 ns2_5 sp_5 sn_5 sd_5 vgdac vcdac 0 daccell units=1
 xs2_6  v2p v2n dump2 ns2_6 sp_6 sn_6 sd_6 vgdac vcdac 0 daccell units=1
 xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
-xdb2   vdda 0 dump2 vcm2 ib_dmp2 pd dumpbuf
+xdb2   vdda 0 dump2 t3 ib_dmp2 pd dumpbuf
 
 * ----------------------------------------------------------------------------
 * Analysis

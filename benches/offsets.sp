@@ -50,9 +50,9 @@ xgm1  vdda  0     inp   inn   v1p   v1n   vcm1  ib_gm1 pd  gm1
 xgm3  vdda  0     v2n   v2p   v1p   v1n   ib_gm3 pd gm3
 xc1p  v1p   0     vddd  0     captrim cnom=9.9p
 xc1n  v1n   0     vddd  0     captrim cnom=9.9p
-xgm2  vdda  0     v1p   v1n   v2p   v2n   vcm2  ib_gm2 pd  gm2
-xc2p  v2p   0     vddd  0     captrim cnom=1.17p
-xc2n  v2n   0     vddd  0     captrim cnom=1.17p
+xgm2  vdda  0     v1p   v1n   v2p   v2n   vcm1  t3    ib_gm2 pd  gm2
+xc2p  v2p   0     vddd  0     captrim cnom=0.80p
+xc2n  v2n   0     vddd  0     captrim cnom=0.80p
 xrl   v1p   v1n   0     rppd  w=1u l=21.5u
 xr2   v2p   v2n   0     rppd  w=1u l=3.6u
 

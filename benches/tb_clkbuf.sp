@@ -101,8 +101,8 @@ xcmp6  vddd 0 ckc v2p v2n t6 t0 q6 qb6 comparator
 * integrator capacitors, with a resistor standing for Rout and CMFB
 xc1p   v1p 0 0 0 captrim cnom=9.9p
 xc1n   v1n 0 0 0 captrim cnom=9.9p
-xc2p   v2p 0 0 0 captrim cnom=1.17p
-xc2n   v2n 0 0 0 captrim cnom=1.17p
+xc2p   v2p 0 0 0 captrim cnom=0.80p
+xc2n   v2n 0 0 0 captrim cnom=0.80p
 r1p    v1p cm1 400k
 r1n    v1n cm1 400k
 r2p    v2p cm2 200k

@@ -212,21 +212,21 @@ and the sign-off run gives -66.88 dBc at 0.90 V.
 The figures below are schematic, except the DAC array, which is extracted.
 Each names the run that gave it.
 
-F1, fixed in the DAC, open on Gm2. daccell and dacpcomp put their switches
-below one cascode for each branch, and a keep-alive current holds each idle
-cascode on. Dummy switches on the compensation cascode sources cancel the
-charge of the pulse switches' edges (DAC notes, section 10). The int_leak
-bench (`signoff sim signoff/hodrin.toml int_leak` at each corner) meets
-int1_leak at every corner (README, section 2.2). int2_leak misses at every
-corner: the switched DAC nodes add about 0.007 per cycle, and Gm2's own
-output conductance, about 25 uS a side, sets the rest. A cascoded Gm2 met
-int2_leak at every corner on its block benches (0.021 to 0.028 per cycle)
-but left the whole modulator stuck at codes 3 and 4 after power-up: its
-replica and NMOS cascode line feed each other and both stayed off. A
-start-up device broke an operating point, so it was withdrawn (gm2 notes,
-section 7). The row
-stands in signoff/pending. tests/test_loop.py carries a v2 leak: 0.28 per
-cycle costs more than 5 dB of peak SQNR and 0.03 less than 1 dB.
+F1, fixed. daccell and dacpcomp put their switches below one cascode for
+each branch, and a keep-alive current holds each idle cascode on. Dummy
+switches on the compensation cascode sources cancel the charge of the pulse
+switches' edges (DAC notes, section 10). The int_leak bench (`signoff sim
+signoff/hodrin.toml int_leak` at each corner) meets int1_leak at every
+corner. With the DAC fixed, Gm2's own output conductance, about 25 uS a
+side, held int2_leak near 0.12 per cycle, so Gm2 is now cascoded on both
+sides (gm2 notes, section 7). The first cascoded version met the row on its
+block benches but left the whole modulator stuck at codes 3 and 4 after
+power-up, because its replica and its NMOS cascode line fed each other and
+both stayed off. The line now takes its current from a replica of its own
+that does not depend on the line. The sign-off figures are in the README,
+section 2.2. At the two hot crossings int2_leak still misses (README,
+section 2.4). tests/test_loop.py carries a v2 leak: 0.28 per cycle costs
+more than 5 dB of peak SQNR and 0.03 less than 1 dB.
 
 F2, fixed. Rv = 10.697 (2 Ru + 2/gm) from k1/b1 = 1.9631, with 2 Ru + 2/gm =
 3996 Ohm from tb_gm1 at tt and Ru = 1632 Ohm, gives 26.19 units of Gm1's
@@ -257,10 +257,9 @@ return-to-zero state. On these loads cmfb1_phase_margin reads 63.1 deg or
 more and ugf_trimmed 3.82% or less at every corner, and gm1_hd3 misses at
 three corners (signoff/pending).
 
-F6, run on the revision before. `make spectrum` drives the whole modulator
-with a -6 dBFS sine and prints the SNDR and both harmonics beside their
-floors. On the circuits of revision 0b4657d it read 61.64 dB at tt with both
-harmonics within their floors, and 57.90 dB at ss_cold with the second
-harmonic 3.9 dB above its floor (README, section 2.3). On this revision both
-runs stopped with "timestep too small" under trtol 7, and trtol 1 takes about
-1.6 h a corner; both stand in signoff/pending.
+F6, run. `make spectrum` drives the whole modulator with a -6 dBFS sine and
+prints the SNDR and both harmonics beside their floors. On this revision's
+circuits (2026-12-21) it read 64.76 dB at tt with both harmonics within
+their floors, and 59.11 dB at ss_cold with the second harmonic 14.9 dB
+above its floor (README, section 2.3). That harmonic's source is not found
+yet and stands in signoff/pending.

@@ -34,9 +34,9 @@ xc1p   v1p vssa trim1_0 trim1_1 captrim cnom=9.9p
 xc1n   v1n vssa trim1_0 trim1_1 captrim cnom=9.9p
 
 * second integrator
-xgm2   vdda vssa v1p v1n v2p v2n vcm2 ib_gm2 pd gm2
-xc2p   v2p vssa trim2_0 trim2_1 captrim cnom=1.17p
-xc2n   v2n vssa trim2_0 trim2_1 captrim cnom=1.17p
+xgm2   vdda vssa v1p v1n v2p v2n vcm1 t3 ib_gm2 pd gm2
+xc2p   v2p vssa trim2_0 trim2_1 captrim cnom=0.80p   $ 1.17 pF at code 1 over 0.54 pF of load, (1.17 - 0.54) / 0.787
+xc2n   v2n vssa trim2_0 trim2_1 captrim cnom=0.80p
 
 * flash quantizer
 xlad   vssa t0 t1 t2 t3 t4 t5 t6 ladder
@@ -86,6 +86,6 @@ xs2_4  v2p v2n dump2 ns2_4 sp_4 sn_4 sd_4 vgdac vcdac vssa daccell units=1
 xs2_5  v2p v2n dump2 ns2_5 sp_5 sn_5 sd_5 vgdac vcdac vssa daccell units=1
 xs2_6  v2p v2n dump2 ns2_6 sp_6 sn_6 sd_6 vgdac vcdac vssa daccell units=1
 xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
-xdb2   vdda vssa dump2 vcm2 ib_dmp2 pd dumpbuf
+xdb2   vdda vssa dump2 t3 ib_dmp2 pd dumpbuf
 
 .ends hodrin

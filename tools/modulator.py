@@ -35,7 +35,7 @@ DECISION_CYCLES = 10
 DECISION_FIRST = 4
 
 SAVED = ["clk", "dout0", "dout1", "dout2", "xtop.ck",
-         "xtop.v1p", "xtop.v1n", "xtop.v2p", "xtop.v2n", "xtop.t0", "xtop.t6",
+         "xtop.v1p", "xtop.v1n", "xtop.v2p", "xtop.v2n", "xtop.t0", "xtop.t3", "xtop.t6",
          *(f"sel{k}" for k in range(7))]
 
 
@@ -231,6 +231,7 @@ def figures(plot, vdd, vddd, level):
         "power_mw": waves.average(t, supply, start, stop) * 1e3,
         "v1_cm_pp_mv": waves.peak_to_peak(t, (v1p + v1n) / 2, start, stop) * 1e3,
         "v2_cm_pp_mv": waves.peak_to_peak(t, (v2p + v2n) / 2, start, stop) * 1e3,
+        "v2_cm_t3_pp_mv": waves.peak_to_peak(t, (v2p + v2n) / 2 - plot["v(xtop.t3)"], start, stop) * 1e3,
         "v1_min_v": min(waves.window(t, v, start, stop)[1].min() for v in (v1p, v1n)),
         "v1_max_v": max(waves.window(t, v, start, stop)[1].max() for v in (v1p, v1n)),
         "v2_min_v": min(waves.window(t, v, start, stop)[1].min() for v in (v2p, v2n)),

@@ -44,15 +44,47 @@ schematic). The untrimmed figure is code 1.
 
 The nominal unity-gain frequency is 8.027 MHz (Gm1 0.4993 mS on 9.9 pF).
 
-4. Resistor across v2 in the trim search
-----------------------------------------
+4. Second integrator
+--------------------
 
-The trim search holds v2 with an rppd so that the loop needs no clock. For
-int2, where v2 is the measured node, 936 Ohm was about 290 times C2's
-admittance at 1 MHz, so a phase lag of 0.7 mrad in Gm2 took about 16% off the
-reading (gm2 notes, section 7, hand runs at the four corners). The int2
-search now uses about 94 kOhm (l = 360 um), near C2's own admittance, where
-that term falls to about 0.1% of the reading. The int1 search keeps 936 Ohm,
-because there v2 must stay near zero so that Gm3 feeds nothing back into v1.
-A first version that used the larger resistor for both searches read int1 at
-38.6 MHz at code 1 at tt instead of about 8.5 MHz.
+C2 uses the same bank with cnom = 0.80 pF, sized in the gm2 notes (section 9) so that
+code 1 gives 1.17 pF a side at tt with the devices on v2. The table below gives C2 at
+each code from the operating point and 5 MHz admittance of the int_leak deck (hand runs)
+and the unity-gain frequency Gm2/(2 pi C2), with Gm2 from tb_gm2 at the same corner,
+against the nominal 40.81 MHz (300 uS on 1.17 pF).
+
++-----------+------------------------------+----------------------------------+------+-----------+-------------+
+| corner    | C2 at codes 0 to 3, pF       | unity gain at codes 0 to 3, MHz  | code | trimmed   | untrimmed   |
++===========+==============================+==================================+======+===========+=============+
+| tt        | 1.058, 1.171, 1.286, 1.399   | 44.28, 40.00, 36.42, 33.47       | 1    | 1.99%     | 1.99%       |
++-----------+------------------------------+----------------------------------+------+-----------+-------------+
+| ss_hot    | 1.131, 1.256, 1.383, 1.508   | 36.02, 32.44, 29.47, 27.03       | 0    | 11.74%    | 20.50%      |
++-----------+------------------------------+----------------------------------+------+-----------+-------------+
+| ss_cold   | 1.082, 1.207, 1.333, 1.458   | 40.07, 35.93, 32.52, 29.74       | 0    | 1.80%     | 11.95%      |
++-----------+------------------------------+----------------------------------+------+-----------+-------------+
+| ff_cold   | 1.036, 1.138, 1.241, 1.343   | 52.41, 47.72, 43.73, 40.42       | 3    | 0.95%     | 16.93%      |
++-----------+------------------------------+----------------------------------+------+-----------+-------------+
+
+ss_hot stays 11.7% slow at code 0. There Gm2 is 13% low and the capacitor 10% high, and
+about 0.56 pF of the load on v2 does not scale with the code, so code 0 takes only 9.9%
+off C2 while the corner needs 20.5%. With code 1 at nominal at tt, one step must then be
+near a fifth of C2, and the residual at the other corners grows toward half a step. A
+finer reach needs either a third bit or a nominal code between 1 and 2, which are
+changes of the bank and of the trim plan rather than of cnom.
+
+The trim search of the tools (int2, AC run at 1 MHz with 936 Ohm of rppd across v2, hand
+runs) picks code 0 at every corner and reads 29.99, 24.33, 27.38 and 36.23 MHz there (tt,
+ss_hot, ss_cold, ff_cold), 27.96 MHz at code 1 at tt. The resistor's conductance is about 290 times the capacitor's
+admittance at 1 MHz, so a phase lag of 0.7 mrad in Gm2 alone takes 16% off the reading.
+With 936 kOhm in its place the same deck read 36.22, 33.29, 30.77 and 28.64 MHz. The step
+between codes then gives 296 uS, as tb_gm2 does, but the level gives 1.41 pF at code 1,
+0.24 pF more than the int_leak deck.
+
+The int2 search now holds v2 with about 94 kOhm (rppd, l = 360 um), near C2's own
+admittance at 1 MHz, where the phase term falls to about 0.1% of the reading. At tt it
+read 43.73, 39.54, 36.03 and 33.14 MHz at codes 0 to 3 (hand run, 2026-12-21), so code 1
+at 1.185 pF, within 1.2% of the int_leak deck. The int1 search keeps 936 Ohm on v2,
+because there v2 must stay near zero so that Gm3 feeds nothing back into v1. A first
+version that used the larger resistor for both searches read int1 at 38.6 MHz at code 1
+at tt instead of about 8.5 MHz and picked code 3 at ss_cold, and the modulator then sat at
+codes 3 and 4 with a half-scale input (DC error 50% FS, hand run at ss_cold).

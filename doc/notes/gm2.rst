@@ -1,6 +1,30 @@
 gm2 design notes
 ================
 
+gm2 is an NMOS pair with one rppd of 2.4 kOhm from each source to vssa and no tail
+device. NMOS cascodes sit above the pair and PMOS cascodes below the output sources, so
+the output conductance is about 2 uS a side. Half of each output current comes from a
+quarter-size replica of one side whose gate is the first integrator's reference vcm1, and
+the other half from the common-mode loop, which holds v2 at vcm2. vcm2 is the ladder's
+centre tap t3, so v2 sits where the comparators take their thresholds. The ports are
+given in the table below.
+
++-------------+-----------+----------------------------------------------------------+
+| port        | direction | function                                                 |
++=============+===========+==========================================================+
+| inp, inn    | input     | v1                                                       |
++-------------+-----------+----------------------------------------------------------+
+| outp, outn  | output    | v2, current into C2                                      |
++-------------+-----------+----------------------------------------------------------+
+| vcm1        | input     | common-mode reference of v1 (gm1), gate of the replica   |
++-------------+-----------+----------------------------------------------------------+
+| vcm2        | input     | common-mode reference of v2, the ladder tap t3           |
++-------------+-----------+----------------------------------------------------------+
+| ib          | input     | 10 uA from the bias block                                |
++-------------+-----------+----------------------------------------------------------+
+| pd          | input     | power-down, high is off                                  |
++-------------+-----------+----------------------------------------------------------+
+
 1. Input headroom at ss_cold
 ----------------------------
 
@@ -68,63 +92,195 @@ every code but ff_cold: code 0, the smallest capacitance, gives 34.5 MHz at tt, 
 at ss_hot, 30.9 MHz at ss_cold and 42.6 MHz at ff_cold against 40.8 MHz nominal. The fit
 of section 2 of the captrim notes gives about 0.55 cnom of load on each side of v2
 (0.65 pF: the compensation cascodes of DAC2, the DAC2 cells, Gm3 and the comparators),
-so the bank of C2 would need a fixed part near 0.25 cnom to reach ss_hot. It is left at
-the shared 0.64 cnom here.
+so the bank of C2 would need a fixed part near 0.25 cnom to reach ss_hot. It was left at
+the shared 0.64 cnom then, and section 9 sets C2's own fixed part.
 
 These readings came from the search with 936 Ohm across v2, which reads about 16% low
 (captrim notes, section 4). With about 94 kOhm, the int2 searches of the sign-off run of
 2026-12-21 (schematic) read 40.67, 32.90, 35.34 and 50.77 MHz at code 0 (tt, ss_hot,
 ss_cold, ff_cold), so tt is now nominal at code 0 and ss_hot and ss_cold stay slow.
+Those runs were made with the uncascoded Gm2 of sections 1 to 5.
 
-7. Cascoded Gm2, withdrawn
---------------------------
+7. Output conductance
+---------------------
 
-int2_leak reads about 0.12 per cycle against 0.03. An operating point of Gm2
-alone (hand run at tt) gave 24.5 uS of output conductance a side: about 16.6 uS
-from the degenerated pair (gds of 101 uS over 1 + (gm + gds) R = 6.1) and about
-9.5 uS from the L = 1 um output sources. A longer pair lowered its share by 16%
-to 35% only, so both sides were cascoded. PMOS cascodes sat below xmf and xmq
-with their gate 10 uA x 22 kOhm below vdda. NMOS cascodes sat above the pair
-with their gate line rebuilding twice the pair's source voltage from an eighth
-of the replica current, so the pair kept its own source voltage across it at
-every corner. The replica took vcm1 from Gm1, and the common-mode reference of
-Gm2 and of dump buffer 2 was the ladder's centre tap t3. C2's fixed part fell
-to 0.80 pF, so that code 1 gave 1.17 pF over the 0.54 pF of devices on v2.
+int2_leak read 0.126 per cycle at tt with the first cut. An operating point of gm2 alone
+(inputs at 0.62 V, outputs held by a floating source, 1 kHz admittance, hand run at tt)
+gave 24.5 uS a side. The degenerated pair gave about 16.6 uS of it (gds of 101 uS over
+1 + (gm + gds) R = 6.1) and the L = 1 um output sources xmf and xmq about 9.5 uS. A
+longer pair does not help. With W scaled with L, L = 1 um and 1.5 um lowered the
+degenerated conductance by 16% and 24% only (hand run at 0.65 V of drain), so both sides
+are cascoded.
 
-On the block benches this version met its rows. `signoff sim` gave int2_leak
-0.021, 0.024, 0.013 and 0.028 per cycle (tt, ss_hot, ss_cold, ff_cold),
-gm2_droop_pct 0.69%, 1.32%, 1.24% and 0.52%, and cmfb2_phase_margin 48.9 deg
-or more. Three attempts went before it, all hand runs of a Gm2-only deck. A
-fixed cascode drop from the bias current put the pair drains anywhere from
-0.32 V to 0.47 V over the corners. With 5/8 of the source voltage across the
-pair the droop read 16.5% at tt, and with 7/8 of it 2.8% at ss_hot.
+- xmk1 and xmk2 (PMOS, L = 0.5 um) sit below xmf and xmq. Their gate line is a diode
+  xmkd at the cascode's density under 22 kOhm from vdda, fed with 10 uA copied from ib,
+  so the output sources keep 10 uA x 22 kOhm = 0.22 V across them.
+- xmc1 and xmc2 (NMOS, L = 0.5 um) sit above the pair. Their gate line is a diode xmcd
+  at the cascode's density over sixteen source-resistor units, fed with half the replica
+  current (13.5 uA, an eighth of a pair device). Eight units at an eighth of the current
+  rebuild the pair's source voltage, so the pair drains sit at twice the source voltage
+  and the pair keeps its own source voltage (0.27 V at tt, 0.21 V at ss_cold) across it.
+- The replica branch and the common-mode diodes carry the same cascodes (xmrn, xmrc,
+  xmxc, xmyc), so every mirror sees the drain voltage of the device it copies.
 
-The whole modulator then failed. From power-up with a half-scale input the
-codes sat at 3 and 4 while v1 went to its rails (0.96 V and 0.15 V) and both
-sides of v2 stayed near 0.45 V, 0.19 V below t3. At ss_cold the loop never
-left that state (DC error 50% FS over codes 65 to 128), and at tt it left it
-near code 80 (8.5% FS). The same failure showed with the former gm1, and with
-the former clkbuf and dacpcomp, and did not show with the former Gm2 (hand
-runs of tools/modulator.py at ss_cold, 2026-12-21). Gm2 alone, with its
-inputs held at 0.964 V and 0.150 V and t3 from the real ladder, gave 1.08 V
-and 0.18 V at its outputs (operating point at ss_cold), so the block alone
-does respond.
+Three attempts went before this one, all hand runs of a Gm2-only deck (outputs held by a
+floating source, DC sweep of the output difference) and of the droop part of tb_gm2.
 
-A 70-cycle run at ss_cold that saved Gm2's inner nodes showed the cause. The
-replica branch and the NMOS cascode line feed each other: the line vbn
-takes its current from a copy of the replica's PMOS diode rd, and the
-replica conducts only through its own cascode, whose gate is vbn. After
-power-up both stayed off. At cycle 69 vbn sat at 0.151 V against about
-0.76 V in the operating point, rd at 0.902 V (1.08 V supply), and both pair
-drains near 0 V, so the pair had no path to the outputs and the loop ran
-open while v1 went to its rails. The operating point finds the conducting
-state, so the block benches, which start from it, never showed this.
+- A fixed drop from the bias current (42 kOhm x 10 uA) put the pair drains at 0.32 V at
+  ss_cold and 0.47 V at ss_hot, because the beta multiplier's I R grows with temperature.
+- With 5/8 of the source voltage across the pair (0.16 V at tt) the pair left saturation
+  at the ends of the input swing: gm2_droop_pct read 16.5% at tt. At 0.1 V a side the
+  source moves by about 0.08 V and the pair needs 0.13 V of saturation voltage on top.
+- With 7/8 of it the droop read 1.0% at tt and 2.8% at ss_hot, too close to the 3% row.
 
-A start-up device was tried: an NMOS from vdda to vbn with its gate on rd,
-which conducts only while rd sits near vdda, with a PMOS switch that opens it
-in power-down. With it powerdown_current read 1.81 uA at tt and 85 C,
-gm2_droop_pct 1.32% at ss_hot and cmfb2_phase_margin 48.9 deg at ff_cold,
-but the operating point of the int_leak bench at ss_cold no longer
-converged ("timestep too small" in the transient operating point). No
-whole-modulator run with it finished in the time left, so the cascoded Gm2
-stays withdrawn and int2_leak stands open.
+The cascode width does not set the figure: 96 um, 144 um and 192 um gave the same
+conductance within 3%, because the cascode works near its saturation voltage at the
+common mode. It is 160 um (4 um fingers, so xmcd is an exact eighth).
+
+The table below gives the differential conductance a side of gm2 alone against the
+output swing, with v1 and vcm1 at 0.63 V and vcm2 at 0.637 V (hand run, small-signal
+slope of the output current at each point).
+
++-----------+-------------+------------+------------+-------------+
+| corner    | at the CM   | +-0.04 V   | +-0.06 V   | +-0.12 V    |
++===========+=============+============+============+=============+
+| tt        | 2.38 uS     | 3.19 uS    | 4.17 uS    | 7.77 uS     |
++-----------+-------------+------------+------------+-------------+
+| ss_hot    | 2.68 uS     | 3.39 uS    | 4.41 uS    | 11.03 uS    |
++-----------+-------------+------------+------------+-------------+
+| ss_cold   | 1.71 uS     | 1.74 uS    | 1.77 uS    | 2.03 uS     |
++-----------+-------------+------------+------------+-------------+
+| ff_cold   | 2.44 uS     | 3.74 uS    | 5.03 uS    | 8.27 uS     |
++-----------+-------------+------------+------------+-------------+
+
+The rise toward the ends of the swing is the NMOS cascode leaving saturation below
+about 0.6 V. The stack from vssa holds 0.27 V of degeneration, 0.27 V across the pair
+and 0.1 V across the cascode, so v2 cannot swing much lower at 1.08 V without giving up
+the droop row. At ss_cold the output sources keep only 0.16 V (the bias current falls
+there) and the PMOS cascode 0.28 V at the common mode.
+
+The NMOS cascode line first took its 13.5 uA from a copy of the replica's PMOS diode
+rd. The replica conducts only through its own cascode xmrn, whose gate is that line, so
+the two fed each other and both could rest at zero current. The operating point finds
+the conducting state, so the block benches never showed it, but the whole modulator from
+power-up stayed in the other one. At ss_cold, in a 70-cycle run that saved Gm2's inner
+nodes, vbn sat at 0.151 V at cycle 69 against about 0.76 V in the operating point, rd at
+0.902 V (1.08 V supply) and both pair drains near 0 V. The pair then had no path to the
+outputs, v1 went to its rails (0.96 V and 0.15 V) and the codes sat at 3 and 4 (DC
+error 50% FS over codes 65 to 128). At tt the loop left that state near code 80.
+
+An NMOS start-up device from vdda to vbn with its gate on rd, opened by a PMOS switch
+in power-down, freed the line, but the operating point of the int_leak bench at ss_cold
+then stopped with "timestep too small". The line's current now comes from its own
+replica, an eighth of a pair device (xmr8, W = 8 um) on eight source-resistor units with
+its gate on vcm1 and no cascode, through the PMOS diode xmp8 and its copy xmcp. Nothing
+in that path depends on vbn, so no zero-current state is left. Without a cascode the
+replica's drain sits at vdda less one PMOS gate-source voltage rather than at the pair's
+drain voltage, so its current, and with it the line, may read a few percent high. The
+branch adds 13.5 uA. `signoff sim` of int_leak at ss_cold then converged and read
+int2_leak 0.0158 per cycle, and the modulator bench at ss_cold from power-up read a DC
+error of 1.34% FS over codes 65 to 128, as the uncascoded Gm2 did.
+
+8. Common-mode references
+-------------------------
+
+vcm2 is now the ladder's centre tap t3, an input of gm2 in place of the divider xrct and
+xrcb, and dump buffer 2 takes t3 as well. The ladder follows vref, so t3 stays between
+0.631 V and 0.641 V at the four corners. The sense pairs and the dump buffer load t3 with
+gates only.
+
+The first attempt kept gm2's own copy of the vcm1 divider (xrrt, xrrb) for the replica's
+gate, and v2 settled 37 mV below t3 in int_leak at tt (hand run). The copy sat 30 mV (tt)
+to 39 mV (ss_hot) below gm1's own vcm1, around which gm1 holds v1. Because the pair has no
+tail, v2's common mode moves about 1.3 to 1.5 times any difference between v1's common
+mode and the replica's gate, and the common-mode loop corrects only part of it. The
+replica now takes vcm1 from gm1, and the divider, its foot xmgd and the mirror that fed it
+are gone. v1's common mode still sits 18 mV below vcm1 at ss_cold with the DACs clocked,
+which is most of what is left there.
+
+The comparators kick t3 by 13 mV to 23 mV peak to peak each cycle. To see what that does,
+a hand run of int_leak at tt fed gm2 and dump buffer 2 from t3 through a 1 MOhm and 100 pF
+filter. v2's common mode then rippled 30.2 mV pp and sat 15.6 mV above t3, against
+33.5 mV pp and 8.0 mV with t3 itself, so the kick adds about 3 mV pp to the ripple and
+moves the mean by 7.6 mV. The table below gives v2's common mode against t3 in the
+clocked int_leak deck (hand runs, mean of the last six cycles of the third transient) and
+in tb_gm2, where v1 sits exactly at vcm1.
+
++-----------+--------+--------+------------------+-------------+-------------------+
+| corner    | t3, V  | v1 CM  | v2 CM less t3,   | t3 ripple,  | v2 CM less t3,    |
+|           |        | less   | int_leak, mV     | mV pp       | tb_gm2, mV        |
+|           |        | vcm1   |                  |             |                   |
++===========+========+========+==================+=============+===================+
+| tt        | 0.634  | -4 mV  | +8.0             | 17.9        | +4.3              |
++-----------+--------+--------+------------------+-------------+-------------------+
+| ss_hot    | 0.634  | -4 mV  | +0.2             | 14.3        | -6.2              |
++-----------+--------+--------+------------------+-------------+-------------------+
+| ss_cold   | 0.631  | -18 mV | +23.6            | 13.3        | +0.2              |
++-----------+--------+--------+------------------+-------------+-------------------+
+| ff_cold   | 0.634  | -5 mV  | +16.8            | 22.7        | +12.7             |
++-----------+--------+--------+------------------+-------------+-------------------+
+
+The v1 column compares the clocked mean of v1 with vcm1 at the operating point.
+
+9. C2's fixed part
+------------------
+
+With the cascodes on v2, int_leak at tt read 1.462 pF a side at trim code 1 with cnom at
+1.17 pF and 1.171 pF with cnom at 0.80 pF (hand runs, operating point and the 5 MHz
+admittance of the bench). The bank therefore adds 0.787 cnom at code 1, and the devices
+on v2 add 0.541 pF. cnom = (1.17 pF - 0.541 pF) / 0.787 = 0.80 pF puts the plan's 1.17 pF
+at code 1, and C2's instances now carry cnom = 0.80 pF. The trim codes are given in the
+captrim notes, section 4.
+
+10. Sign-off figures
+--------------------
+
+The table below gives the rows of `signoff sim` at each corner, schematic, after the
+changes of sections 7 to 9 and before the cascode line took its own replica. The
+sign-off run's figures of the present circuit are in the README, section 2.2.
+
++------------------------------+---------+---------+---------+---------+
+| figure                       | tt      | ss_hot  | ss_cold | ff_cold |
++==============================+=========+=========+=========+=========+
+| int2_leak, per cycle         | 0.0214  | 0.0232  | 0.0132  | 0.0278  |
++------------------------------+---------+---------+---------+---------+
+| int2_g_us, uS                | 4.02    | 4.67    | 2.56    | 5.06    |
++------------------------------+---------+---------+---------+---------+
+| int2_c_pf, pF                | 1.172   | 1.257   | 1.207   | 1.138   |
++------------------------------+---------+---------+---------+---------+
+| int1_leak, per cycle         | 0.0042  | 0.0056  | 0.0032  | 0.0047  |
++------------------------------+---------+---------+---------+---------+
+| gm2_droop_pct                | 0.69    | 1.32    | 1.24    | 0.52    |
++------------------------------+---------+---------+---------+---------+
+| Gm2 (gm2_us), uS             | 294.3   | 256.1   | 272.4   | 341.1   |
++------------------------------+---------+---------+---------+---------+
+| cmfb2_phase_margin, deg      | 51.6    | 56.0    | 51.2    | 48.9    |
++------------------------------+---------+---------+---------+---------+
+| cmfb1_phase_margin, deg      | 64.3    | 64.2    | 69.9    | 62.6    |
++------------------------------+---------+---------+---------+---------+
+| v2_ripple_mv (int_leak)      | 33.5    | 21.9    | 24.4    | 44.1    |
++------------------------------+---------+---------+---------+---------+
+
+Gm2 is 1.4% to 1.8% below the first cut (298.5, 259.7, 277.3 and 346.0 uS), because the
+pair now works with 0.27 V across it in place of about 0.4 V. tb_gm2 draws 375.8 uA from
+its supply at tt with its bias block, against 379.2 uA before. cmfb2_phase_margin fell
+from 63 to 67 deg to 49 to 56 deg. C2 is 11% smaller, so the loop crosses unity higher
+(23.0 MHz at tt, 29.3 MHz at ff_cold), and the cascodes add nodes inside the loop.
+
+11. Common mode of v2 after power-up
+------------------------------------
+
+v2's common mode now follows t3, and t3 settles slowly after power-up. The ladder is
+fed by a current and carries 0.29 pF of decoupling on each of its seven taps, about
+2.1 pF on 30 units of about 1.6 kOhm, so its common mode settles with a time
+constant near 110 ns. The modulator bench at ss_cold (`signoff sim` of modulator,
+2026-12-21) read t3 at 0.611 V at code 65 and 0.636 V at code 125, and v2's common
+mode followed it 21 mV to 24 mV above. Over codes 65 to 128 v2's common mode therefore
+spans 57.5 mV pp at ss_cold and 48.2 mV pp at tt, while each cycle's own ripple is
+29.3 mV pp and 26.4 mV pp. Within a cycle, t3 steps by about 11 mV at each clock edge and
+holds. The step takes under 0.3 ns against the ladder's 110 ns, so it is charge from the
+clocked comparators rather than a change of the ladder current, though no run has
+separated it further. v2's common mode steps by about 20 mV at the same edges. The modulator bench prints
+v2's common mode both as it is and less t3 (v2_cm_t3_pp_mv). The ladder's settling
+is not changed here and stands in signoff/pending.
+

@@ -142,42 +142,51 @@ transient of 130 cycles took 1358 s to 1589 s of CPU a corner in the sign-off ru
 
 `make spectrum` drives the whole modulator with a -6 dBFS sine at 1.5625 MHz (bin 5 of 512 codes after 64
 settling codes) and prints the SNDR and the second and third harmonics beside the mean of the noise bins around
-each. It ran to the end on the schematic circuits of the revision before this one (0b4657d, 2026-12-21), from a deck with
-trtol 7 and the KLU solver, at tt and ss_cold side by side.
+each. It ran at tt and ss_cold side by side on this revision's circuits (2026-12-21, schematic, trtol 1), and
+before that on the circuits of revision 2709b0e, whose Gm2 had no cascodes.
 
-| corner  | trim codes | SNDR (dB) | HD2 (dBc) | its floor (dBc) | HD3 (dBc) | its floor (dBc) | CPU (s) |
-|---------|------------|-----------|-----------|-----------------|-----------|-----------------|---------|
-| tt      | 1, 0       | 61.64     | -78.07    | -68.29          | -65.02    | -58.66          | 3020    |
-| ss_cold | 0, 0       | 57.90     | -61.86    | -65.76          | -65.92    | -60.98          | 2698    |
+| circuits        | corner  | trim codes | SNDR (dB) | HD2 (dBc) | its floor (dBc) | HD3 (dBc) | its floor (dBc) | CPU (s) |
+|-----------------|---------|------------|-----------|-----------|-----------------|-----------|-----------------|---------|
+| this revision   | tt      | 1, 1       | 64.76     | -76.91    | -74.94          | -68.22    | -64.93          | 5826    |
+| this revision   | ss_cold | 0, 0       | 59.11     | -63.03    | -77.93          | -64.18    | -60.27          | 6269    |
+| 2709b0e         | tt      | 1, 0       | 62.36     | -71.06    | -76.25          | -67.07    | -65.87          | 6144    |
+| 2709b0e         | ss_cold | 0, 0       | 57.69     | -63.23    | -67.52          | -62.24    | -60.85          | 6061    |
 
-At tt neither harmonic stands above its floor. At ss_cold the second harmonic stands 3.9 dB above its floor.
-On that revision Gm1's bias lines were still settling past code 64 at ss_cold (doc/notes/top.rst, section 4),
-which this revision fixes, but no run has shown that this was the source. On this revision both spectrum runs
-stopped with "timestep too small" under trtol 7 (951 ns at tt, 1276 ns at ss_cold), and with trtol 1 a run takes
-about 1.6 h of one core, which did not fit; both stand in signoff/pending.
+With Gm2 cascoded, the floor around the second harmonic fell by 10 dB at ss_cold and the SNDR rose by 2.4 dB at tt
+and 1.4 dB at ss_cold. At tt neither harmonic stands above its floor. At ss_cold the second harmonic stands
+14.9 dB above its floor, and it was 4.3 dB above it before. Its source is not found yet. The same run's v1p - v1n,
+sampled once a cycle, carries the second harmonic about 5 dB above the bins around it, and the common mode of v1
+and of v2 carries a component at twice the signal frequency that is 3.5 and 5 times larger than at tt. The item
+stands in signoff/pending.
 
 ### 2.4 Crossings
 
-`signoff run crossings/crossings.toml` (2026-12-21, on this revision's circuits) ran each block's shortest bench
-and the DC bench at the three crossings of the ranges. The DC runs of that hour set trtol to 7 in the modulator
-deck, which the decks no longer do (doc/notes/tools.rst, section 4).
+`signoff run crossings/crossings.toml` (2026-12-21, revision 2709b0e's circuits) ran each block's shortest bench
+at the three crossings of the ranges. After the cascoded Gm2 went in, `signoff sim crossings/crossings.toml` of
+int_leak, cmfb and the DC bench ran again at each crossing (2026-12-21, this revision's circuits), with the
+decks at trtol 1. The rows marked (a) come from those runs, the others from the earlier run, whose blocks this
+revision does not change.
 
-| figure                     | bar       | ff, 1.08 V, 85 C | ss, bcs, 1.08 V, 85 C | ff, wcs, 1.32 V, -40 C |
-|----------------------------|-----------|------------------|-----------------------|------------------------|
-| dc_error_pct_fs (% FS)     | <= 3      | 1.79             | 2.68                  | 3.13                   |
-| gm1_hd3 (dBc)              | <= -62    | -50.54           | -51.40                | -65.39                 |
-| vtoi_phase_margin (deg)    | >= 60     | 62.8             | 55.8                  | 72.3                   |
-| cmfb1_phase_margin (deg)   | >= 45     | 36.0             | 57.8                  | 64.3                   |
-| cmfb2_phase_margin (deg)   | >= 45     | 66.7             | 64.7                  | 65.9                   |
-| bias_startup (ns)          | <= 200    | 172.2            | 166.3                 | 142.4                  |
-| int1_leak (per cycle)      | <= 0.009  | 0.0064           | 0.0104                | 0.0034                 |
-| int2_leak (per cycle)      | <= 0.03   | 0.146            | 0.168                 | 0.101                  |
-| ugf_trimmed (%)            | <= 10     | 1.61             | 4.85                  | 3.64                   |
-| dac_pulse_width (ps)       | 3115 to 3135 | 3113.3        | 3121.0                | 3120.5                 |
-| flash margin (ns)          | > 0       | 0.94             | 0.91                  | 0.47                   |
-| v1 / v2 common mode (mV pp)|           | 6.0 / 26.4       | 6.5 / 26.2            | 2.8 / 28.9             |
+| figure                        | bar          | ff, 1.08 V, 85 C | ss, bcs, 1.08 V, 85 C | ff, wcs, 1.32 V, -40 C |
+|-------------------------------|--------------|------------------|-----------------------|------------------------|
+| dc_error_pct_fs (% FS) (a)    | <= 3         | 1.34             | 2.23                  | 2.68                   |
+| gm1_hd3 (dBc)                 | <= -62       | -50.54           | -51.40                | -65.39                 |
+| vtoi_phase_margin (deg)       | >= 60        | 62.8             | 55.8                  | 72.3                   |
+| cmfb1_phase_margin (deg) (a)  | >= 45        | 35.8             | 57.3                  | 63.9                   |
+| cmfb2_phase_margin (deg) (a)  | >= 45        | 60.2             | 52.9                  | 52.2                   |
+| bias_startup (ns)             | <= 200       | 172.2            | 166.3                 | 142.4                  |
+| int1_leak (per cycle) (a)     | <= 0.009     | 0.0064           | 0.0104                | 0.0034                 |
+| int2_leak (per cycle) (a)     | <= 0.03      | 0.046            | 0.038                 | 0.017                  |
+| ugf_trimmed (%)               | <= 10        | 1.61             | 4.85                  | 3.64                   |
+| dac_pulse_width (ps)          | 3115 to 3135 | 3113.3           | 3121.0                | 3120.5                 |
+| flash margin (ns) (a)         | > 0          | 0.94             | 0.91                  | 0.47                   |
+| v1 / v2 common mode (mV pp) (a) |            | 6.0 / 44.2       | 6.6 / 35.8            | 2.8 / 68.1             |
+| v2 common mode less t3 (mV pp) (a) |         | 14.9             | 16.4                  | 23.3                   |
 
-The misses stand in signoff/pending under the crossing keys.
+The misses stand in signoff/pending under the crossing keys. Gm2's cascodes took int2_leak from 0.146, 0.168 and
+0.101 per cycle to the figures above; at 85 C and 1.08 V it still misses. v2's common mode follows the ladder's
+centre tap t3, which is still settling over codes 65 to 128 (section 2.3), so its peak-to-peak is given both
+ways.
 
 ## 3. Ports
 
