@@ -85,3 +85,15 @@ The sigma of 13 mV to 18 mV is about three times the 5.5 mV that the input pairs
 sized for. The means follow the threshold gain of the common-mode difference above.
 With decisions counted from 9 ns, a hand run of seed 12 (the draw of sample 12) gives
 +3.4 mV for comparator 4 and values within the table's ranges for the others.
+
+5. Threshold gain with v2 at the ladder centre
+----------------------------------------------
+
+Gm2 now holds v2's common mode at the ladder's centre tap t3 (gm2 notes, section 8).
+The 30-sample offsets run of the CI sign-off run of 2026-12-21 (tt, schematic) reads
+v2's common mode at 0.66 V and mean offsets of +14.99, +10.19, +8.07, +4.62, +6.50,
+-3.29 and -7.42 mV for comparators 0 to 6, with sigmas of 13.6 mV to 20.1 mV. A
+least-squares line through the means against the taps (-128.6 mV to +128.6 mV in
+42.86 mV steps) gives a slope of -0.080 and a common offset of +4.8 mV, so the
+thresholds read 0.92 of their taps, within the 10% that the quantizer gain may take.
+

@@ -68,10 +68,10 @@ per side times T over the node capacitance per side at trim code 1, with
 Gm, Gm3, captrim, the DAC cells, the compensation, the dump buffers, the
 flash on v2 and the real clock path switching codes 3 and 4 in turn.
 
-The figures below were run (2026-12-21) with a cascoded Gm2 and a C2 of
-0.80 pF that were later withdrawn (gm2 notes, section 7). The v1 rows, the
-dump rows and the buffer margins do not depend on them. The int2 rows with
-the uncascoded Gm2 are in the README's tables.
+The figures below were run (2026-12-21) with the cascoded Gm2 and the C2
+of 0.80 pF, before Gm2's cascode line took its own replica (gm2 notes,
+section 7). The sign-off run's figures of the present circuit are in the
+README's tables.
 
 =========================================  ======  =======  =======  =======
 figure                                     tt      ss_hot   ss_cold  ff_cold
@@ -184,8 +184,8 @@ DAC2 cells, 0.2 uS for the compensation and nothing measurable for the flash
 at DC. int2_leak is therefore set by Gm2's output resistance (about 40 kOhm a
 side, an uncascoded pair and PMOS loads), and it missed the 0.03 row at
 every corner by a factor of about 4. The DAC side of v2 adds about 1.5 uS,
-0.007 per cycle. A cascoded Gm2 brought int2_leak under 0.03 at every corner (table
-above), but it was withdrawn (gm2 notes, section 7).
+0.007 per cycle. Gm2 is now cascoded on both sides, which brought int2_leak under 0.03 at
+every corner (table above, and gm2 notes, section 7).
 
 The int_leak bench holds each integrator's differential voltage with a
 floating source, so the common mode stays with its own CMFB, and takes three
@@ -261,7 +261,7 @@ about 20 mV when they start to evaluate and back when they reset, and the
 DAC's edge charge had partly cancelled that step at the start of the pulse.
 The flash's kickback now sets the ripple on v2.
 
-The int_leak bench with the withdrawn cascoded Gm2 (schematic, hand runs of the
+The int_leak bench with the first cascoded Gm2 (schematic, hand runs of the
 sign-off deck with the previous dacpcomp) read 42.9 mV pp on v2 at ff_cold
 and 22.2 mV pp at ss_hot without the dummies, against 32.2 mV pp and
 25.1 mV pp with them (table above). The worst corner is therefore 10.7 mV

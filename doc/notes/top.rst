@@ -91,6 +91,6 @@ at 0.590 V by cycle 45 in the same run, and held v1 and v2 within 0.2 mV from
 cycle 48 to cycle 69. It costs about 0.23 mA. These sizes are now in gm1
 (gm1 notes, section 12). With them, `signoff sim` gave gm1_hd3 -54.41 dBc at
 ss_hot (-54.64 before), cmfb1_phase_margin 61.3 deg at ff_cold and
-powerdown_current 1.81 uA at tt and 85 C, with a cascoded Gm2 that was later
-withdrawn (gm2 notes, section 7) in the tree. The sign-off figures of this
+powerdown_current 1.81 uA at tt and 85 C, with the first cascoded Gm2 in the tree,
+whose cascode line later took its own replica (gm2 notes, section 7). The sign-off figures of this
 revision are in the README.

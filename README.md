@@ -33,8 +33,8 @@ inp/inn --> [gm1] --> v1 (captrim) --> [gm2] --> v2 (captrim) --+--> [7 x compar
 
 ## 2. Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of revision 2709b0e (2026-12-21, 2550 s
-with two other transistor runs on the machine), whose circuits this revision keeps. All are schematic in
+The figures below come from the sign-off run of `.ci/run` on a clean clone of revision 309c126 (2026-12-21, 1691 s
+on an idle machine), whose circuits this revision keeps. All are schematic in
 transistors except the DAC unit array, which is extracted. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their high extreme in the
 slow corners and their low extreme in the fast one.
@@ -43,18 +43,19 @@ slow corners and their low extreme in the fast one.
 
 | row                      | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                          |
 |--------------------------|-----------|---------|---------|---------|---------|---------------------------------|
-| ugf_trimmed (%)          | <= 10     | 6.31    | 0.99    | 7.32    | 2.51    | met                             |
-| ugf_untrimmed (%)        | reported  | 6.31    | 14.55   | 9.52    | 33.50   | stretch, reported               |
-| gm1_hd3 (dBc)            | <= -62    | -61.49  | -54.46  | -57.40  | -64.32  | missed, pending, three attempts |
+| ugf_trimmed (%)          | <= 10     | 6.29    | 0.97    | 7.26    | 2.49    | met                             |
+| ugf_untrimmed (%)        | reported  | 6.29    | 14.57   | 9.56    | 33.48   | stretch, reported               |
+| gm1_hd3 (dBc)            | <= -62    | -61.43  | -54.40  | -57.27  | -64.30  | missed, pending, three attempts |
 | dac_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, extracted array, 30 samples |
 | vtoi_phase_margin (deg)  | >= 60     | 66.6    | 68.6    | 77.7    | 62.9    | met                             |
-| cmfb1_phase_margin (deg) | >= 45     | 63.7    | 63.5    | 69.7    | 61.8    | met                             |
-| cmfb2_phase_margin (deg) | >= 45     | 65.4    | 66.8    | 66.1    | 63.3    | met                             |
+| cmfb1_phase_margin (deg) | >= 45     | 63.2    | 63.0    | 69.3    | 61.4    | met                             |
+| cmfb2_phase_margin (deg) | >= 45     | 50.9    | 55.2    | 50.7    | 47.8    | met                             |
 | bias_startup (ns)        | <= 200    | 155.6   | 175.7   | 169.5   | 137.5   | met                             |
 | sndr_peak, model_agreement, DWA bench, reset and flow rows | | |  |         |         | not built, pending              |
 
 The DC, power and power-down rows are in section 2.3. The trim residual at tt grew from 2.5% to 6.3% with Gm1's
-faster start-up feeds (doc/notes/gm1.rst, section 12). By hand, `signoff sim` of dac_match with 30 samples on the
+faster start-up feeds (doc/notes/gm1.rst, section 12). cmfb2_phase_margin fell from 63 to 67 deg to 48 to 55 deg
+with Gm2's cascodes (gm2 notes, section 10). By hand, `signoff sim` of dac_match with 30 samples on the
 extracted array gave 0.190%, 0.159%, 0.241% and 0.230% at tt, ss_hot, ss_cold and ff_cold.
 
 ### 2.2 Rows of the project
@@ -64,14 +65,14 @@ buffers' stability and the DAC pulse width.
 
 | row                        | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                      |
 |----------------------------|-----------|---------|---------|---------|---------|-----------------------------|
-| int1_leak (per cycle)      | <= 0.009  | 0.0043  | 0.0055  | 0.0033  | 0.0047  | met                         |
-| int2_leak (per cycle)      | <= 0.03   | 0.126   | 0.117   | 0.096   | 0.138   | missed, pending: Gm2's output resistance |
+| int1_leak (per cycle)      | <= 0.009  | 0.0042  | 0.0056  | 0.0033  | 0.0047  | met                         |
+| int2_leak (per cycle)      | <= 0.03   | 0.0208  | 0.0240  | 0.0158  | 0.0234  | met                         |
 | dumpbuf1_phase_margin (deg)| >= 45     | 90.4    | 93.5    | 90.6    | 88.4    | met                         |
 | dumpbuf2_phase_margin (deg)| >= 45     | 88.4    | 90.8    | 88.9    | 86.3    | met                         |
 | dac_pulse_width (ps)       | 3115 to 3135 | 3126.2 | 3121.0 | 3128.3  | 3120.6  | met, clock buffer bench     |
-| gm2_full_swing (%)         | -3 to 3   | 0.55    | 0.60    | 0.96    | 0.50    | met                         |
+| gm2_full_swing (%)         | -3 to 3   | 0.78    | 1.71    | 1.94    | 0.54    | met                         |
 | gm3_distortion (dBFS)      | <= -75    | -106.5  | -108.5  | -100.1  | -103.7  | met                         |
-| gm1_hd3_input_cm (dBc)     | <= -62    |         |         | -56.61 at 0.85 V, -57.70 at 0.95 V | | missed with gm1_hd3 |
+| gm1_hd3_input_cm (dBc)     | <= -62    |         |         | -56.42 at 0.85 V, -57.60 at 0.95 V | | missed with gm1_hd3 |
 | array_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, signoff/dacarray.toml  |
 
 The offsets bench prints the mismatch sigma of Gm1's input offset and of the seven comparators (30 fixed seeds
@@ -79,14 +80,14 @@ at tt) as stretch rows.
 
 | block         | sigma (mV) | sigma (% of its full scale) |
 |---------------|------------|-----------------------------|
-| Gm1, input    | 2.76       | 0.92 of 300 mV              |
-| comparator 0  | 14.7       | 9.8 of 150 mV               |
-| comparator 1  | 17.2       | 11.5                        |
-| comparator 2  | 14.1       | 9.4                         |
-| comparator 3  | 16.2       | 10.8                        |
-| comparator 4  | 13.8       | 9.2                         |
-| comparator 5  | 13.3       | 8.9                         |
-| comparator 6  | 14.3       | 9.5                         |
+| Gm1, input    | 2.75       | 0.92 of 300 mV              |
+| comparator 0  | 20.1       | 13.4 of 150 mV              |
+| comparator 1  | 14.3       | 9.5                         |
+| comparator 2  | 13.9       | 9.3                         |
+| comparator 3  | 16.0       | 10.6                        |
+| comparator 4  | 14.3       | 9.5                         |
+| comparator 5  | 13.6       | 9.0                         |
+| comparator 6  | 16.9       | 11.3                        |
 
 The comparators' offsets are a third of a threshold step and are not trimmed; the model of the next step takes
 them.
@@ -99,45 +100,46 @@ transient.
 
 | row or figure                         | limit      | tt      | ss_hot  | ss_cold | ff_cold |
 |---------------------------------------|------------|---------|---------|---------|---------|
-| dc_half_scale_typ (% FS)              | <= 1.5     | 0.00    |         |         |         |
-| dc_half_scale (% FS)                  | <= 3       | 0.00    | 2.23    | 1.34    | 0.45    |
-| power (mW)                            | <= 6       | 4.36    |         |         |         |
-| powerdown_current (uA), 1.2 V, 85 C   | <= 3       | 1.92    |         |         |         |
+| dc_half_scale_typ (% FS)              | <= 1.5     | 0.45    |         |         |         |
+| dc_half_scale (% FS)                  | <= 3       | 0.45    | 2.23    | 1.34    | 1.34    |
+| power (mW)                            | <= 6       | 4.37    |         |         |         |
+| powerdown_current (uA), 1.2 V, 85 C   | <= 3       | 1.89    |         |         |         |
 | dac_unit_sigma (%), extracted array   | <= 0.4     | 0.223   |         |         |         |
-| trim codes C1, C2                     |            | 1, 0    | 0, 0    | 0, 0    | 3, 2    |
-| mean code (ideal 5.25)                |            | 5.250   | 5.172   | 5.203   | 5.266   |
-| v1 common mode, mV pp (R1)            | 30         | 4.2     | 6.1     | 6.8     | 2.8     |
-| v2 common mode, mV pp (R1)            | 30         | 27.6    | 24.4    | 26.5    | 26.1    |
-| v1 range, V (R2)                      |            | 0.550 to 0.694 | 0.550 to 0.669 | 0.525 to 0.656 | 0.556 to 0.709 |
-| v2 range, V (R2)                      |            | 0.563 to 0.812 | 0.539 to 0.712 | 0.567 to 0.760 | 0.603 to 0.880 |
+| trim codes C1, C2                     |            | 1, 1    | 0, 0    | 0, 0    | 3, 3    |
+| mean code (ideal 5.25)                |            | 5.234   | 5.172   | 5.203   | 5.297   |
+| v1 common mode, mV pp (R1)            | 30         | 4.2     | 6.3     | 6.8     | 2.7     |
+| v2 common mode, mV pp (R1)            | 30         | 48.2    | 57.7    | 57.5    | 39.3    |
+| v2 common mode less t3, mV pp         |            | 16.7    | 19.2    | 22.5    | 15.4    |
+| v1 range, V (R2)                      |            | 0.557 to 0.687 | 0.547 to 0.673 | 0.522 to 0.658 | 0.572 to 0.694 |
+| v2 range, V (R2)                      |            | 0.531 to 0.772 | 0.539 to 0.747 | 0.533 to 0.769 | 0.561 to 0.778 |
 | differential tap step, mV (R7)        | 42.9       | 42.6    | 42.4    | 42.2    | 42.7    |
 | DAC pulse width, ps (R10)             | 3125 +- 10 | 3126.5  | 3121.6  | 3128.9  | 3120.7  |
-| sel before the falling edge, ns (R9)  |            | 0.956   | 0.381   | 0.808   | 1.333   |
+| sel before the falling edge, ns (R9)  |            | 0.955   | 0.378   | 0.806   | 1.333   |
 | latest decision at 1 mV after clk, ns |            | 0.820   | 1.352   | 1.661   | 0.544   |
 | flash clock ckf after clk, ns         |            | 1.497   | 2.250   | 1.816   | 1.018   |
 | flash margin, ns (F4)                 | > 0        | 0.677   | 0.898   | 0.155   | 0.473   |
-| CPU time of the transient, s          | 720 (plan) | 1526    | 1358    | 1522    | 1589    |
+| CPU time of the transient, s          | 720 (plan) | 1303    | 1109    | 1315    | 1366    |
 
-In the run before (revision 0b4657d) the common mode of v1 swung 144.8 mV pp and that of v2 214.9 mV pp at
-ss_cold over the same codes. That was Gm1's bias lines still settling from power-up (doc/notes/top.rst,
-section 4); with faster start-up feeds in Gm1 every corner now stays within the design review's 30 mV. The clock
-drivers now balance the pulse edges on their real loads (doc/notes/retime.rst, section 4).
+v2's common mode now follows the ladder's centre tap t3, which still settles over codes 65 to 128 with a time
+constant near 110 ns, so its span over the window misses the design review's 30 mV at every corner while its span
+less t3 stays within it (gm2 notes, section 11, and signoff/pending). v1's common mode stays within 30 mV at every
+corner. The clock drivers balance the pulse edges on their real loads (doc/notes/retime.rst, section 4).
 
-`make dc-levels` (2026-12-21, this revision's circuits, tt, trim codes 1 and 0, hand header) gives the DC
-transfer at three levels.
+`make dc-levels` (2026-12-21, this revision's circuits, tt, trim codes 1 and 1 from the search, hand header)
+gives the DC transfer at three levels.
 
 | input (FS) | mean code | ideal code | error (% FS) |
 |------------|-----------|------------|--------------|
 | -0.5       | 1.766     | 1.750      | 0.45         |
-| +0.25      | 4.344     | 4.375      | 0.89         |
-| +0.5       | 5.234     | 5.250      | 0.45         |
+| +0.25      | 4.359     | 4.375      | 0.45         |
+| +0.5       | 5.250     | 5.250      | 0.00         |
 
-The +0.5 FS run reads 0.45% FS where the sign-off run reads 0.00%: one code step in the 64-code window is
+The +0.5 FS run reads 0.00% FS where the sign-off run reads 0.45%: one code step in the 64-code window is
 0.446% FS, and the hand header and the sign-off header differ in their simulator options.
 
 The power figure covers both supplies of the transistor circuit. The DWA logic runs in Verilator, so its power is
 not in it; Yosys maps it to about 80 cells, an estimate of 0.02 mW that no simulation has checked yet. The
-transient of 130 cycles took 1358 s to 1589 s of CPU a corner in the sign-off run, against the plan's 12 minutes
+transient of 130 cycles took 1109 s to 1366 s of CPU a corner in the sign-off run, against the plan's 12 minutes
 (doc/notes/tools.rst, section 4).
 
 `make spectrum` drives the whole modulator with a -6 dBFS sine at 1.5625 MHz (bin 5 of 512 codes after 64
