@@ -116,8 +116,8 @@ are cascoded.
   xmkd at the cascode's density under 22 kOhm from vdda, fed with 10 uA copied from ib,
   so the output sources keep 10 uA x 22 kOhm = 0.22 V across them.
 - xmc1 and xmc2 (NMOS, L = 0.5 um) sit above the pair. Their gate line is a diode xmcd
-  at the cascode's density over sixteen source-resistor units, fed with half the replica
-  current (13.5 uA, an eighth of a pair device). Eight units at an eighth of the current
+  at the cascode's density over sixteen source-resistor units, fed with the current of an
+  eighth of a pair device (13.5 uA, from a replica of its own, see below). Eight units at an eighth of the current
   rebuild the pair's source voltage, so the pair drains sit at twice the source voltage
   and the pair keeps its own source voltage (0.27 V at tt, 0.21 V at ss_cold) across it.
 - The replica branch and the common-mode diodes carry the same cascodes (xmrn, xmrc,
