@@ -11,8 +11,8 @@ PYTHON  := $(VENV)/bin/python3
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := modulator powerdown ugf_trim gm1_hd3 dac_match bias_loop cmfb startup gm2_swing gm3_hd3 int_leak \
-           dumpbuf offsets clkbuf
+BENCHES := modulator model_match model powerdown ugf_trim gm1_hd3 dac_match bias_loop cmfb startup gm2_swing \
+           gm3_hd3 int_leak dumpbuf offsets clkbuf dwa_bench dwa_reset dwa_flow
 
 .PHONY: all tables test signoff run $(BENCHES) clean
 

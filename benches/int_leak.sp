@@ -17,12 +17,25 @@
 .include ../ip/dumpbuf.spice
 .include ../ip/retime.spice
 .include ../ip/clkbuf.spice
+.include ../ip/flashclk.spice
 
 .param vdd=1.2 vddd=1.2
-.param tclk=6.25n vcmin=0.90 dv1=0.1 dv2=0.1
+.param tclk=6.25n vcmin=0.90
+
+* Points K = 0, 1 and 2 at -1, 0 and +1 of the swing, v1 and v2 with the
+* same sign, each read over 40 mV differential about it. The single-ended
+* ranges of the modulator bench over codes 65 to 128 span at most 0.136 V on
+* v1 (ss_cold) and 0.241 V on v2 (tt), which bounds the differential swing.
+* The swings add 12 mV to 15 mV a side for the offset between the middle of
+* those ranges and the bench's own common mode (13 mV on v2 at tt), so that
+* each side also reaches the ranges' ends. With v1 and v2 of the same sign,
+* the NMOS cascode of Gm2 on the low side of v2 carries the larger share of
+* the pair current.
+.param swing1=0.16 swing2=0.27 delta=0.04
 .csparam tclk={tclk}
-.csparam dv1={dv1}
-.csparam dv2={dv2}
+.csparam swing1={swing1}
+.csparam swing2={swing2}
+.csparam delta={delta}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference, clock and input
@@ -72,7 +85,7 @@ rsel6  sel_lo sel6 1k
 
 xbias  vdda 0 pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
 xvtoi  vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
-xclk   vddd 0 clk pd ckc ck ckb ckl ckf clkbuf
+xclk   vddd 0 clk pd ckc ck ckb ckl clkbuf
 xrt0   vddd 0 ck ckb sel0 sp_0 sn_0 sd_0 retime
 xrt1   vddd 0 ck ckb sel1 sp_1 sn_1 sd_1 retime
 xrt2   vddd 0 ck ckb sel2 sp_2 sn_2 sd_2 retime
@@ -81,7 +94,6 @@ xrt4   vddd 0 ck ckb sel4 sp_4 sn_4 sd_4 retime
 xrt5   vddd 0 ck ckb sel5 sp_5 sn_5 sd_5 retime
 xrt6   vddd 0 ck ckb sel6 sp_6 sn_6 sd_6 retime
 cckl   ckl 0 2f
-cckf   ckf 0 2f
 
 xlad   0 t0 t1 t2 t3 t4 t5 t6 ladder
 xcmp0  vddd 0 ckc v2p v2n t0 t6 q0 qb0 comparator
@@ -91,6 +103,8 @@ xcmp3  vddd 0 ckc v2p v2n t3 t3 q3 qb3 comparator
 xcmp4  vddd 0 ckc v2p v2n t4 t2 q4 qb4 comparator
 xcmp5  vddd 0 ckc v2p v2n t5 t1 q5 qb5 comparator
 xcmp6  vddd 0 ckc v2p v2n t6 t0 q6 qb6 comparator
+xfck   vddd 0 ckc t6 t0 t3 ckf flashclk
+cckf   ckf 0 2f
 cq0    q0 0 2f
 cq1    q1 0 2f
 cq2    q2 0 2f
@@ -113,8 +127,8 @@ xc2n   v2n 0 trim2_0 trim2_1 captrim cnom=0.80p
 
 * The differential voltage of each integrator is held by a floating source,
 * so the common mode stays with its own CMFB.
-vf1    v1p v1n dc {dv1/2} ac 1
-vf2    v2p v2n dc {-dv2/2} ac 1
+vf1    v1p v1n dc 0 ac 1
+vf2    v2p v2n dc 0 ac 1 pwl(0 0 1 0)
 
 * ----------------------------------------------------------------------------
 * DACs
@@ -155,8 +169,7 @@ set num_threads=1
 save i(vf1) i(vf2) v(v1p) v(v1n) v(v2p) v(v2n) v(dump1) v(dump2)
 
 * Node capacitance per side from the admittance that each source sees,
-* which is C/2 for the two sides in series.
-op
+* which is C/2 for the two sides in series, at the common mode.
 alter vf2 acmag=0
 ac lin 1 5meg 5meg
 let c1 = 2*abs(imag(i(vf1)))/(2*pi*5e6)
@@ -167,55 +180,120 @@ ac lin 1 5meg 5meg
 let c2 = 2*abs(imag(i(vf2)))/(2*pi*5e6)
 set c2 = $&c2
 
-* Three runs from the operating point, each in its clocked steady state
-* after four cycles: v1 at +dv1/2 and -dv1/2, then v2 from -dv2/2 to
-* +dv2/2 with v1 held. A step inside one run left a slow tail from Gm1's
-* cascode boosters for more than ten cycles. The mean of whole cycles needs
-* only reltol 1e-3 (within 1% of a run at 1e-4, tt), which halves the time.
+* ----------------------------------------------------------------------------
+* Local conductance at each point
+* ----------------------------------------------------------------------------
+
+* Two runs a point, each from its own operating point. v1 sits delta/2
+* below the point in the first and above it in the second, because a step
+* of v1 inside a run leaves a tail from Gm1's cascode boosters of more than
+* ten cycles (about three times the settled conductance over the three
+* cycles after a 20 mV step, tt). v2 settles within a cycle, so each run
+* steps it at 4.25 T, up in the first run and down in the second. Means are
+* taken over cycle pairs 2-3 and 5-6, since codes 3 and 4 alternate, and the
+* mirrored order cancels the slow drift of v2's common mode with the ladder.
+* reltol 1e-3 is enough for these means. At tt the conductances at 0.14 V
+* and 0.25 V came within 0.6% of a run at 1e-4, which took 1.6 times as long.
 option reltol=1e-3
-let tstop = 10*$&tclk
-let tmeas = 4*$&tclk
+setplot const
+let period = $&tclk
+let first_from = 2*period
+let first_to = 4*period
+let second_from = 5*period
+let second_to = 7*period
+let step_at = 4.25*period
+let step_end = step_at + 100p
+let tstop = 7*period
 set tstop = $&tstop
-set tmeas = $&tmeas
-tran 50p $tstop
-meas tran i1 avg i(vf1) from=$tmeas to=$tstop
-let vcm1 = (v(v1p) + v(v1n))/2
-meas tran cm1_pp pp vcm1 from=$tmeas to=$tstop
-meas tran dump1_av avg v(dump1) from=$tmeas to=$tstop
-set ia1 = $&i1
-set cm1 = $&cm1_pp
-set dmp1 = $&dump1_av
 
-let vneg = -$&dv1/2
-alter vf1 dc = $&vneg
-tran 50p $tstop
-meas tran i1 avg i(vf1) from=$tmeas to=$tstop
-meas tran i2 avg i(vf2) from=$tmeas to=$tstop
-set ib1 = $&i1
-set ib2 = $&i2
+let g1_list = vector(3)
+let g2_list = vector(3)
+let k = 0
+while k < 3
+  let point1 = $&swing1*(k - 1)
+  let point2 = $&swing2*(k - 1)
+  let low1 = point1 - $&delta/2
+  let high1 = point1 + $&delta/2
+  let low2 = point2 - $&delta/2
+  let high2 = point2 + $&delta/2
 
-let vpos = $&dv2/2
-alter vf2 dc = $&vpos
-tran 50p $tstop
-meas tran i2 avg i(vf2) from=$tmeas to=$tstop
-let vcm2 = (v(v2p) + v(v2n))/2
-meas tran cm2_pp pp vcm2 from=$tmeas to=$tstop
-meas tran dump2_av avg v(dump2) from=$tmeas to=$tstop
+  alter vf1 dc = $&low1
+  alter @vf2[pwl] = [ 0 $&low2 $&step_at $&low2 $&step_end $&high2 ]
+  tran 50p $tstop
+  meas tran i1_a avg i(vf1) from=$&first_from to=$&first_to
+  meas tran i1_b avg i(vf1) from=$&second_from to=$&second_to
+  meas tran i2_a avg i(vf2) from=$&first_from to=$&first_to
+  meas tran i2_b avg i(vf2) from=$&second_from to=$&second_to
+  if k = 1
+    let vcm1 = (v(v1p) + v(v1n))/2
+    let vcm2 = (v(v2p) + v(v2n))/2
+    meas tran cm1_pp pp vcm1 from=$&first_from to=$&first_to
+    meas tran cm2_pp pp vcm2 from=$&first_from to=$&first_to
+    meas tran cm1_av avg vcm1 from=$&first_from to=$&first_to
+    meas tran cm2_av avg vcm2 from=$&first_from to=$&first_to
+    meas tran dump1_av avg v(dump1) from=$&first_from to=$&first_to
+    meas tran dump2_av avg v(dump2) from=$&first_from to=$&first_to
+    set ripple1 = $&cm1_pp
+    set ripple2 = $&cm2_pp
+    set mean1 = $&cm1_av
+    set mean2 = $&cm2_av
+    set dmp1 = $&dump1_av
+    set dmp2 = $&dump2_av
+  end
+  set low_i1_a = $&i1_a
+  set low_i1_b = $&i1_b
+  set low_i2_a = $&i2_a
+  set low_i2_b = $&i2_b
 
-* The source carries g dv / 2 for a conductance g on each side.
-let g1 = 2*($ib1 - $ia1)/$&dv1
-let g2 = 2*($ib2 - i2)/$&dv2
-let int1_leak = g1*$&tclk/$c1
-let int2_leak = g2*$&tclk/$c2
-let int1_g_us = g1*1e6
-let int2_g_us = g2*1e6
+  alter vf1 dc = $&high1
+  alter @vf2[pwl] = [ 0 $&high2 $&step_at $&high2 $&step_end $&low2 ]
+  tran 50p $tstop
+  meas tran i1_a avg i(vf1) from=$&first_from to=$&first_to
+  meas tran i1_b avg i(vf1) from=$&second_from to=$&second_to
+  meas tran i2_a avg i(vf2) from=$&first_from to=$&first_to
+  meas tran i2_b avg i(vf2) from=$&second_from to=$&second_to
+
+  * The source carries g dv / 2 for a conductance g on each side.
+  let g1 = (($low_i1_a - i1_b) + ($low_i1_b - i1_a))/$&delta
+  let g2 = (($low_i2_a - $low_i2_b) + (i2_b - i2_a))/$&delta
+  let g1_list[k] = g1
+  let g2_list[k] = g2
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+let leak1 = g1_list*$&tclk/$c1
+let leak2 = g2_list*$&tclk/$c2
+let int1_leak_0 = leak1[0]
+let int1_leak_1 = leak1[1]
+let int1_leak_2 = leak1[2]
+let int2_leak_0 = leak2[0]
+let int2_leak_1 = leak2[1]
+let int2_leak_2 = leak2[2]
+let dv1_0 = -$&swing1
+let dv1_1 = 0
+let dv1_2 = $&swing1
+let dv2_0 = -$&swing2
+let dv2_1 = 0
+let dv2_2 = $&swing2
+let int1_leak = maximum(leak1)
+let int2_leak = maximum(leak2)
+let int1_g_us = maximum(g1_list)*1e6
+let int2_g_us = maximum(g2_list)*1e6
 let int1_c_pf = $c1*1e12
 let int2_c_pf = $c2*1e12
-let v1_ripple_mv = $cm1*1e3
-let v2_ripple_mv = cm2_pp*1e3
+let v1_ripple_mv = $ripple1*1e3
+let v2_ripple_mv = $ripple2*1e3
+let v1_cm_v = $mean1
+let v2_cm_v = $mean2
 let dump1_v = $dmp1
-let dump2_v = dump2_av
+let dump2_v = $dmp2
 print int1_leak int2_leak int1_g_us int2_g_us int1_c_pf int2_c_pf
-print v1_ripple_mv v2_ripple_mv dump1_v dump2_v
+print int1_leak_0 int1_leak_1 int1_leak_2 dv1_0 dv1_1 dv1_2
+print int2_leak_0 int2_leak_1 int2_leak_2 dv2_0 dv2_1 dv2_2
+print v1_ripple_mv v2_ripple_mv v1_cm_v v2_cm_v dump1_v dump2_v
 .endc
 .end

@@ -12,6 +12,7 @@
 .include ../ip/captrim.spice
 .include ../ip/comparator.spice
 .include ../ip/clkbuf.spice
+.include ../ip/flashclk.spice
 
 .param vdd=1.2 vddd=1.2
 .param sweep=0.18 cycles=36
@@ -72,7 +73,7 @@ xr2   v2p   v2n   0     rppd  w=1u l=3.6u
 * unloaded, which does not move the comparator phase.
 vck   cks   0     pulse(0 {vddd} 0.5n 30p 30p 3.095n 6.25n)
 rck   cks   clk   50
-xclk  vddd  0     clk   pd    ckc   ck    ckb   ckl   ckf   clkbuf
+xclk  vddd  0     clk   pd    ckc   ck    ckb   ckl   clkbuf
 
 vip0  ip0s  v2p   pwl(0 {-0.0643-sweep/2} {cycles*6.25n} {-0.0643+sweep/2})
 vin0  in0s  v2n   pwl(0 {0.0643+sweep/2} {cycles*6.25n} {0.0643-sweep/2})
@@ -124,6 +125,8 @@ xcmp3 vddd  0     ckc   ip3   in3   t3    t3    q3    qb3   comparator
 xcmp4 vddd  0     ckc   ip4   in4   t4    t2    q4    qb4   comparator
 xcmp5 vddd  0     ckc   ip5   in5   t5    t1    q5    qb5   comparator
 xcmp6 vddd  0     ckc   ip6   in6   t6    t0    q6    qb6   comparator
+xfck  vddd  0     ckc   t6    t0    t3    ckf   flashclk
+cckf  ckf   0     2f
 cq0   q0    0     5f
 cq1   q1    0     5f
 cq2   q2    0     5f

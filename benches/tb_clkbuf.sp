@@ -14,6 +14,7 @@
 .include ../ip/dumpbuf.spice
 .include ../ip/retime.spice
 .include ../ip/clkbuf.spice
+.include ../ip/flashclk.spice
 
 .param vdd=1.2 vddd=1.2
 .param tclk=6.25n
@@ -49,11 +50,10 @@ xlad   0 t0 t1 t2 t3 t4 t5 t6 ladder
 vclk   clk_s 0 pulse(0 {vddd} {tclk-25p} 50p 50p {tclk/2-50p} {tclk})
 rclk   clk_s clk 50
 
-xclk   vddd 0 clk pd ckc ck ckb ckl ckf clkbuf
+xclk   vddd 0 clk pd ckc ck ckb ckl clkbuf
 
 * DWA logic clock pins and wire
 cckl   ckl 0 5f
-cckf   ckf 0 5f
 
 * ----------------------------------------------------------------------------
 * Retiming latches, sel from the logic 1 ns after the rising edge
@@ -93,6 +93,8 @@ xcmp3  vddd 0 ckc v2p v2n t3 t3 q3 qb3 comparator
 xcmp4  vddd 0 ckc v2p v2n t4 t2 q4 qb4 comparator
 xcmp5  vddd 0 ckc v2p v2n t5 t1 q5 qb5 comparator
 xcmp6  vddd 0 ckc v2p v2n t6 t0 q6 qb6 comparator
+xfck   vddd 0 ckc t6 t0 t3 ckf flashclk
+cckf   ckf 0 5f
 
 * ----------------------------------------------------------------------------
 * Both DACs with compensation and dump buffers
@@ -117,31 +119,38 @@ xarr   vgdac 0
 +      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
 +      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
 
-xs1_0  v1p v1n dump1 ns1_0 sp_0 sn_0 sd_0 vgdac vcdac 0 daccell units=3
+* Meters on the pulsed side of cell 0 (sel0 held high) and on the positive
+* output of each compensation source
+vmd1   v1p md1 0
+vmc1   mc1 v1p 0
+vmd2   v2p md2 0
+vmc2   mc2 v2p 0
+
+xs1_0  md1 v1n dump1 ns1_0 sp_0 sn_0 sd_0 vgdac vcdac 0 daccell units=3
 xs1_1  v1p v1n dump1 ns1_1 sp_1 sn_1 sd_1 vgdac vcdac 0 daccell units=3
 xs1_2  v1p v1n dump1 ns1_2 sp_2 sn_2 sd_2 vgdac vcdac 0 daccell units=3
 xs1_3  v1p v1n dump1 ns1_3 sp_3 sn_3 sd_3 vgdac vcdac 0 daccell units=3
 xs1_4  v1p v1n dump1 ns1_4 sp_4 sn_4 sd_4 vgdac vcdac 0 daccell units=3
 xs1_5  v1p v1n dump1 ns1_5 sp_5 sn_5 sd_5 vgdac vcdac 0 daccell units=3
 xs1_6  v1p v1n dump1 ns1_6 sp_6 sn_6 sd_6 vgdac vcdac 0 daccell units=3
-xpc1   vdda v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
+xpc1   vdda mc1 v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
 xdb1   vdda 0 dump1 cm1 ib_dmp1 pd dumpbuf
 
-xs2_0  v2p v2n dump2 ns2_0 sp_0 sn_0 sd_0 vgdac vcdac 0 daccell units=1
+xs2_0  md2 v2n dump2 ns2_0 sp_0 sn_0 sd_0 vgdac vcdac 0 daccell units=1
 xs2_1  v2p v2n dump2 ns2_1 sp_1 sn_1 sd_1 vgdac vcdac 0 daccell units=1
 xs2_2  v2p v2n dump2 ns2_2 sp_2 sn_2 sd_2 vgdac vcdac 0 daccell units=1
 xs2_3  v2p v2n dump2 ns2_3 sp_3 sn_3 sd_3 vgdac vcdac 0 daccell units=1
 xs2_4  v2p v2n dump2 ns2_4 sp_4 sn_4 sd_4 vgdac vcdac 0 daccell units=1
 xs2_5  v2p v2n dump2 ns2_5 sp_5 sn_5 sd_5 vgdac vcdac 0 daccell units=1
 xs2_6  v2p v2n dump2 ns2_6 sp_6 sn_6 sd_6 vgdac vcdac 0 daccell units=1
-xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc2   vdda mc2 v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
 xdb2   vdda 0 dump2 cm2 ib_dmp2 pd dumpbuf
 
 .option method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
 .control
 set num_threads=1
-save v(clk) v(ck) v(ckb) v(ckc) v(ckf)
-tran 5p 46.875n
+save v(clk) v(ck) v(ckb) v(ckc) i(vmd1) i(vmc1) i(vmd2) i(vmc2)
+tran 5p 50n
 
 * ----------------------------------------------------------------------------
 * Edges at vddd/2, cycles 3 to 6
@@ -154,7 +163,6 @@ let skew_start_sum = 0
 let skew_end_sum = 0
 let fall_sum = 0
 let rise_sum = 0
-let ckf_sum = 0
 let ckc_sum = 0
 let n = 3
 while n < 7
@@ -169,7 +177,6 @@ while n < 7
   meas tran ck_r20 when v(ck)=$&v20 td=ck_down rise=1
   meas tran ck_r80 when v(ck)=$&v80 td=ck_down rise=1
   meas tran ckc_up when v(ckc)=$&vhalf td=clk_up rise=1
-  meas tran ckf_up when v(ckf)=$&vhalf td=clk_up rise=1
   let low_sum = low_sum + ck_up - ck_down
   let high_sum = high_sum + ckb_down - ckb_up
   let skew_start_sum = skew_start_sum + ckb_up - ck_down
@@ -177,7 +184,6 @@ while n < 7
   let fall_sum = fall_sum + ck_t20 - ck_t80
   let rise_sum = rise_sum + ck_r80 - ck_r20
   let ckc_sum = ckc_sum + ckc_up - clk_up
-  let ckf_sum = ckf_sum + ckf_up - clk_up
   let count = count + 1
   let n = n + 1
 end
@@ -189,8 +195,64 @@ let skew_rise_ps     = skew_end_sum/count*1e12
 let ck_fall_time_ps  = fall_sum/count*1e12
 let ck_rise_time_ps  = rise_sum/count*1e12
 let ckc_delay_ns     = ckc_sum/count*1e9
-let ckf_delay_ns     = ckf_sum/count*1e9
 print ck_low_ps ckb_high_ps skew_fall_ps skew_rise_ps
-print ck_fall_time_ps ck_rise_time_ps ckc_delay_ns ckf_delay_ns
+print ck_fall_time_ps ck_rise_time_ps ckc_delay_ns
+
+* ----------------------------------------------------------------------------
+* Pulse widths as charge over plateau current, cycles 3 to 6
+* ----------------------------------------------------------------------------
+
+* Each cycle is integrated from late in the return-to-zero half to the same
+* point a cycle later, less a baseline (the keep-alive current) taken there
+* at both ends. The plateau is the mean over 0.5 ns about the middle of the
+* pulse, less the same baseline.
+foreach meter vmd1 vmc1 vmd2 vmc2
+  let charge_sum = 0
+  let plateau_sum = 0
+  let width_sum = 0
+  let n = 3
+  while n < 7
+    meas tran ck_down when v(ck)=$&vhalf fall=$&n
+    meas tran ck_up when v(ck)=$&vhalf td=ck_down rise=1
+    let base_start = ck_down - 0.8n
+    let base_stop = ck_down - 0.3n
+    let next_start = base_start + $&tclk
+    let next_stop = base_stop + $&tclk
+    let cycle_start = ck_down - 0.55n
+    let cycle_stop = cycle_start + $&tclk
+    let middle_start = (ck_down + ck_up)/2 - 0.25n
+    let middle_stop = middle_start + 0.5n
+    meas tran base_a avg i($meter) from=$&base_start to=$&base_stop
+    meas tran base_b avg i($meter) from=$&next_start to=$&next_stop
+    meas tran total integ i($meter) from=$&cycle_start to=$&cycle_stop
+    meas tran middle avg i($meter) from=$&middle_start to=$&middle_stop
+    let base = (base_a + base_b)/2
+    let charge = total - base*$&tclk
+    let plateau = middle - base
+    let charge_sum = charge_sum + charge
+    let plateau_sum = plateau_sum + plateau
+    let width_sum = width_sum + charge/plateau
+    let n = n + 1
+  end
+  let {$meter}_charge_fc = charge_sum/4*1e15
+  let {$meter}_plateau_ua = plateau_sum/4*1e6
+  let {$meter}_width_ps = width_sum/4*1e12
+end
+
+let dac1_width_ps = vmd1_width_ps
+let dac2_width_ps = vmd2_width_ps
+let comp1_width_ps = vmc1_width_ps
+let comp2_width_ps = vmc2_width_ps
+let dac1_charge_fc = vmd1_charge_fc
+let dac2_charge_fc = vmd2_charge_fc
+let comp1_charge_fc = vmc1_charge_fc
+let comp2_charge_fc = vmc2_charge_fc
+let dac1_plateau_ua = vmd1_plateau_ua
+let dac2_plateau_ua = vmd2_plateau_ua
+let comp1_plateau_ua = vmc1_plateau_ua
+let comp2_plateau_ua = vmc2_plateau_ua
+print dac1_width_ps dac2_width_ps comp1_width_ps comp2_width_ps
+print dac1_charge_fc dac2_charge_fc comp1_charge_fc comp2_charge_fc
+print dac1_plateau_ua dac2_plateau_ua comp1_plateau_ua comp2_plateau_ua
 .endc
 .end

@@ -108,15 +108,14 @@ save clk ckf th0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 dout0 dout1 dout2
 tran 5p 157n
 linearize clk ckf th0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 dout0 dout1 dout2
 
-* flash clock to sel, cycle 0 (cell 0 turns on); falling clock to sel (pointer moves)
+* flash clock to sel, cycle 0 (cell 0 turns on)
 meas tran sel_delay trig v(ckf) val=$&vhalf rise=1 targ v(sel0) val=$&vhalf rise=1
-meas tran clk_to_sel trig v(clk) val=$&vhalf fall=1 targ v(sel0) val=$&vhalf fall=1
 let sel_delay_ns = sel_delay * 1e9
-let clk_to_sel_ns = clk_to_sel * 1e9
 
-* sel before each falling edge, dout before the next flash word, read from
-* a 5 ps grid; a cycle counts only when both words were read and match
-compose sel_expected  values 7 121 0 127 126 15 48 64 127 31 99 28 111 0 48 127 67 4 120 63 79 7 3 125
+* sel before each falling edge and again late in the low half, where it must
+* not have moved, and dout before the next flash word, read from a 5 ps grid;
+* a cycle counts only when all three words were read and match
+compose sel_expected  values 7 121 0 127 126 15 48 64 127 31 99 44 111 0 48 127 67 4 120 63 79 0 3 126
 compose dout_expected values 3 5 0 7 6 4 2 1 7 5 4 3 6 0 2 7 3 1 4 6 5 0 2 6
 let cycles = length(sel_expected)
 let passes = 0
@@ -127,16 +126,24 @@ while k < cycles
   let word = (sel0[at_sel] gt vhalf) + 2 * (sel1[at_sel] gt vhalf) + 4 * (sel2[at_sel] gt vhalf)
   let word = word + 8 * (sel3[at_sel] gt vhalf) + 16 * (sel4[at_sel] gt vhalf)
   let word = word + 32 * (sel5[at_sel] gt vhalf) + 64 * (sel6[at_sel] gt vhalf)
+  let late = (sel0[at_dout] gt vhalf) + 2 * (sel1[at_dout] gt vhalf) + 4 * (sel2[at_dout] gt vhalf)
+  let late = late + 8 * (sel3[at_dout] gt vhalf) + 16 * (sel4[at_dout] gt vhalf)
+  let late = late + 32 * (sel5[at_dout] gt vhalf) + 64 * (sel6[at_dout] gt vhalf)
   let code = (dout0[at_dout] gt vhalf) + 2 * (dout1[at_dout] gt vhalf) + 4 * (dout2[at_dout] gt vhalf)
   let want_sel = sel_expected[k]
   let want_dout = dout_expected[k]
   if word eq want_sel
-    if code eq want_dout
-      let passes = passes + 1
+    if late eq want_sel
+      if code eq want_dout
+        let passes = passes + 1
+      end
     end
   end
   if word ne want_sel
     echo "sel mismatch in cycle $&k: got $&word, expected $&want_sel"
+  end
+  if late ne want_sel
+    echo "sel moved in the low half of cycle $&k: got $&late, expected $&want_sel"
   end
   if code ne want_dout
     echo "dout mismatch in cycle $&k: got $&code, expected $&want_dout"
@@ -146,7 +153,6 @@ end
 let failures = cycles - passes
 
 echo "sel_delay_ns = $&sel_delay_ns"
-echo "clk_to_sel_ns = $&clk_to_sel_ns"
 echo "rotation_cycles = $&cycles"
 echo "rotation_failures = $&failures"
 .endc

@@ -19,7 +19,7 @@ vsel  sels 0 pwl(0 0 1.5n 0 1.55n {vddd} 14n {vddd} 14.05n 0)
 rsel  sels sel 1k
 
 * unit under test, with six more retime loads on ck and ckb
-xclk  vddd 0 clk pd ckc ck ckb ckl ckf clkbuf
+xclk  vddd 0 clk pd ckc ck ckb ckl clkbuf
 xdut  vddd 0 ck ckb sel sp sn sd retime
 xl1   vddd 0 ck ckb 0 l1p l1n l1d retime
 cl1   ck  0 150f

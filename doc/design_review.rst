@@ -7,7 +7,8 @@ who had only the requirements and the plan. They worked concrete cases by
 reading and arithmetic, with an ideal model of the loop, and ran no circuit.
 A second review of the plan added cases S1 to S3, and a review of the first
 cut, by reading its netlists and results and by runs of the whole modulator,
-added F1 to F6. Each finding below has its
+added F1 to F6. A review of the repaired circuit added G1 to G10, of which
+G1 to G3, G6 and G10 are answered here. Each finding below has its
 failing case, its severity, the fix taken in the plan or the design, and the
 test or run that covers it. Where the covering part is not built yet, the
 finding names that part, and the part stands in signoff/pending.
@@ -178,6 +179,40 @@ The table lists every finding with the run that covers it.
      - the model is unchecked on transistors
      - `make spectrum`, kept out of CI.
      - spectrum at tt and ss_cold in the README
+   * - G1
+     - ckf came from four slow inverters, slowest at ss_hot (2.25 ns) while
+       the comparators are slowest at ss_cold, and setup_margins could not
+       read a late sel as negative.
+     - a late sel adds a cycle of loop delay
+     - ckf from two replica comparators in series; the flash word itself
+       rotated and the pointer on ckf; margins paired with the edge they
+       serve.
+     - setup_margins tests; sel_margin_ns and miss_overdrive_mv of the
+       modulator bench; dwa_flow slack
+   * - G2
+     - int_leak held v2 at +-25 mV a side, where the loop swings it about
+       +-0.12 V and Gm2's cascodes leave saturation.
+     - int2_leak proved less than it said
+     - int_leak reads each point of the loop's swing and prints the worst
+     - int1_leak and int2_leak rows; the model takes leak against swing
+   * - G3
+     - dac_pulse_width read ck at half supply, not a pulse.
+     - the pulse term of the DC budget was unchecked
+     - widths taken as charge over plateau current of one cell of each DAC
+       and of both compensation sources
+     - dac_pulse_width and dac2_pulse_width rows
+   * - G6
+     - The int1_leak bar of 0.009 left out the first integrator's time
+       constant.
+     - correction of the review's own figure
+     - the row stays; the ideal loop gives 0.085% FS of DC error for each
+       0.001 of v1 leak a cycle
+     - test_loop.py, leak against DC error
+   * - G10
+     - A 512-code record has 16 in-band bins, so its SNDR is a draw.
+     - the spectrum comparison can mislead
+     - the model prints the spread of the same record over 20 start phases
+     - `make spectrum`
 
 2. Results of the second review
 ===============================

@@ -3,7 +3,7 @@
 * ============================================================================
 * pd high holds every output phase with ck low and ckb high
 
-.subckt clkbuf vddd vssd clk pd ckc ck ckb ckl ckf
+.subckt clkbuf vddd vssd clk pd ckc ck ckb ckl
 
 * input stage
 xi1p  cn   clk  vddd vddd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ fan-out of 1.7 into the NOR
@@ -48,25 +48,6 @@ xl1p  lc   g    vddd vddd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u
 xl1n  lc   g    vssd vssd sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ light load
 xl2p  ckl  lc   vddd vddd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ one clock pin and wire
 xl2n  ckl  lc   vssd vssd sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ half the PMOS
-
-* Flash clock for the logic's input register, taken from ckl. Four slow
-* inverters put its rising edge after the slowest comparator decision (1.9 ns after clk at
-* ss_cold) and early enough that sel, 1.0 ns of logic later, meets the
-* retiming latches before ck falls (about 3.8 ns after clk at ss_hot).
-* L 0.8 um gives 1.6, 2.0, 2.5 and 1.1 ns at tt, ss_cold, ss_hot and ff_cold
-* (chain trial on this buffer, L 0.7 um and 0.75 um bracketing it).
-xf1p  f1   ckl  vddd vddd sg13_lv_pmos w=1u   l=0.8u  ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ slow stage
-xf1n  f1   ckl  vssd vssd sg13_lv_nmos w=0.5u l=0.8u  ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ slow stage
-xf2p  f2   f1   vddd vddd sg13_lv_pmos w=1u   l=0.8u  ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ slow stage
-xf2n  f2   f1   vssd vssd sg13_lv_nmos w=0.5u l=0.8u  ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ slow stage
-xf3p  f3   f2   vddd vddd sg13_lv_pmos w=1u   l=0.8u  ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ slow stage
-xf3n  f3   f2   vssd vssd sg13_lv_nmos w=0.5u l=0.8u  ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ slow stage
-xf4p  f4   f3   vddd vddd sg13_lv_pmos w=1u   l=0.8u  ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ slow stage
-xf4n  f4   f3   vssd vssd sg13_lv_nmos w=0.5u l=0.8u  ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ slow stage
-xf5p  f5   f4   vddd vddd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ squares the slow edge
-xf5n  f5   f4   vssd vssd sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ squares the slow edge
-xf6p  ckf  f5   vddd vddd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ one clock pin and wire
-xf6n  ckf  f5   vssd vssd sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ half the PMOS
 
 * wiring
 Cwg   g    vssd 5f                                                                          $ estimated wiring

@@ -18,6 +18,7 @@
 .include dumpbuf.spice
 .include retime.spice
 .include clkbuf.spice
+.include flashclk.spice
 
 .subckt hodrin vdda vssa vddd vssd inp inn vref clk pd trim1_0 trim1_1 trim2_0 trim2_1
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6
@@ -49,7 +50,8 @@ xcmp5  vddd vssd ckc v2p v2n t5 t1 therm5 thermb5 comparator
 xcmp6  vddd vssd ckc v2p v2n t6 t0 therm6 thermb6 comparator
 
 * clock
-xclk   vddd vssd clk pd ckc ck ckb ckl ckf clkbuf
+xclk   vddd vssd clk pd ckc ck ckb ckl clkbuf
+xfck   vddd vssd ckc t6 t0 t3 ckf flashclk
 
 * retiming, one latch and driver for cell k of both DACs, so both get the same edges
 xrt0   vddd vssd ck ckb sel0 sp_0 sn_0 sd_0 retime

@@ -34,7 +34,7 @@ dwa-deck: $(COSIM_SO)
 	mkdir -p $(LOGIC_RUN)
 	sed 's|$$ROOT|$(LOGIC_ROOT)|' $(LOGIC_ROOT)/benches/tb_dwa.sp > $(LOGIC_RUN)/tb_dwa.sp
 	cd $(LOGIC_RUN) && SPICE_USERINIT_DIR=$(LOGIC_ROOT)/spice ngspice -b tb_dwa.sp > tb_dwa.log 2>&1
-	grep -E '^(sel_delay_ns|clk_to_sel_ns|rotation_cycles|rotation_failures) =' $(LOGIC_RUN)/tb_dwa.log
+	grep -E '^(sel_delay_ns|rotation_cycles|rotation_failures) =' $(LOGIC_RUN)/tb_dwa.log
 
-logic-test:
-	cd $(LOGIC_ROOT) && python3 -m pytest -q tests/test_dwa.py
+logic-test: $(PYTHON)
+	cd $(LOGIC_ROOT) && $(PYTHON) -m pytest -q tests/test_dwa*.py

@@ -5,7 +5,7 @@
 DC_LEVELS := -0.5 0.25 0.5
 TOP_RUN   := build/run
 
-.PHONY: dc-levels spectrum
+.PHONY: dc-levels spectrum spectrum-corners
 
 # ----------------------------------------------------------------------------
 # DC transfer at three levels, tt, side by side
@@ -23,11 +23,21 @@ dc-levels: cosim $(PYTHON)
 	done
 
 # ----------------------------------------------------------------------------
-# Sine spectrum of the transistors at one corner, about 1.6 h of one core
+# Sine spectrum of the transistors and the model at one corner, or at the
+# three corners of SPECTRUM_CORNERS side by side; about 3.3 h of one core each
+# at the sign-off header's reltol
 # ----------------------------------------------------------------------------
+SPECTRUM_CORNERS := tt ss_hot ss_cold
+SPECTRUM_ARGS    ?=
+
 spectrum: cosim $(PYTHON)
 	mkdir -p $(TOP_RUN)/spectrum
 	SIGNOFF_DIR=$(CURDIR)/$(TOP_RUN)/spectrum/$(CORNER) HODRIN_CORNER=$(CORNER) \
-	  $(PYTHON) tools/spectrum.py > $(TOP_RUN)/spectrum/$(CORNER).txt 2>&1 || \
+	  $(PYTHON) tools/spectrum.py $(SPECTRUM_ARGS) > $(TOP_RUN)/spectrum/$(CORNER).txt 2>&1 || \
 	  { cat $(TOP_RUN)/spectrum/$(CORNER).txt; exit 1; }
 	cat $(TOP_RUN)/spectrum/$(CORNER).txt
+
+spectrum-corners: cosim $(PYTHON)
+	for corner in $(SPECTRUM_CORNERS); do \
+	  $(MAKE) --no-print-directory spectrum CORNER=$$corner & \
+	done; wait

@@ -66,11 +66,28 @@ def test_every_cell_is_used_evenly():
         assert uses.max() - uses.min() <= 1
 
 
+def test_clean_words_select_consecutive_cells():
+    for pointer in range(7):
+        for count in range(8):
+            cells = {(pointer + offset) % 7 for offset in range(count)}
+            want = sum(1 << cell for cell in cells)
+            assert dwa_ref.rotate(dwa_ref.thermometer(count), pointer) == want
+
+
+def test_rotation_moves_bits_upward_and_wraps_at_seven():
+    assert dwa_ref.rotate(0b0000001, 1) == 0b0000010
+    assert dwa_ref.rotate(0b1000000, 1) == 0b0000001
+    assert dwa_ref.rotate(0b0001011, 2) == 0b0101100
+    assert dwa_ref.rotate(0b1011111, 6) == 0b1101111
+
+
 def test_model_rejects_bad_words():
     with pytest.raises(ValueError):
         dwa_ref.ones(1 << 7)
     with pytest.raises(ValueError):
         dwa_ref.selection(7, 1)
+    with pytest.raises(ValueError):
+        dwa_ref.rotate(1 << 7, 0)
 
 
 # ----------------------------------------------------------------------------

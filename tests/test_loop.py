@@ -146,3 +146,13 @@ def test_leak_arguments_are_checked():
         loop.simulate(0.5, cycles=10, leak2=-0.01)
     with pytest.raises(ValueError):
         loop.simulate(0.5, cycles=10, loop=ctdt.Loop(), leak2=0.03)
+
+
+def test_first_integrator_leak_against_dc_error():
+    # One code in the 64-code window is 0.446% FS, so the slope comes from a
+    # fit over many leaks rather than from two or three of them.
+    leaks = np.linspace(0.0, 0.03, 31)
+    errors = [loop.window_mean(0.5, leak=leak)[1] for leak in leaks]
+    slope = np.polyfit(leaks, errors, 1)[0] * 1e-3
+    assert slope == pytest.approx(0.085, rel=0.25)
+    assert errors[0] == pytest.approx(0.0, abs=1e-9)

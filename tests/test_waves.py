@@ -89,15 +89,91 @@ def test_peak_to_peak_in_both_orders():
     assert waves.peak_to_peak(time, falling, 0.2, 0.4) == pytest.approx(0.6)
 
 
-def test_setup_margin_is_time_from_last_data_edge_to_the_falling_clock():
+# ----------------------------------------------------------------------------
+# setup margins
+# ----------------------------------------------------------------------------
+
+def toggles(time, moves, level=1.2):
+    """A data line that starts low and changes state at each of the given times."""
+    count = np.searchsorted(np.sort(moves), time, side="right")
+    return np.where(count % 2, level, 0.0)
+
+
+def moves_after_rise(delays, cycles=10):
+    """One move a cycle, delays[n % len(delays)] after rising clock edge n."""
+    return [n * PERIOD + delays[n % len(delays)] for n in range(1, cycles)]
+
+
+def test_setup_margin_of_an_early_move():
     time = fine_time()
     clock = square(time)
-    # data moves 1.0 ns after each rising edge: margin is T/2 - 1.0 ns
-    early = square(time, low_phase=0.5, delay=1.0e-9)
-    margins = waves.setup_margins(time, [early], clock, 0.6, PERIOD, 9 * PERIOD)
-    assert margins.min() == pytest.approx(PERIOD / 2 - 1.0e-9, abs=5e-12)
-    # a second line that moves later sets the worst margin, whichever comes first in the list
-    late = square(time, low_phase=0.5, delay=2.5e-9)
-    for order in ([early, late], [late, early]):
-        margins = waves.setup_margins(time, order, clock, 0.6, PERIOD, 9 * PERIOD)
-        assert margins.min() == pytest.approx(PERIOD / 2 - 2.5e-9, abs=5e-12)
+    # sel 1.0 ns after each rise: T/2 - 1.0 ns before the fall
+    data = toggles(time, moves_after_rise([1.0e-9]))
+    margins = waves.setup_margins(time, [data], clock, 0.6, PERIOD, 9 * PERIOD)
+    assert margins.size == 8
+    assert margins == pytest.approx(np.full(8, PERIOD / 2 - 1.0e-9), abs=5e-12)
+
+
+def test_setup_margin_of_a_late_move_is_negative():
+    time = fine_time()
+    clock = square(time)
+    # sel 0.4 ns after the fall, still before the next rise
+    data = toggles(time, moves_after_rise([PERIOD / 2 + 0.4e-9]))
+    margins = waves.setup_margins(time, [data], clock, 0.6, PERIOD, 9 * PERIOD)
+    assert margins.size == 8
+    assert margins == pytest.approx(np.full(8, -0.4e-9), abs=5e-12)
+
+
+def test_setup_margin_takes_the_last_move_of_the_cycle():
+    time = fine_time()
+    clock = square(time)
+    early = toggles(time, moves_after_rise([1.0e-9]))
+    late = toggles(time, moves_after_rise([2.5e-9]))
+    for lines in ([early, late], [late, early]):
+        margins = waves.setup_margins(time, lines, clock, 0.6, PERIOD, 9 * PERIOD)
+        assert margins == pytest.approx(np.full(8, PERIOD / 2 - 2.5e-9), abs=5e-12)
+
+
+def test_setup_margin_minimum_in_both_orders():
+    time = fine_time()
+    clock = square(time)
+    late, early = PERIOD / 2 + 0.3e-9, 1.2e-9
+    for delays in ([late, early], [early, late]):
+        data = toggles(time, moves_after_rise(delays))
+        margins = waves.setup_margins(time, [data], clock, 0.6, PERIOD, 9 * PERIOD)
+        expected = [PERIOD / 2 - delays[n % 2] for n in range(1, 9)]
+        assert margins == pytest.approx(expected, abs=5e-12)
+        assert margins.min() == pytest.approx(-0.3e-9, abs=5e-12)
+
+
+def test_setup_margin_skips_cycles_without_a_move():
+    time = fine_time()
+    clock = square(time)
+    data = toggles(time, [3 * PERIOD + 1.0e-9, 6 * PERIOD + 2.0e-9])
+    margins = waves.setup_margins(time, [data], clock, 0.6, PERIOD, 9 * PERIOD)
+    assert margins == pytest.approx([PERIOD / 2 - 1.0e-9, PERIOD / 2 - 2.0e-9], abs=5e-12)
+
+
+def test_setup_margin_without_a_falling_edge_or_data_fails():
+    time = fine_time()
+    data = toggles(time, moves_after_rise([1.0e-9]))
+    with pytest.raises(waves.WaveError):
+        waves.setup_margins(time, [data], np.full_like(time, 1.2), 0.6, PERIOD, 9 * PERIOD)
+    with pytest.raises(waves.WaveError):
+        waves.setup_margins(time, [data], square(time), 0.6, 9.6 * PERIOD, 9.9 * PERIOD)
+    with pytest.raises(waves.WaveError):
+        waves.setup_margins(time, [], square(time), 0.6, PERIOD, 9 * PERIOD)
+
+
+def test_setup_margin_of_garbled_waveforms_fails():
+    time = fine_time()
+    clock = square(time)
+    data = toggles(time, moves_after_rise([1.0e-9]))
+    with pytest.raises(waves.WaveError):
+        waves.setup_margins(time, [data[:-1]], clock, 0.6, PERIOD, 9 * PERIOD)
+    broken = data.copy()
+    broken[100] = np.nan
+    with pytest.raises(waves.WaveError):
+        waves.setup_margins(time, [broken], clock, 0.6, PERIOD, 9 * PERIOD)
+    with pytest.raises(waves.WaveError):
+        waves.setup_margins(np.array([]), [np.array([])], np.array([]), 0.6, PERIOD, 9 * PERIOD)

@@ -4,21 +4,23 @@
 # ============================================================================
 """Cycle model of rtl/dwa.sv: modulo-7 pointer, cell selection and code.
 
-The flash word is registered in the high half, and sel follows it and the
-pointer combinationally. On the falling edge the pointer moves on by n and
-dout takes n. pd clears the flash register and holds the pointer and dout
-at 0.
+The flash word and the pointer are registered together on the rising edge
+of ckf. sel is the held word turned left by the pointer, so a bubble selects
+the cells of its own bits. The ones of the word give the pointer for the
+next word and, on the falling edge of clk, dout. pd clears the flash word,
+the pointer and dout.
 """
 
 import sys
 from dataclasses import dataclass
 
 CELLS = 7
+MASK = (1 << CELLS) - 1
 
 
 def ones(therm):
     """Number of ones in a 7-bit thermometer word, bubbles included."""
-    if not 0 <= therm < (1 << CELLS):
+    if not 0 <= therm <= MASK:
         raise ValueError(f"therm {therm} is not a {CELLS}-bit word")
     return bin(therm).count("1")
 
@@ -30,16 +32,18 @@ def thermometer(count):
     return (1 << count) - 1
 
 
-def selection(pointer, count):
-    """Cells pointer, pointer + 1, ... pointer + count - 1 modulo 7."""
+def rotate(word, pointer):
+    """Bit k of word moved to cell (k + pointer) modulo 7."""
+    if not 0 <= word <= MASK:
+        raise ValueError(f"word {word} is not a {CELLS}-bit word")
     if not 0 <= pointer < CELLS:
         raise ValueError(f"pointer {pointer} outside 0..{CELLS - 1}")
-    if not 0 <= count <= CELLS:
-        raise ValueError(f"count {count} outside 0..{CELLS}")
-    word = 0
-    for offset in range(count):
-        word |= 1 << ((pointer + offset) % CELLS)
-    return word
+    return ((word << pointer) | (word >> (CELLS - pointer))) & MASK
+
+
+def selection(pointer, count):
+    """Cells pointer, pointer + 1, ... pointer + count - 1 modulo 7."""
+    return rotate(thermometer(count), pointer)
 
 
 def bits(word):
@@ -66,14 +70,14 @@ class Dwa:
 
     def step(self, therm, pd=False):
         """One clock cycle for a flash word, with pd held through it."""
-        count = 0 if pd else ones(therm)
+        count = ones(therm)
         if pd:
             self.reset()
-        sel = selection(self.pointer, count)
+            return Cycle(count=0, pointer=0, sel=0, next_pointer=0, dout=0)
         before = self.pointer
-        if not pd:
-            self.pointer = (self.pointer + count) % CELLS
-            self.dout = count
+        sel = rotate(therm, before)
+        self.pointer = (before + count) % CELLS
+        self.dout = count
         return Cycle(count=count, pointer=before, sel=sel,
                      next_pointer=self.pointer, dout=self.dout)
 

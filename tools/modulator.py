@@ -31,8 +31,19 @@ VCM_IN = 0.90
 FULL_SCALE = 0.30
 FIRST, LAST = loop.WINDOW_FIRST, loop.WINDOW_LAST
 DECISION_OVERDRIVE = 1e-3
+DECISION_SMALL = 0.1e-3
 DECISION_CYCLES = 10
 DECISION_FIRST = 4
+
+# Routed path from the clk_flash pin to the sel pins (dwa_flow, slow and fast
+# Liberty with a 5% derate, run of 2026-12-21). The slow figure also serves
+# tt, which the flow does not time, because it is the later one for sel's setup.
+LOGIC_DELAY_NS = {"slow": 1.820, "fast": 0.395}
+# The logic's power from the same run's report at the typical Liberty, each
+# therm bit toggling every other cycle: an estimate, the logic runs in Verilator
+LOGIC_POWER_MW = 0.652
+ADC_BRIDGE_NS = 0.05
+DAC_EDGE_NS = 0.1
 
 SAVED = ["clk", "dout0", "dout1", "dout2", "xtop.ck",
          "xtop.v1p", "xtop.v1n", "xtop.v2p", "xtop.v2n", "xtop.t0", "xtop.t3", "xtop.t6",
@@ -52,7 +63,22 @@ def trim_codes(folder, given):
     return trim.search("int1", folder)["code"], trim.search("int2", folder)["code"]
 
 
-def deck(header, netlist, top, vdd, vddd, trims, level, stop, step="100p", options="", probes=(), sine=None):
+def logic_corner(corner):
+    """The flow corner whose path delay a process corner takes."""
+    return "fast" if corner.startswith("ff") else "slow"
+
+
+def logic_delays(corner):
+    """adc_bridge delay, d_cosim delay and dac_bridge edge that add up to the routed path."""
+    total = LOGIC_DELAY_NS[logic_corner(corner)]
+    cosim = total - ADC_BRIDGE_NS - DAC_EDGE_NS / 2
+    if cosim <= 0:
+        raise ValueError(f"routed path of {total} ns is shorter than the bridges alone")
+    return ADC_BRIDGE_NS, cosim, DAC_EDGE_NS
+
+
+def deck(header, netlist, top, vdd, vddd, trims, level, stop, step="100p", options="", probes=(), sine=None,
+         corner="tt"):
     bits = {f"trim1_{b}": (trims[0] >> b) & 1 for b in range(2)} | {f"trim2_{b}": (trims[1] >> b) & 1 for b in range(2)}
     trim_sources = "\n".join(f"vt_{name} {name}_s 0 pwl(0 0 {RAMP} {bit * vddd})\nrt_{name} {name}_s {name} 1k"
                              for name, bit in bits.items())
@@ -61,6 +87,8 @@ def deck(header, netlist, top, vdd, vddd, trims, level, stop, step="100p", optio
     digital_in = " ".join(f"d_therm{k}" for k in reversed(range(7)))
     digital_out = " ".join(f"d_sel{k}" for k in reversed(range(7)))
     saved = " ".join(f"v({name})" for name in [*SAVED, *probes])
+    adc_ns, cosim_ns, edge_ns = logic_delays(corner)
+    path_ns = adc_ns + cosim_ns + edge_ns / 2
     if sine is None:
         half = level * FULL_SCALE / 2
         inputs = (f"* DC input of {level:g} FS through the driver's impedance\n"
@@ -100,15 +128,16 @@ xtop  vdda 0 vddd 0 inp inn vref clk pd trim1_0 trim1_1 trim2_0 trim2_1
 +     {therm}
 +     {sel} ckl ckf hodrin
 
-* DWA logic: adc_bridge 0.2 ns + d_cosim 0.7 ns + half of the 0.2 ns dac_bridge edge = 1.0 ns.
-* The logic registers the flash word on ckf, the delayed clock from clkbuf.
+* DWA logic, {logic_corner(corner)} corner: adc_bridge {adc_ns:g} ns + d_cosim {cosim_ns:g} ns + half of the
+* {edge_ns:g} ns dac_bridge edge = {path_ns:g} ns, the routed path from ckf to sel.
+* The logic registers the flash word on ckf, which the replica comparators give.
 abridge_in [pd ckl ckf] [d_pd d_ckl d_ckf] logic_in
 abridge_th [{" ".join(f"therm{k}" for k in reversed(range(7)))}] [{digital_in}] logic_in
 adwa       [d_pd d_ckl d_ckf {digital_in}] [d_dout2 d_dout1 d_dout0 {digital_out}] dwa_logic
 abridge_out [d_dout2 d_dout1 d_dout0 {digital_out}] [dout2 dout1 dout0 {" ".join(f"sel_l{k}" for k in reversed(range(7)))}] logic_out
-.model logic_in  adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=0.2n fall_delay=0.2n)
-.model dwa_logic d_cosim(simulation="{ROOT}/build/cosim/dwa_cosim.so" delay=0.7n)
-.model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} input_load=1f t_rise=0.2n t_fall=0.2n)
+.model logic_in  adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay={adc_ns:g}n fall_delay={adc_ns:g}n)
+.model dwa_logic d_cosim(simulation="{ROOT}/build/cosim/dwa_cosim.so" delay={cosim_ns:g}n)
+.model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} input_load=1f t_rise={edge_ns:g}n t_fall={edge_ns:g}n)
 {chr(10).join(f"rsel{k} sel_l{k} sel{k} 1k" for k in range(7))}
 {chr(10).join(f"cdout{k} dout{k} 0 5f" for k in range(3))}
 
@@ -124,19 +153,19 @@ write modulator.raw {saved} i(vdda) i(vddd)
 """
 
 
-def decision_deck(header, netlist, vdd, vddd, cycles=DECISION_CYCLES):
-    """The flash on the real ladder and clock, with v2 held 1 mV from the centre threshold.
+def decision_deck(header, netlist, vdd, vddd, cycles=DECISION_CYCLES, overdrive=DECISION_OVERDRIVE):
+    """The flash and its clock on the real ladder, with v2 held a small overdrive from the centre threshold.
 
     v2 is one pair of nodes with C2 on each side under all seven comparators,
     as in the modulator. The overdrive changes sign every two cycles, so the
     centre comparator flips on every second edge, its slowest case. The centre
-    threshold is zero by symmetry, so 1 mV is the overdrive it sees.
+    threshold is zero by symmetry, so the overdrive is the one it sees.
     """
-    half = DECISION_OVERDRIVE / 2
+    half = overdrive / 2
     comparators = "\n".join(f"xcmp{k} vddd 0 ckc v2p v2n t{k} t{6 - k} q{k} qb{k} comparator\ncq{k}  q{k} 0 2f"
                             for k in range(7))
-    saved = "v(clk) v(ckf) v(q3)"
-    return f"""* flash decision at 1 mV overdrive against the flash clock
+    saved = "v(clk) v(ckl) v(ckf) v(q3)"
+    return f"""* flash decision at {overdrive * 1e3:g} mV overdrive against the flash clock
 .include "{header}"
 .include "{netlist}"
 
@@ -152,7 +181,8 @@ rclk  clk_s clk 50
 xbias vdda 0 pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
 xvtoi vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
 xlad  0 t0 t1 t2 t3 t4 t5 t6 ladder
-xclk  vddd 0 clk pd ckc ck ckb ckl ckf clkbuf
+xclk  vddd 0 clk pd ckc ck ckb ckl clkbuf
+xfck  vddd 0 ckc t6 t0 t3 ckf flashclk
 cckl  ckl 0 2f
 cckf  ckf 0 2f
 
@@ -198,18 +228,37 @@ def decision_figures(plot, vddd, first=DECISION_FIRST):
     if len(flips) < len(edges) // 2 or not flips:
         raise waves.WaveError(f"the centre comparator flipped on {len(flips)} of {len(edges)} edges")
     flash = waves.crossings(t, plot["v(ckf)"], vddd / 2, +1)
+    logic = waves.crossings(t, plot["v(ckl)"], vddd / 2, +1)
     delays = [float(flash[flash > edge][0] - edge) for edge in edges]
+    lags = [float(flash[flash > edge][0] - logic[logic > edge][0]) for edge in edges]
     latest = max(flips)
     return {"cmp_decision_ns": latest * 1e9,
             "flash_clock_ns": min(delays) * 1e9,
+            "flash_after_ckl_ns": max(lags) * 1e9,
             "flash_margin_ns": (min(delays) - latest) * 1e9}
+
+
+def miss_overdrive(decision_ns, small_ns, flash_ns, overdrive=DECISION_OVERDRIVE, small=DECISION_SMALL):
+    """Overdrive below which a decision comes after ckf, and the regeneration time constant.
+
+    The decision time near the threshold is t0 + tau ln(1 / overdrive), so
+    two overdrives give tau, and ckf's edge gives the overdrive that meets it.
+    """
+    if not small < overdrive:
+        raise ValueError("the small overdrive must be below the other")
+    if not small_ns > decision_ns:
+        raise ValueError(f"the decision at {small * 1e3:g} mV ({small_ns:.4g} ns) is not later than at "
+                         f"{overdrive * 1e3:g} mV ({decision_ns:.4g} ns)")
+    tau_ns = (small_ns - decision_ns) / np.log(overdrive / small)
+    return overdrive * np.exp(-(flash_ns - decision_ns) / tau_ns), tau_ns
 
 
 def read_codes(plot, vddd, count):
     """Codes 1 to count, code n taken at the n-th rising clock edge."""
     edges = np.arange(1, count + 1) * PERIOD
-    # dout moves about 1.3 ns after the falling edge that follows edge n
-    at = edges + 0.5 * PERIOD + 2.2e-9
+    # dout moves up to about 2.3 ns after the falling edge that follows edge n,
+    # because d_cosim gives every output the routed sel path's delay
+    at = edges + 0.5 * PERIOD + 4.0e-9
     return waves.codes(plot.scale, [plot["v(dout0)"], plot["v(dout1)"], plot["v(dout2)"]], at, vddd / 2)
 
 
@@ -223,12 +272,16 @@ def figures(plot, vdd, vddd, level):
     v1p, v1n, v2p, v2n = (plot[f"v(xtop.{name})"] for name in ("v1p", "v1n", "v2p", "v2n"))
     sel = [plot[f"v(sel{k})"] for k in range(7)]
     margins = waves.setup_margins(t, sel, plot["v(xtop.ck)"], vddd / 2, start, stop)
+    if not margins.size:
+        raise waves.WaveError("no sel line moved in the window, so sel's setup is not measured")
     widths = waves.low_widths(t, plot["v(xtop.ck)"], vddd / 2, start, stop)
     taps = waves.average(t, plot["v(xtop.t6)"] - plot["v(xtop.t0)"], start, stop)
     values = {
         "mean_code": float(np.mean(chosen)),
         "dc_error_pct_fs": loop.dc_error_pct(chosen, target=level),
-        "power_mw": waves.average(t, supply, start, stop) * 1e3,
+        "power_analog_mw": waves.average(t, supply, start, stop) * 1e3,
+        "logic_power_mw": LOGIC_POWER_MW,
+        "power_mw": waves.average(t, supply, start, stop) * 1e3 + LOGIC_POWER_MW,
         "v1_cm_pp_mv": waves.peak_to_peak(t, (v1p + v1n) / 2, start, stop) * 1e3,
         "v2_cm_pp_mv": waves.peak_to_peak(t, (v2p + v2n) / 2, start, stop) * 1e3,
         "v2_cm_t3_pp_mv": waves.peak_to_peak(t, (v2p + v2n) / 2 - plot["v(xtop.t3)"], start, stop) * 1e3,
@@ -238,7 +291,7 @@ def figures(plot, vdd, vddd, level):
         "v2_max_v": max(waves.window(t, v, start, stop)[1].max() for v in (v2p, v2n)),
         "tap_step_mv": taps / 3 * 1e3,
         "pulse_width_ps": float(np.mean(widths)) * 1e12,
-        "sel_margin_ns": float(margins.min()) * 1e9 if margins.size else float("nan"),
+        "sel_margin_ns": float(margins.min()) * 1e9,
     }
     return codes, values
 
@@ -259,18 +312,28 @@ def main(argv=None):
     trims = trim_codes(folder, arguments.trim)
     header = spicerun.header(folder)
     netlist = spicerun.netlist(folder)
+    corner = spicerun.corner_name()
     text = deck(header, netlist, top_netlist(), vdd, vddd, trims, arguments.level, arguments.cycles * PERIOD,
-                arguments.step, arguments.options, arguments.probe)
+                arguments.step, arguments.options, arguments.probe, corner=corner)
 
-    # the decision deck runs beside the transient, on a core of its own
-    decision = spicerun.start(decision_deck(header, netlist, vdd, vddd), folder, "decision")
+    # the decision decks run beside the transient, one after the other on a core of their own
     transient = spicerun.start(text, folder, "modulator")
     try:
-        spicerun.finish(decision)
-        decisions = decision_figures(rawfile.read(folder / "decision.raw"), vddd)
+        decisions = {}
+        for name, overdrive in (("decision", DECISION_OVERDRIVE), ("decision_small", DECISION_SMALL)):
+            where = folder / name
+            where.mkdir(exist_ok=True)
+            spicerun.run(decision_deck(header, netlist, vdd, vddd, overdrive=overdrive), where, "decision")
+            decisions[name] = decision_figures(rawfile.read(where / "decision.raw"), vddd)
         spicerun.finish(transient)
     finally:
         transient.stop()
+    small_ns = decisions["decision_small"]["cmp_decision_ns"]
+    decisions = decisions["decision"]
+    limit, tau_ns = miss_overdrive(decisions["cmp_decision_ns"], small_ns, decisions["flash_clock_ns"])
+    decisions |= {"cmp_decision_small_ns": small_ns, "regeneration_tau_ps": tau_ns * 1e3,
+                  "miss_overdrive_mv": limit * 1e3,
+                  "logic_path_ns": LOGIC_DELAY_NS[logic_corner(corner)]}
     cpu = transient.cpu_s
     plot = rawfile.read(folder / "modulator.raw")
     codes, values = figures(plot, vdd, vddd, arguments.level)

@@ -25,7 +25,7 @@ CORNERS = {
 }
 
 LEAVES = ["bias", "vtoi", "gm1", "gm2", "gm3", "captrim", "ladder", "comparator",
-          "dacarray", "daccell", "dacpcomp", "dumpbuf", "retime", "clkbuf"]
+          "dacarray", "daccell", "dacpcomp", "dumpbuf", "retime", "clkbuf", "flashclk"]
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|undefined parameter|too (few|many) parameters|could not find",
@@ -58,7 +58,7 @@ def header(folder):
         f".lib cornerMOSlv.lib mos_{corner['process']}",
         f".lib cornerRES.lib res_{corner['res']}",
         f".lib cornerCAP.lib cap_{corner['cap']}",
-        ".option method=gear",
+        ".option method=gear reltol=1e-4",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']} vddd={corner['vdd']}",
     ]

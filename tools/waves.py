@@ -88,20 +88,33 @@ def low_widths(time, values, level, start, stop):
 
 
 def setup_margins(time, data, clock, level, start, stop):
-    """For each falling clock edge in the window, the time since the last edge
-    of any data line (either direction) that came before it in the same cycle."""
+    """Setup margin of each cycle whose falling clock edge lies in the window.
+
+    Cycle n runs from rising clock edge n to rising edge n + 1, and every
+    data move inside it serves falling edge n. Its margin is that falling
+    edge less the last move, negative when the move came after the fall.
+    A cycle in which no data line moves has no margin.
+    """
+    if not len(data):
+        raise WaveError("no data lines")
     falls = crossings(time, clock, level, -1)
-    falls = falls[(falls >= start) & (falls <= stop)]
-    if not falls.size:
-        raise WaveError("no falling clock edge in the window")
     rises = crossings(time, clock, level, +1)
-    moves = np.sort(np.concatenate([np.concatenate([crossings(time, wave, level, +1), crossings(time, wave, level, -1)])
+    moves = np.sort(np.concatenate([np.concatenate([crossings(time, wave, level, +1),
+                                                    crossings(time, wave, level, -1)])
                                     for wave in data]))
+
+    # cycles with both rising edges inside the run
+    cycles = []
+    for fall in falls[(falls >= start) & (falls <= stop)]:
+        before, after = rises[rises < fall], rises[rises > fall]
+        if before.size and after.size:
+            cycles.append((before[-1], fall, after[0]))
+    if not cycles:
+        raise WaveError("no falling clock edge in the window between two rising edges")
+
     margins = []
-    for fall in falls:
-        opened = rises[rises < fall]
-        begin = opened[-1] if opened.size else time[0]
-        inside = moves[(moves >= begin) & (moves < fall)]
+    for begin, fall, end in cycles:
+        inside = moves[(moves >= begin) & (moves < end)]
         if inside.size:
             margins.append(fall - inside[-1])
     return np.array(margins)

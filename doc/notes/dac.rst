@@ -287,3 +287,64 @@ cmf_tt, no dummies, flash on   tt      3.1          27.7
 cm3f_tt, dummies, flash on     tt      4.6          26.2
 =============================  ======  ===========  ===========
 
+
+11. Pulse width as charge
+-------------------------
+
+A DAC pulse enters the loop as the charge that a cell delivers, so the clock
+buffer bench (benches/tb_clkbuf.sp) reads each pulse as charge over current.
+A 0 V source is placed in series with the pulsed output of cell 0 of each DAC
+(outp, with sel0 held high) and with the positive output of each
+compensation source. Each cycle is integrated from 0.55 ns before ck falls
+to the same point a cycle later, less a baseline. The baseline is the mean
+current over 0.8 ns to 0.3 ns before ck falls, late in the return-to-zero
+half, taken at both ends of the cycle and averaged. The width is that charge
+over the plateau, which is the mean current over 0.5 ns about the middle of
+the pulse less the same baseline. Cycles 3 to 6 are averaged, as for the
+clock edges. The row dac_pulse_width reads the DAC1 cell and
+dac2_pulse_width the DAC2 cell, both against 3115 ps to 3135 ps. The
+compensation widths are printed beside them and are not rows.
+
+The figures below come from `signoff sim signoff/hodrin.toml clkbuf` at tt
+and ss_hot (schematic, 2026-12-21).
+
+=====================================  ========  ========
+figure                                 tt        ss_hot
+=====================================  ========  ========
+ck low phase at vddd/2 (ps)            3126.3    3121.0
+DAC1 cell width (ps)                   3181.8    3182.9
+DAC2 cell width (ps)                   3182.5    3153.5
+DAC1 compensation width (ps)           2927.3    2923.7
+DAC2 compensation width (ps)           3029.9    3003.8
+DAC1 cell charge (fC)                  147.1     136.2
+DAC1 cell plateau (uA)                 46.2      42.8
+DAC2 cell charge (fC)                  49.2      45.4
+DAC2 cell plateau (uA)                 15.4      14.4
+DAC1 compensation charge (fC)          432.9     386.1
+DAC1 compensation plateau (uA)         147.8     132.0
+DAC2 compensation charge (fC)          155.7     143.0
+DAC2 compensation plateau (uA)         51.5      47.7
+=====================================  ========  ========
+
+Both cell rows miss. A hand run of the same deck at tt (31.25 ns, cycle 3)
+shows where the extra charge comes from. Taken as charge, the DAC1 cell
+current lags ck by about 0.21 ns at the start of the pulse and by about
+0.29 ns at its end, so the pulse is about 75 ps wider than the low phase.
+The branch then recovers on its keep-alive current for about 2 ns, which
+adds about 20 ps more (3215.9 ps in that cycle). The DAC2 cell shows the
+same pattern. The drivers alone read 3126.9 ps in
+benches/tb_retime.sp (retiming notes, section 1), whose ideal sink has no
+unit array or cascodes behind the switches.
+
+The compensation reads 170 ps to 200 ps short of the clock's low phase, but
+its current falls by about 4 uA per ns through the pulse (228 uA to 218 uA
+over 2.4 ns at tt), so its width depends on where the plateau is read. The
+design review's run at ss_hot read 389 fC for the DAC1 compensation, close
+to the 386.1 fC above, over a plateau of 125.8 uA against 132.0 uA here,
+hence 3093 ps. Over cycles 3 to 6 the compensation lines are still settling
+(section 7), and the DAC1 compensation baseline fell from 86.1 uA to
+82.5 uA across cycle 3 at tt.
+
+The transient now runs to 50 ns, so that the baseline at the end of cycle 6
+lies inside it. The bench took 3.8 minutes of one core at tt and 5.1 minutes
+at ss_hot.

@@ -284,3 +284,77 @@ separated it further. v2's common mode steps by about 20 mV at the same edges. T
 v2's common mode both as it is and less t3 (v2_cm_t3_pp_mv). The ladder's settling
 is not changed here and stands in signoff/pending.
 
+
+12. Leak over the loop's swing
+------------------------------
+
+The loop swings v2 over about 0.12 V a side, where Gm2's NMOS cascodes leave saturation
+(section 7), while int_leak read one conductance over 25 mV a side about the common mode
+(design review, section "Review of the repaired circuit", finding G2). The bench now reads
+each integrator's leak as its local conductance at three points, dv1 = -0.16, 0 and
++0.16 V with dv2 = -0.27, 0 and +0.27 V (differential, v1 and v2 of the same sign), and
+the rows take the worst point. With the same sign, the NMOS cascode on the low side of v2
+carries the larger share of the pair current, because xm1 on inp drives outn.
+
+The points come from the sign-off run of revision 309c126 (2026-12-21), whose modulator
+bench gave single-ended ranges over codes 65 to 128 that span at most 0.136 V on v1
+(ss_cold) and 0.241 V on v2 (tt). With the common mode nearly still, the span bounds the
+differential swing. The points add the offset between the middle of those ranges and the
+bench's own common mode, so that each side also reaches the ranges' ends. At tt the bench
+holds v1 and v2 at 0.622 V and 0.640 V of common mode, so its sides reach 0.542 V to
+0.702 V and 0.505 V to 0.775 V against the loop's 0.557 V to 0.687 V and 0.531 V to
+0.772 V. At ss_hot they reach 0.530 V to 0.690 V and 0.501 V to 0.771 V against
+0.547 V to 0.673 V and 0.539 V to 0.747 V. The bench was not run at ss_cold or ff_cold.
+
+Each point takes two transients from their own operating points, with v1 held 20 mV
+differential below the point in the first and above it in the second. A step of v1 inside
+a run left a tail from Gm1's cascode boosters that read about three times the settled
+conductance over the next three cycles (hand run at tt), so v1 is never stepped. v2
+settles within a cycle, so each run steps it by 40 mV at 4.25 T, up in the first run and
+down in the second. The mean currents are taken over cycles 2 and 3 and over cycles 5 and
+6, because codes 3 and 4 alternate. The conductance per side is twice the change of the
+floating source's current over the change of voltage, from both transitions of each
+integrator, and the mirrored order cancels the drift of v2's common mode while the ladder
+settles. The leak is that conductance times T over the capacitance per side at the common
+mode, from the 5 MHz admittance.
+
+The table below gives the leaks of `signoff sim signoff/hodrin.toml int_leak` at tt and
+ss_hot (schematic, 2026-12-21).
+
++---------------------------------+----------+----------+----------+----------+
+| figure                          | tt       | ss_hot   | bar      | status   |
++=================================+==========+==========+==========+==========+
+| int1 leak at dv1 = -0.16 V      | 0.00435  | 0.00658  |          |          |
++---------------------------------+----------+----------+----------+----------+
+| int1 leak at the common mode    | 0.00424  | 0.00556  |          |          |
++---------------------------------+----------+----------+----------+----------+
+| int1 leak at dv1 = +0.16 V      | 0.00434  | 0.00662  |          |          |
++---------------------------------+----------+----------+----------+----------+
+| int1_leak, worst                | 0.00435  | 0.00662  | 0.009    | met      |
++---------------------------------+----------+----------+----------+----------+
+| int2 leak at dv2 = -0.27 V      | 0.0636   | 0.0917   |          |          |
++---------------------------------+----------+----------+----------+----------+
+| int2 leak at the common mode    | 0.0213   | 0.0241   |          |          |
++---------------------------------+----------+----------+----------+----------+
+| int2 leak at dv2 = +0.27 V      | 0.0637   | 0.0919   |          |          |
++---------------------------------+----------+----------+----------+----------+
+| int2_leak, worst                | 0.0637   | 0.0919   | 0.03     | missed   |
++---------------------------------+----------+----------+----------+----------+
+| conductance per side, v1 (uS)   | 6.44     | 10.70    |          |          |
++---------------------------------+----------+----------+----------+----------+
+| conductance per side, v2 (uS)   | 11.80    | 18.39    |          |          |
++---------------------------------+----------+----------+----------+----------+
+| capacitance per side, v1 (pF)   | 9.246    | 10.102   |          |          |
++---------------------------------+----------+----------+----------+----------+
+| capacitance per side, v2 (pF)   | 1.157    | 1.251    |          |          |
++---------------------------------+----------+----------+----------+----------+
+
+The conductances are those of the worst point. At the ends of the swing the second
+integrator leaks three times (tt) and 3.8 times (ss_hot) as much as at the common mode,
+so int2_leak misses 0.03 at both corners. The two signs agree within 0.3%, as the
+bench's symmetry requires. int1_leak rises by 2% (tt) and 19% (ss_hot) over the swing and
+is met. A hand run at tt of a five-point form of the deck (0.14 V and 0.25 V of swing, at
+-1, -1/2, 0, 1/2 and 1 of it) read int2 leaks of 0.0216 at the common mode, 0.0308 at half
+the swing and 0.0582 at the ends, so the leak grows about as the square of the swing. It
+took 11.4 minutes of one core, against 5.6 minutes (tt) and 5.8 minutes (ss_hot) for the
+three points, each with a second simulation on the machine.

@@ -116,3 +116,27 @@ and the lead of ckf over ckc shrinks from 1.218 ns to 1.211 ns at tt and by
 about 25 ps at ss_cold (against the sizing before the NOR change), which
 comes off the margin of the flash-word register over the slowest
 comparator decision.
+
+5. Setup margin of sel
+----------------------
+
+The retiming latches close on the falling edge of ck, so sel from the DWA
+logic must settle before that edge. The modulator bench reads the margin
+with setup_margins in tools/waves.py. Cycle n runs from rising edge n of ck
+to rising edge n + 1, and every sel move inside it serves falling edge n.
+The margin of cycle n is that falling edge less the last move of any sel
+line in the cycle, so a move after the falling edge reads negative. A cycle
+in which no sel line moves has no margin, and a window with no falling edge
+between two rising edges fails. The earlier reading looked only from the
+last rising edge to the falling one, so a late move was dropped and the
+margin could never read negative (design review, section "Review of the
+repaired circuit", finding G1).
+
+tests/test_waves.py checks the reading on a 6.25 ns square clock. One move
+1.0 ns after each rising edge gives T/2 - 1.0 ns in every cycle, and one
+move 0.4 ns after each falling edge gives -0.4 ns. Two lines moving at
+1.0 ns and 2.5 ns give the later move's margin in either order, and a line
+whose move alternates between a late and an early cycle gives both margins
+in their cycles, whichever comes first. A short, NaN-holding or empty input
+and a window without a falling edge fail (pytest, 2026-12-21). No
+modulator run has been made here with the new reading.

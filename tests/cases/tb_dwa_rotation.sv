@@ -49,12 +49,12 @@ module tb_dwa_rotation;
             therm = table_words[FIELDS * row + 1][6:0];
             #1 clk_flash = 1'b1;
             #2;
-            check("pointer", row, {5'd0, dut.ptr}, table_words[FIELDS * row + 2]);
+            check("pointer", row, {5'd0, dut.pointer}, table_words[FIELDS * row + 2]);
             check("sel", row, {1'b0, sel}, table_words[FIELDS * row + 3]);
             #1 clk = 1'b0;
             clk_flash = 1'b0;
             #2;
-            check("next", row, {5'd0, dut.ptr}, table_words[FIELDS * row + 4]);
+            check("next", row, {5'd0, dut.next_pointer}, table_words[FIELDS * row + 4]);
             check("dout", row, {5'd0, dout}, table_words[FIELDS * row + 5]);
             #3;
         end
