@@ -298,3 +298,44 @@ circuits (2026-12-21) it read 64.76 dB at tt with both harmonics within
 their floors, and 59.11 dB at ss_cold with the second harmonic 14.9 dB
 above its floor (README, section 2.3). That harmonic's source is not found
 yet and stands in signoff/pending.
+
+4. Results of the review of the repaired circuit
+================================================
+
+G1, fixed. ckf now comes from two replica comparators in series
+(ip/flashclk.spice), and the decision deck of the modulator bench put it
+0.895, 1.392, 1.485 and 0.619 ns after clk at tt, ss_hot, ss_cold and
+ff_cold against 1 mV decisions at 0.824, 1.357, 1.666 and 0.548 ns
+(2026-12-21). rtl/dwa.sv registers the pointer with the flash word on ckf
+and rotates the word itself, so the routed path from ckf to sel is
+1.820 ns at the slow corner, with 0.115 ns of setup slack (dwa_flow,
+2026-12-21). The modulator bench sets its bridges to that path and prints
+sel_margin_ns, which read 0.287 ns at ss_cold (signoff sim, 2026-12-21), and
+miss_overdrive_mv, the overdrive below which a decision misses ckf: 3.53 mV
+at ss_cold. tools/waves.py pairs each sel move with the falling edge that it
+serves, and tests/test_waves.py checks a late move as a negative margin.
+
+G2, run. int_leak reads the leak at the common mode and at +-0.16 V of v1
+and +-0.27 V of v2 differential. int2_leak then reads 0.064 per cycle at tt
+and 0.092 at ss_hot against 0.021 and 0.024 at the common mode, so the row
+is missed and stands in signoff/pending; the repair of Gm2's window is
+open. The model takes the leak against swing.
+
+G3, run. The clock buffer bench takes each pulse as its charge over its
+plateau current. DAC1's cell reads 3181.8 ps at tt and 3182.9 ps at ss_hot,
+DAC2's 3182.5 and 3153.5 ps, and the DAC1 compensation 2927.3 and 2923.7 ps,
+so both rows miss their 3135 ps and stand in signoff/pending. The model
+takes the measured widths.
+
+G6, fixed. tests/test_loop.py fits the ideal loop's DC error against v1
+leak and reads 0.0842% FS for each 0.001 per cycle. The int1_leak bar stays
+at 0.009, and the pending item on the first integrator's gain definition is
+closed.
+
+G10, fixed. `make spectrum` prints the model's SNDR of the same record over
+20 start phases beside the transistors' figure, and the transient runs at
+the sign-off header's reltol. The runs of this revision are in the README.
+
+G4, G5, G7, G8 and G9 are not answered in this revision. Their items stand in
+signoff/pending (gm1_hd3, compensation_replica_tracking, int2_trim_range,
+modulator_cpu_time and spectrum_hd2_ss_cold).

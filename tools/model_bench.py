@@ -482,6 +482,7 @@ def decision_run(header, netlist, vdd, vddd, overdrive, folder):
 
 def block_runs(folder):
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     header = spicerun.header(folder)
     netlist = spicerun.netlist(folder, CELLS)
     vdd, vddd = spicerun.supply()

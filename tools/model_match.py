@@ -29,7 +29,7 @@ import spicerun     # noqa: E402
 import waves        # noqa: E402
 
 AMPLITUDE_DBFS = -3.0
-SETTLE = 40
+SETTLE = 64
 COMPARED = 64
 FREQUENCY_HZ = 1.0 / (COMPARED * modulator.PERIOD)
 

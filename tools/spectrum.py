@@ -54,7 +54,13 @@ def main(argv=None):
                         help="trim codes of the transistors in place of the model's search")
     parser.add_argument("--codes", type=Path,
                         help="codes.txt of an earlier transistor run on the same stimulus, in place of the transient")
+    parser.add_argument("--no-model", action="store_true", help="transistors only; needs --trim")
+    parser.add_argument("--no-transistors", action="store_true", help="model only")
     arguments = parser.parse_args(argv)
+    if arguments.no_model and not arguments.trim:
+        parser.error("--no-model needs the transistors' trim codes (--trim)")
+    if arguments.no_model and arguments.no_transistors:
+        parser.error("nothing to run")
 
     # HD3 must fall in band to be judged
     band = arguments.points // (2 * loop.OSR)
@@ -73,16 +79,21 @@ def main(argv=None):
     amplitude = 10.0 ** (arguments.amplitude / 20.0)
 
     # block runs of the model, which also give the trim codes
-    try:
-        corner, _ = model_bench.corner_from(model_bench.run_blocks(model_bench.block_runs(folder / "blocks")))
-    except model_bench.BlockError as error:
-        print(f"spectrum: {error}", file=sys.stderr)
-        return 1
+    corner = None
+    if not arguments.no_model:
+        try:
+            corner, _ = model_bench.corner_from(model_bench.run_blocks(model_bench.block_runs(folder / "blocks")))
+        except model_bench.BlockError as error:
+            print(f"spectrum: {error}", file=sys.stderr)
+            return 1
     trims = tuple(arguments.trim) if arguments.trim else (corner.code1, corner.code2)
+    lines = []
 
     # transistors, code n at rising edge n
     cpu = None
-    if arguments.codes is None:
+    if arguments.no_transistors:
+        pass
+    elif arguments.codes is None:
         text = modulator.deck(header, netlist, modulator.top_netlist(), vdd, vddd, trims, 0.0,
                               (total + 2) * modulator.PERIOD, options=arguments.options,
                               sine=(amplitude, frequency), corner=corner_name)
@@ -98,31 +109,39 @@ def main(argv=None):
         codes = np.loadtxt(arguments.codes, dtype=int)
         if codes.ndim != 1 or codes.size != total or np.any((codes < 0) | (codes > 7)):
             raise SystemExit(f"spectrum: {arguments.codes} does not hold {total} codes of 0 to 7")
-    measured = sndr.sndr(loop.code_to_y(codes[arguments.settle:]), arguments.signal_cycles, loop.OSR,
-                         harmonics=(2, 3))
+    if not arguments.no_transistors:
+        measured = sndr.sndr(loop.code_to_y(codes[arguments.settle:]), arguments.signal_cycles, loop.OSR,
+                             harmonics=(2, 3))
+        lines += [f"transistors from {'this run' if arguments.codes is None else arguments.codes}, "
+                  f"trim codes {trims[0]} {trims[1]}", *report("transistors", measured)]
 
     # the model on the same stimulus, its code j at rising edge j
-    parameters = corner.parameters()
-    behaviour = model.Model(parameters)
-    u = model.sine(model.dbfs_to_volts(arguments.amplitude), frequency, 0.0, total + 1, behaviour.steps)
-    modelled_codes = behaviour.run(u).codes[1:total + 1]
-    modelled = sndr.sndr(loop.code_to_y(modelled_codes[arguments.settle:]), arguments.signal_cycles, loop.OSR,
-                         harmonics=(2, 3))
-    spread = model.sndr_spread(parameters, arguments.amplitude, frequency, arguments.points,
-                               phases=arguments.phases, settle=arguments.settle)
+    if corner is not None:
+        parameters = corner.parameters()
+        behaviour = model.Model(parameters)
+        u = model.sine(model.dbfs_to_volts(arguments.amplitude), frequency, 0.0, total + 1, behaviour.steps)
+        modelled_codes = behaviour.run(u).codes[1:total + 1]
+        modelled = sndr.sndr(loop.code_to_y(modelled_codes[arguments.settle:]), arguments.signal_cycles,
+                             loop.OSR, harmonics=(2, 3))
+        lines += [f"model trim codes {corner.code1} {corner.code2}, noise a .noise estimate",
+                  *report("model", modelled)]
 
-    print(f"corner {corner_name}, trim codes {trims[0]} {trims[1]}, the model's {corner.code1} {corner.code2}")
-    print("transistors from " + ("this run" if arguments.codes is None else str(arguments.codes)))
-    print("model noise is a .noise estimate")
+        # the transistors' transient has no device noise, so the spread is also given without it
+        quiet = corner.parameters(tuple(name for name in model.IMPAIRMENTS if name != "noise"))
+        for name, chosen in (("model", parameters), ("model_quiet", quiet)):
+            spread = model.sndr_spread(chosen, arguments.amplitude, frequency, arguments.points,
+                                       phases=arguments.phases, settle=arguments.settle)
+            lines += [f"{name}_spread_min_db = {spread['min']:.2f}",
+                      f"{name}_spread_mean_db = {spread['mean']:.2f}",
+                      f"{name}_spread_max_db = {spread['max']:.2f}"]
+        lines.append(f"model_spread_phases = {arguments.phases}")
+
+    print(f"corner {corner_name}")
     print(f"input_dbfs = {arguments.amplitude:g}")
     print(f"input_mhz = {frequency / 1e6:.6g}")
     print(f"points = {arguments.points}")
-    for line in report("transistors", measured) + report("model", modelled):
+    for line in lines:
         print(line)
-    print(f"model_spread_min_db = {spread['min']:.2f}")
-    print(f"model_spread_mean_db = {spread['mean']:.2f}")
-    print(f"model_spread_max_db = {spread['max']:.2f}")
-    print(f"model_spread_phases = {arguments.phases}")
     if cpu is not None:
         print(f"transient_cpu_s = {cpu:.1f}")
     return 0

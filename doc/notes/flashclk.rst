@@ -59,8 +59,10 @@ runs above it is about 3.5 mV at ss_cold (tau 143 ps), 0.53 mV at ss_hot
 The replicas take their inputs from the ladder, which the V-to-I feeds. Until
 the ladder is up, their inputs sit near ground and they do not decide, so ckf
 stays low and the flash register keeps its reset word. In a 40-cycle run of
-the whole modulator at ss_cold (trim codes 0 and 0, 2026-12-21) ckf first rose
-in cycle 30, 4.06 ns after clk, and came 2.64 ns after clk in cycle 39 with the
-centre tap at 0.52 V of its 0.64 V. The replicas follow the ladder's common
+the whole modulator at ss_cold with three replicas in series (trim codes 0 and
+0, 2026-12-21) ckf first rose in cycle 30, 4.06 ns after clk, and came 2.64 ns
+after clk in cycle 39 with the centre tap at 0.52 V of its 0.64 V. With two
+replicas, the modulator bench at ss_cold (signoff sim, 2026-12-21) read a sel
+margin of 0.287 ns over codes 65 to 128 and a DC error of 0.89% FS. The replicas follow the ladder's common
 mode as the comparators do, so the decision and ckf move together, but the
 ladder's slow settling stretches both (signoff/pending, v2_cm_ladder_settling).

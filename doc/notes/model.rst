@@ -215,3 +215,21 @@ kickback, the delay of the pulse edges after the clock, the common mode
 of v1 and v2, and the noise of the second integrator. The compensation
 widths are printed but act on the common mode only, which the model does
 not hold.
+
+7. Failures met
+---------------
+
+7.1 Model against transistors before the loop had started
+.........................................................
+
+model_match first compared cycles 40 to 104. In the CI run of revision
+52d5062 (2026-12-21) it read 2.15%, 1.57% and 2.97% at tt, ss_hot and
+ff_cold but 20.89% at ss_cold, where the transistors' v1 rms was 108.6 mV
+against the model's 85.9 mV. A look at that run's own waveform showed the
+cause: at ss_cold the codes overload from cycle 28 to 51 (seven, then zero
+for eleven cycles), the ladder's centre tap stands at 0.542 V of its 0.637 V
+at cycle 40, and three sel moves in the window come after ck falls, by up to
+65 ps, because the replica flash clock follows the slow ladder (flash clock
+notes, section 3). Over cycles 40 to 56 the rms is 173.8 mV and over 56 to 72
+and 88 to 104 it is 52.3 and 53.5 mV. The window now starts at cycle 64, as
+the DC bench's does, and the transient runs 130 cycles.

@@ -7,12 +7,14 @@ feedback DACs are half-return-to-zero current-steering arrays whose cells have a
 the unit source stays saturated through the return-to-zero half. The switches sit below one cascode for each
 branch, so no node is carried between an integrator and the dump node, and a keep-alive current holds each idle
 cascode on. Transistor retiming latches and switch drivers set both pulse edges from one clock path, and pulsed
-PMOS sources compensate the common mode of the pulse. Data-weighted averaging (DWA) in SystemVerilog rotates the
-DAC cells and registers the flash word on a delayed clock that the clock buffer makes.
+PMOS sources compensate the common mode of the pulse. Data-weighted averaging (DWA) in SystemVerilog registers the
+flash word on ckf, which two replica comparators in series give once they have decided, and rotates the word itself
+onto the DAC cells.
 
 Every analog block is in transistors and the whole modulator converts in ngspice with the DWA logic in the loop.
 The 28 DAC unit sources are drawn as one interleaved common-centroid array (layout/dacarray.py) and simulated
-after extraction; every other block is schematic.
+after extraction; every other block is schematic. A behavioural model (model/) takes its parameters from block
+runs at each corner and gives the peak SNDR, and the DWA logic is routed through the kit's stock OpenROAD flow.
 
 ## 1. Block diagram
 
@@ -29,104 +31,125 @@ inp/inn --> [gm1] --> v1 (captrim) --> [gm2] --> v2 (captrim) --+--> [7 x compar
               +------> vgdac      dacpcomp, dumpbuf        dacpcomp, dumpbuf  <-- [7 x retime] <--------+
                                                                                        ^
   clk --> [clkbuf] --> ckc (flash), ck/ckb (retime, dacpcomp), ckl (dwa)              dout[2:0] <-- dwa
+                         ckc --> [flashclk: 2 replica comparators on t6, t0, t3] --> ckf (dwa)
 ```
 
 ## 2. Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of revision 309c126 (2026-12-21, 1691 s
-on an idle machine), whose circuits this revision keeps. All are schematic in
-transistors except the DAC unit array, which is extracted. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
-85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their high extreme in the
-slow corners and their low extreme in the fast one.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of revision 52d5062 (2026-12-21, empty
+HOME, with three `make spectrum` transients running beside it, so its 4173 s for the spec step are not CI's time on
+an idle machine), except where a table names another run. All are schematic in transistors except the DAC unit
+array, which is extracted. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their high extreme in the slow corners and their low extreme
+in the fast one. That run read SIGNOFF FAIL for one row not on the pending list, model_agreement at ss_cold
+(section 2.5), whose bench was then changed; its other misses are all on the pending list.
 
 ### 2.1 Rows of the specification
 
-| row                      | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                          |
-|--------------------------|-----------|---------|---------|---------|---------|---------------------------------|
-| ugf_trimmed (%)          | <= 10     | 6.29    | 0.97    | 7.26    | 2.49    | met                             |
-| ugf_untrimmed (%)        | reported  | 6.29    | 14.57   | 9.56    | 33.48   | stretch, reported               |
-| gm1_hd3 (dBc)            | <= -62    | -61.43  | -54.40  | -57.27  | -64.30  | missed, pending, three attempts |
-| dac_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, extracted array, 30 samples |
-| vtoi_phase_margin (deg)  | >= 60     | 66.6    | 68.6    | 77.7    | 62.9    | met                             |
-| cmfb1_phase_margin (deg) | >= 45     | 63.2    | 63.0    | 69.3    | 61.4    | met                             |
-| cmfb2_phase_margin (deg) | >= 45     | 50.9    | 55.2    | 50.7    | 47.8    | met                             |
-| bias_startup (ns)        | <= 200    | 155.6   | 175.7   | 169.5   | 137.5   | met                             |
-| sndr_peak, model_agreement, DWA bench, reset and flow rows | | |  |         |         | not built, pending              |
+The rows of the specification read as follows.
 
-The DC, power and power-down rows are in section 2.3. The trim residual at tt grew from 2.5% to 6.3% with Gm1's
-faster start-up feeds (doc/notes/gm1.rst, section 12). cmfb2_phase_margin fell from 63 to 67 deg to 48 to 55 deg
-with Gm2's cascodes (gm2 notes, section 10). By hand, `signoff sim` of dac_match with 30 samples on the
-extracted array gave 0.190%, 0.159%, 0.241% and 0.230% at tt, ss_hot, ss_cold and ff_cold.
+| row                       | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                          |
+|---------------------------|-----------|---------|---------|---------|---------|---------------------------------|
+| sndr_peak (dB), model     | >= 57     | 58.02   | 55.41   | 55.55   | 58.15   | missed at ss_hot and ss_cold, pending |
+| sndr_peak_stretch (dB)    | >= 60     | 58.02   |         |         |         | stretch, missed                 |
+| dc_half_scale_typ (% FS)  | <= 1.5    | 0.00    |         |         |         | met                             |
+| dc_half_scale (% FS)      | <= 3      | 0.00    | 1.34    | 0.89    | 0.89    | met                             |
+| power (mW)                | <= 6      | 5.02    |         |         |         | met, 4.37 transistors and 0.65 logic estimate |
+| powerdown_current (uA)    | <= 3      | 1.89    |         |         |         | met, 1.2 V, 85 C                |
+| ugf_trimmed (%)           | <= 10     | 6.29    | 0.97    | 7.26    | 2.49    | met                             |
+| ugf_untrimmed (%)         | reported  | 6.29    | 14.57   | 9.56    | 33.48   | stretch, reported               |
+| gm1_hd3 (dBc)             | <= -62    | -61.43  | -54.40  | -57.27  | -64.30  | missed, pending                 |
+| dac_unit_sigma (%)        | <= 0.4    | 0.223   |         |         |         | met, extracted array, 30 samples |
+| vtoi_phase_margin (deg)   | >= 60     | 66.6    | 68.6    | 77.7    | 62.9    | met                             |
+| cmfb1_phase_margin (deg)  | >= 45     | 63.2    | 63.0    | 69.3    | 61.4    | met                             |
+| cmfb2_phase_margin (deg)  | >= 45     | 50.9    | 55.2    | 50.7    | 47.8    | met                             |
+| bias_startup (ns)         | <= 200    | 155.6   | 175.7   | 169.5   | 137.5   | met                             |
+| model_agreement (%)       | <= 10     | 2.15    | 1.57    | 1.41    | 2.97    | met; ss_cold from the rerun of section 2.5 |
+| dwa_bench (failures)      | 0         | 0       |         |         |         | met, 21792 cycles               |
+| dwa_reset (unknown outputs) | 0       | 0       |         |         |         | met, 1256 check points          |
+| dwa_routed (violations)   | 0         | 0       |         |         |         | met                             |
+| dwa_setup_slack (ns)      | >= 0      | 0.115   |         |         |         | met, slow corner                |
+| dwa_hold_slack (ns)       | >= 0      | 0.269   |         |         |         | met, fast corner                |
+
+The model's SNDR and the logic's rows are described in sections 2.4 and 2.6. The power row adds the routed
+logic's power from the flow's report (0.652 mW at the typical Liberty, an estimate) to the transistors' 4.37 mW.
 
 ### 2.2 Rows of the project
 
-The project adds rows of its own: the second review's cases, the integrator leaks of review finding F1, the dump
-buffers' stability and the DAC pulse width.
+The project adds rows of its own: the second review's cases, the integrator leaks of review findings F1 and G2,
+the dump buffers' stability and the DAC pulse widths of review finding G3.
 
 | row                        | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                      |
 |----------------------------|-----------|---------|---------|---------|---------|-----------------------------|
-| int1_leak (per cycle)      | <= 0.009  | 0.0042  | 0.0056  | 0.0033  | 0.0047  | met                         |
-| int2_leak (per cycle)      | <= 0.03   | 0.0208  | 0.0240  | 0.0158  | 0.0234  | met                         |
+| int1_leak (per cycle)      | <= 0.009  | 0.0044  | 0.0066  | 0.0033  | 0.0047  | met, worst of three points  |
+| int2_leak (per cycle)      | <= 0.03   | 0.0637  | 0.0919  | 0.0251  | 0.0744  | missed, pending             |
 | dumpbuf1_phase_margin (deg)| >= 45     | 90.4    | 93.5    | 90.6    | 88.4    | met                         |
 | dumpbuf2_phase_margin (deg)| >= 45     | 88.4    | 90.8    | 88.9    | 86.3    | met                         |
-| dac_pulse_width (ps)       | 3115 to 3135 | 3126.2 | 3121.0 | 3128.3  | 3120.6  | met, clock buffer bench     |
+| dac_pulse_width (ps)       | 3115 to 3135 | 3181.8 | 3182.9 | 3177.3 | 3147.6 | missed, pending             |
+| dac2_pulse_width (ps)      | 3115 to 3135 | 3182.5 | 3153.5 | 3165.1 | 3151.0 | missed, pending             |
 | gm2_full_swing (%)         | -3 to 3   | 0.78    | 1.71    | 1.94    | 0.54    | met                         |
 | gm3_distortion (dBFS)      | <= -75    | -106.5  | -108.5  | -100.1  | -103.7  | met                         |
 | gm1_hd3_input_cm (dBc)     | <= -62    |         |         | -56.42 at 0.85 V, -57.60 at 0.95 V | | missed with gm1_hd3 |
 | array_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, signoff/dacarray.toml  |
 
-The offsets bench prints the mismatch sigma of Gm1's input offset and of the seven comparators (30 fixed seeds
-at tt) as stretch rows.
+int_leak reads each integrator's leak at its common mode and at +-0.16 V of v1 and +-0.27 V of v2 differential,
+which covers the widest swing the modulator bench printed at any corner, and the row takes the worst point. At the
+common mode int2_leak reads 0.021 to 0.026 per cycle, so the miss is Gm2's output conductance toward the ends of
+v2's swing (gm2 notes, section 12). The pulse widths are each cell's charge over its plateau current; the DAC1
+compensation reads 2923.8 to 2929.9 ps and the DAC2 compensation 3003.9 to 3029.7 ps beside them (DAC notes,
+section 11). ck's low width at half supply, which the row read before, is 3120.6 to 3128.3 ps.
+
+The offsets bench prints the mismatch sigma of Gm1's input offset and of the seven comparators (30 fixed seeds at
+tt) as stretch rows.
 
 | block         | sigma (mV) | sigma (% of its full scale) |
 |---------------|------------|-----------------------------|
 | Gm1, input    | 2.75       | 0.92 of 300 mV              |
-| comparator 0  | 20.1       | 13.4 of 150 mV              |
-| comparator 1  | 14.3       | 9.5                         |
-| comparator 2  | 13.9       | 9.3                         |
-| comparator 3  | 16.0       | 10.6                        |
-| comparator 4  | 14.3       | 9.5                         |
-| comparator 5  | 13.6       | 9.0                         |
-| comparator 6  | 16.9       | 11.3                        |
+| comparator 0  | 13.4       | 9.0 of 150 mV               |
+| comparator 1  | 16.3       | 10.9                        |
+| comparator 2  | 15.3       | 10.2                        |
+| comparator 3  | 13.1       | 8.7                         |
+| comparator 4  | 12.8       | 8.5                         |
+| comparator 5  | 16.7       | 11.1                        |
+| comparator 6  | 19.0       | 12.7                        |
 
-The comparators' offsets are a third of a threshold step and are not trimmed; the model of the next step takes
-them.
+The replica comparators on the flash clock change the order of the mismatch draws, so these sigmas differ from
+the 13.6 to 20.1 mV of the run of revision 309c126, which the model's typed-in table still holds.
 
 ### 2.3 Whole modulator
 
-The modulator rows and the design review's evidence come from the same sign-off run (SIGNOFF OPEN for
-signoff/hodrin.toml, SIGNOFF PASS for signoff/dacarray.toml), taken over codes 65 to 128 of each corner's
-transient.
+The modulator bench runs from power-up at half-scale DC and takes its figures over codes 65 to 128.
 
 | row or figure                         | limit      | tt      | ss_hot  | ss_cold | ff_cold |
 |---------------------------------------|------------|---------|---------|---------|---------|
-| dc_half_scale_typ (% FS)              | <= 1.5     | 0.45    |         |         |         |
-| dc_half_scale (% FS)                  | <= 3       | 0.45    | 2.23    | 1.34    | 1.34    |
-| power (mW)                            | <= 6       | 4.37    |         |         |         |
-| powerdown_current (uA), 1.2 V, 85 C   | <= 3       | 1.89    |         |         |         |
-| dac_unit_sigma (%), extracted array   | <= 0.4     | 0.223   |         |         |         |
+| dc_half_scale (% FS)                  | <= 3       | 0.00    | 1.34    | 0.89    | 0.89    |
+| power, transistors (mW)               |            | 4.37    | 3.63    | 2.89    | 5.16    |
 | trim codes C1, C2                     |            | 1, 1    | 0, 0    | 0, 0    | 3, 3    |
-| mean code (ideal 5.25)                |            | 5.234   | 5.172   | 5.203   | 5.297   |
-| v1 common mode, mV pp (R1)            | 30         | 4.2     | 6.3     | 6.8     | 2.7     |
-| v2 common mode, mV pp (R1)            | 30         | 48.2    | 57.7    | 57.5    | 39.3    |
-| v2 common mode less t3, mV pp         |            | 16.7    | 19.2    | 22.5    | 15.4    |
-| v1 range, V (R2)                      |            | 0.557 to 0.687 | 0.547 to 0.673 | 0.522 to 0.658 | 0.572 to 0.694 |
-| v2 range, V (R2)                      |            | 0.531 to 0.772 | 0.539 to 0.747 | 0.533 to 0.769 | 0.561 to 0.778 |
-| differential tap step, mV (R7)        | 42.9       | 42.6    | 42.4    | 42.2    | 42.7    |
-| DAC pulse width, ps (R10)             | 3125 +- 10 | 3126.5  | 3121.6  | 3128.9  | 3120.7  |
-| sel before the falling edge, ns (R9)  |            | 0.955   | 0.378   | 0.806   | 1.333   |
-| latest decision at 1 mV after clk, ns |            | 0.820   | 1.352   | 1.661   | 0.544   |
-| flash clock ckf after clk, ns         |            | 1.497   | 2.250   | 1.816   | 1.018   |
-| flash margin, ns (F4)                 | > 0        | 0.677   | 0.898   | 0.155   | 0.473   |
-| CPU time of the transient, s          | 720 (plan) | 1303    | 1109    | 1315    | 1366    |
+| mean code (ideal 5.25)                |            | 5.250   | 5.203   | 5.219   | 5.281   |
+| v1 common mode, mV pp (R1)            | 30         | 4.2     | 6.2     | 6.8     | 2.7     |
+| v2 common mode, mV pp (R1)            | 30         | 49.0    | 58.1    | 58.1    | 39.9    |
+| v2 common mode less t3, mV pp         |            | 14.2    | 14.5    | 19.3    | 22.3    |
+| v1 range, V (R2)                      |            | 0.557 to 0.687 | 0.547 to 0.673 | 0.521 to 0.660 | 0.571 to 0.694 |
+| v2 range, V (R2)                      |            | 0.542 to 0.774 | 0.530 to 0.744 | 0.540 to 0.791 | 0.556 to 0.784 |
+| differential tap step, mV (R7)        | 42.9       | 42.5    | 42.3    | 42.2    | 42.7    |
+| ck low width, ps (R10)                |            | 3126.4  | 3121.4  | 3129.0  | 3120.7  |
+| latest decision at 1 mV after clk, ns |            | 0.824   | 1.357   | 1.666   | 0.548   |
+| flash clock ckf after clk, ns         |            | 0.895   | 1.392   | 1.485   | 0.619   |
+| regeneration time constant, ps        |            | 25.0    | 55.0    | 143.3   | 15.0    |
+| overdrive that misses ckf, mV         |            | 0.058   | 0.53    | 3.53    | 0.009   |
+| routed logic path ckf to sel, ns      |            | 1.820   | 1.820   | 1.820   | 0.395   |
+| sel before the falling edge, ns (G1)  | > 0        | 0.735   | 0.404   | 0.287   | 2.343   |
+| CPU time of the transient, s          | 720 (plan) | 1310    | 1203    | 1243    | 1314    |
 
-v2's common mode now follows the ladder's centre tap t3, which still settles over codes 65 to 128 with a time
-constant near 110 ns, so its span over the window misses the design review's 30 mV at every corner while its span
-less t3 stays within it (gm2 notes, section 11, and signoff/pending). v1's common mode stays within 30 mV at every
-corner. The clock drivers balance the pulse edges on their real loads (doc/notes/retime.rst, section 4).
+ckf now comes from two replica comparators in series and follows the comparators' regeneration over the corners
+(flash clock notes). A comparator whose overdrive is below the printed figure decides after ckf and leaves its
+previous bit in the register; the model carries it. The bridges into and out of the logic add up to the routed
+path from ckf to sel, the slow corner's at tt and the ss corners and the fast one's at ff_cold. v2's common mode
+still follows the ladder's centre tap t3 as it settles (signoff/pending). The transient of 130 cycles took 1203 s
+to 1314 s of CPU a corner, against the plan's 12 minutes.
 
-`make dc-levels` (2026-12-21, this revision's circuits, tt, trim codes 1 and 1 from the search, hand header)
-gives the DC transfer at three levels.
+`make dc-levels` (2026-12-21, revision b3e7d66's circuits, which had the inverter-chain ckf, tt, trim codes 1 and
+1, hand header) gave the DC transfer at three levels. It has not been run on this revision.
 
 | input (FS) | mean code | ideal code | error (% FS) |
 |------------|-----------|------------|--------------|
@@ -134,40 +157,108 @@ gives the DC transfer at three levels.
 | +0.25      | 4.359     | 4.375      | 0.45         |
 | +0.5       | 5.250     | 5.250      | 0.00         |
 
-The +0.5 FS run reads 0.00% FS where the sign-off run reads 0.45%: one code step in the 64-code window is
-0.446% FS, and the hand header and the sign-off header differ in their simulator options.
+### 2.4 Model
 
-The power figure covers both supplies of the transistor circuit. The DWA logic runs in Verilator, so its power is
-not in it; Yosys maps it to about 80 cells, an estimate of 0.02 mW that no simulation has checked yet. The
-transient of 130 cycles took 1109 s to 1366 s of CPU a corner in the sign-off run, against the plan's 12 minutes
-(doc/notes/tools.rst, section 4).
+The model bench (tools/model_bench.py, doc/notes/model.rst) runs its blocks at each corner, sweeps a sine from
+-12 to 0 dBFS over 8192 codes, and at the peak amplitude runs each impairment alone on the nominal loop. The
+noise is a .noise estimate, and the comparator and DAC unit sigmas are typed in from CI's mismatch runs.
+
+| figure (dB unless named)       | tt      | ss_hot  | ss_cold | ff_cold |
+|--------------------------------|---------|---------|---------|---------|
+| sndr_peak_db                   | 58.02   | 55.41   | 55.55   | 58.15   |
+| amplitude at the peak (dBFS)   | -2      | -2      | -6      | -2      |
+| ideal loop at that amplitude   | 67.7    | 67.7    | 63.5    | 67.7    |
+| leak alone                     | 63.3    | 58.8    | 63.6    | 63.5    |
+| Gm1 third order alone          | 63.1    | 63.3    | 60.8    | 62.3    |
+| comparator and Gm1 offsets alone | 64.2  | 64.2    | 60.6    | 64.2    |
+| late decisions alone           | 68.7    | 68.3    | 62.5    | 67.7    |
+| noise alone (estimate)         | 61.5    | 60.5    | 58.4    | 63.1    |
+| jitter alone                   | 66.1    | 66.1    | 63.0    | 66.1    |
+| int2 leak at +-0.27 V (per cycle) | 0.064 | 0.092  | 0.025   | 0.074   |
+| input noise in band (dBFS)     | -65.2   | -64.1   | -66.1   | -66.5   |
+| Gm1 HD3 at -3 dBFS, DC transfer (dBc) | -66.8 | -67.0 | -57.8 | -65.5 |
+| block runs, CPU (s)            | 918     | 951     | 952     | 982     |
+| sweep, CPU (s)                 | 62      | 60      | 63      | 62      |
+
+At ss_hot the second integrator's leak over the swing and the input noise hold the SNDR below 57 dB. At ss_cold
+Gm1's third harmonic and the input noise do, and the peak moves to -6 dBFS. Both need circuit repairs, which
+stand in signoff/pending.
+
+### 2.5 Model against transistors
+
+model_match runs the transistors and the model from power-up on a -3 dBFS sine at 2.5 MHz and compares the
+continuous rms of v1p - v1n over the same 64 whole cycles. In the run above the window began at cycle 40.
+
+| figure                          | tt      | ss_hot  | ss_cold | ff_cold |
+|---------------------------------|---------|---------|---------|---------|
+| v1 rms, transistors (mV)        | 85.39   | 86.66   | 108.58  | 83.62   |
+| v1 rms, model (mV)              | 87.22   | 88.03   | 85.90   | 86.11   |
+| swing_error_pct                 | 2.15    | 1.57    | 20.89   | 2.97    |
+
+At ss_cold the transistors had not finished starting by cycle 40: the codes overload (0 for eleven cycles from
+cycle 40), the ladder's centre tap stood at 0.542 V of its 0.637 V, and three sel moves came after ck fell (by up
+to 65 ps). Over cycles 56 to 72 and 88 to 104 the same run's v1 rms was 52.3 and 53.5 mV. The window now begins at
+cycle 64, as the DC bench's does, and the transient runs 130 cycles. With that window `signoff sim
+signoff/hodrin.toml model_match --corner ss_cold` (2026-12-21) read 84.45 mV on the transistors against 85.64 mV
+on the model, 1.41%. The other corners have not been rerun with the new window.
+
+### 2.6 Logic
+
+The DWA logic (doc/notes/dwa.rst) registers the flash word and the pointer on ckf, rotates the registered word
+onto sel through three levels of multiplexers, and counts its ones for the next pointer and for dout on clk's
+falling edge. tools/dwa_flow.py takes it through the kit's stock OpenROAD flow: 152 cells, no routing violation,
+0.115 ns of setup slack at the slow corner and 0.269 ns of hold slack at the fast one with a 5% derate, a path from
+ckf to sel of 1.820 ns (slow) and 0.395 ns (fast), and 0.652 mW at the typical Liberty with each flash bit toggling
+every other cycle. dwa_bench compares the RTL in Icarus with tools/dwa_ref.py over every flash word from every
+pointer and 20000 seeded cycles with bubbles and pd pulses, and dwa_reset counts unknown outputs after reset.
+
+### 2.7 Spectrum
 
 `make spectrum` drives the whole modulator with a -6 dBFS sine at 1.5625 MHz (bin 5 of 512 codes after 64
 settling codes) and prints the SNDR and the second and third harmonics beside the mean of the noise bins around
-each. It ran at tt and ss_cold side by side on this revision's circuits (2026-12-21, schematic, trtol 1), and
-before that on the circuits of revision 2709b0e, whose Gm2 had no cascodes.
+each. It runs the model on the same stimulus and corner beside the transistors, and gives the spread of the same
+record's SNDR over 20 start phases, with and without the model's noise, because a record of 16 in-band bins is a
+draw. The transistors' transient runs at the sign-off header's reltol (1e-4).
+
+On this revision the transistor transients ran at tt, ss_hot and ss_cold side by side from 20:46 on 2026-12-21,
+with trim codes 1 and 1 at tt and 0 and 0 at the slow corners, from a script that makes the same deck as
+tools/spectrum.py. The model's side ran as `tools/spectrum.py --no-transistors` at each corner (2026-12-21), whose
+trim search picked the same codes.
+
+| figure (dB)                        | tt      | ss_hot  | ss_cold |
+|------------------------------------|---------|---------|---------|
+| transistors, SNDR                  | running | running | running |
+| transistors, HD2 / its floor (dBc) | running  | running  | running  |
+| transistors, HD3 / its floor (dBc) | running  | running  | running  |
+| model, SNDR of the same record     | 58.16   | 53.96   | 56.61   |
+| model, HD2 / its floor (dBc)       | -73.81 / -67.70 | -68.28 / -63.51 | -66.41 / -69.12 |
+| model, HD3 / its floor (dBc)       | -62.83 / -59.81 | -56.42 / -57.54 | -59.37 / -60.31 |
+| model over 20 phases, min to max   | 54.51 to 61.71 | 51.21 to 59.20 | 52.66 to 58.38 |
+| the same without the model's noise | 55.06 to 62.60 | 52.48 to 60.56 | 52.77 to 58.22 |
+
+The transistor transients had not finished when this revision was committed; their figures go in this table once
+they have.
+
+The runs of earlier revisions, at reltol 1e-3 and without the model, are kept below for comparison.
 
 | circuits        | corner  | trim codes | SNDR (dB) | HD2 (dBc) | its floor (dBc) | HD3 (dBc) | its floor (dBc) | CPU (s) |
 |-----------------|---------|------------|-----------|-----------|-----------------|-----------|-----------------|---------|
-| this revision   | tt      | 1, 1       | 64.76     | -76.91    | -74.94          | -68.22    | -64.93          | 5826    |
-| this revision   | ss_cold | 0, 0       | 59.11     | -63.03    | -77.93          | -64.18    | -60.27          | 6269    |
+| b3e7d66         | tt      | 1, 1       | 64.76     | -76.91    | -74.94          | -68.22    | -64.93          | 5826    |
+| b3e7d66         | ss_cold | 0, 0       | 59.11     | -63.03    | -77.93          | -64.18    | -60.27          | 6269    |
 | 2709b0e         | tt      | 1, 0       | 62.36     | -71.06    | -76.25          | -67.07    | -65.87          | 6144    |
 | 2709b0e         | ss_cold | 0, 0       | 57.69     | -63.23    | -67.52          | -62.24    | -60.85          | 6061    |
 
-With Gm2 cascoded, the floor around the second harmonic fell by 10 dB at ss_cold and the SNDR rose by 2.4 dB at tt
-and 1.4 dB at ss_cold. At tt neither harmonic stands above its floor. At ss_cold the second harmonic stands
-14.9 dB above its floor, and it was 4.3 dB above it before. Its source is not found yet. The same run's v1p - v1n,
-sampled once a cycle, carries the second harmonic about 5 dB above the bins around it, and the common mode of v1
-and of v2 carries a component at twice the signal frequency that is 3.5 and 5 times larger than at tt. The item
-stands in signoff/pending.
+On revision b3e7d66 the second harmonic at ss_cold stood 14.9 dB above its floor; its source is not found yet
+(signoff/pending).
 
-### 2.4 Crossings
+### 2.8 Crossings
 
-`signoff run crossings/crossings.toml` (2026-12-21, revision 2709b0e's circuits) ran each block's shortest bench
+The crossings have not been run on this revision (signoff/pending, crossing_rerun). The table below is from the
+runs on earlier circuits. `signoff run crossings/crossings.toml` (2026-12-21, revision 2709b0e's circuits) ran each block's shortest bench
 at the three crossings of the ranges. After the cascoded Gm2 went in, `signoff sim crossings/crossings.toml` of
-int_leak, cmfb and the DC bench ran again at each crossing (2026-12-21, this revision's circuits), with the
-decks at trtol 1. The rows marked (a) come from those runs, the others from the earlier run, whose blocks this
-revision does not change.
+int_leak, cmfb and the DC bench ran again at each crossing (2026-12-21, revision b3e7d66's circuits), with the
+decks at trtol 1. The rows marked (a) come from those runs, the others from the earlier run. int_leak then held
+v2 at +-25 mV a side, and dac_pulse_width read ck's low width at half supply.
 
 | figure                        | bar          | ff, 1.08 V, 85 C | ss, bcs, 1.08 V, 85 C | ff, wcs, 1.32 V, -40 C |
 |-------------------------------|--------------|------------------|-----------------------|------------------------|
@@ -206,13 +297,14 @@ The top level is ip/hodrin.spice; the DWA logic sits beside it and closes the lo
 | therm[6:0]     | output    | flash word to the DWA logic                               |
 | sel[6:0]       | input     | DAC cell selection from the DWA logic                     |
 | ckl            | output    | clock to the DWA logic                                    |
-| ckf            | output    | delayed clock, on which the DWA logic registers therm     |
+| ckf            | output    | flash clock from the replica comparators, on which the DWA logic registers therm |
 | dout[2:0]      | output    | output code 0 to 7 from the DWA logic, one per cycle      |
 
 ## 4. Using it
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, GNU make, Python 3.11 with venv, the IHP
-SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), and the sign-off command `signoff`. `signoff` is the project's sign-off:
+SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`,
+and the sign-off command `signoff`. `signoff` is the project's sign-off:
 only a run whose last line reads SIGNOFF PASS is signed off. Each command below installs what it needs (the
 Python packages of requirements.txt into build/venv, and the Verilator library of the DWA logic into build/cosim).
 
@@ -220,10 +312,11 @@ Python packages of requirements.txt into build/venv, and the Verilator library o
 |-----------------------|-------------------------------------------------------------------------------|
 | `make run`            | the whole modulator at tt in transistors: trim search, transient from power-up at half-scale DC, codes and DC error |
 | `make test`           | builds the layout, pytest, then `signoff run` on signoff/hodrin.toml and signoff/dacarray.toml, whole (the command CI runs) |
-| `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup, gm2_swing, gm3_hd3, int_leak, dumpbuf, offsets, clkbuf) |
+| `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, model_match, model, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup, gm2_swing, gm3_hd3, int_leak, dumpbuf, offsets, clkbuf, and the logic's dwa_bench, dwa_reset and dwa_flow, which have no corner) |
 | `make layout`         | draws the DAC array into build/gds/dacarray.gds; `make layout-png` also redraws doc/dacarray.png |
 | `make dc-levels`      | the whole modulator at tt with DC inputs of -0.5, +0.25 and +0.5 FS, side by side (kept out of CI) |
-| `make spectrum CORNER=X` | the whole modulator with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors (kept out of CI, about 1.6 h of one core) |
+| `make spectrum CORNER=X` | the whole modulator and the model with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors, and the model's SNDR over 20 start phases, with and without its noise (kept out of CI, about 3.3 h of one core at the sign-off header's reltol); `make spectrum-corners` runs tt, ss_hot and ss_cold side by side, and SPECTRUM_ARGS passes `--no-model`, `--no-transistors` or `--codes` to tools/spectrum.py |
+| `make dwa-deck`       | the DWA logic through ngspice's bridges, by hand                              |
 | `make tables`         | regenerates the gm/ID tables in tables/ from the kit's models                  |
 
 Block benches (benches/tb_*.sp) run by hand from benches/ with `SPICE_USERINIT_DIR=$PWD/../spice ngspice -b
@@ -236,8 +329,10 @@ and the DC bench at the three crossings of the ranges, outside CI. Open items st
 |---------------|------------------------------------------------------------------|
 | ip/           | one SPICE subcircuit a block, and the top level hodrin.spice      |
 | rtl/          | dwa.sv                                                           |
+| model/        | behavioural model of the modulator                               |
+| flow/         | OpenROAD flow configuration and constraints of the DWA logic      |
 | benches/      | ngspice decks: sign-off benches and block benches (tb_*)          |
-| tools/        | gm/ID tables, CT-to-DT mapping, ideal loop, SNDR, raw files, trim search, modulator bench |
+| tools/        | gm/ID tables, CT-to-DT mapping, ideal loop, SNDR, raw files, trim search, modulator, model, model_match, spectrum and DWA benches, flow script |
 | tests/        | pytest; tests/cases holds inputs the project wrote, tests/faults the planted faults |
 | tables/       | gm/ID tables, generated by tools/gmid.py                          |
 | layout/       | gdstk script of the DAC unit array                               |
@@ -260,6 +355,8 @@ The design departs from the plan in these points, each with its reason in doc/no
 | switches below one cascode a branch, keep-alive currents | no switched node between an integrator and the dump node (review finding F1) |
 | unit source 8 um by 10.4 um                              | unit sigma with margin against 0.4% (review of the first cut) |
 | flash word registered in rtl/dwa.sv on ckf               | no ideal sampler between the flash and the logic (review finding F4) |
+| ckf from two replica comparators in series (ip/flashclk.spice) | ckf follows the comparators' regeneration over the corners (review finding G1, flash clock notes) |
+| pointer registered on ckf with the flash word, the word itself rotated onto sel | sel moves once a cycle and never at the falling edge, and no count lies on the sel path (DWA notes) |
 | Gm1's start-up feeds of 320, 40 and 20 uA                | its bias lines settle well before code 65 at ss_cold  |
 
 Design failures met so far, with cause and fix, are in doc/notes; the review table is doc/design_review.rst.
