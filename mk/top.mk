@@ -24,7 +24,7 @@ dc-levels: cosim $(PYTHON)
 
 # ----------------------------------------------------------------------------
 # Sine spectrum of the transistors and the model at one corner, or at the
-# three corners of SPECTRUM_CORNERS side by side; about 3.3 h of one core each
+# three corners of SPECTRUM_CORNERS side by side; more than 3 h of one core each
 # at the sign-off header's reltol
 # ----------------------------------------------------------------------------
 SPECTRUM_CORNERS := tt ss_hot ss_cold

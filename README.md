@@ -236,8 +236,9 @@ trim search picked the same codes.
 | model over 20 phases, min to max   | 54.51 to 61.71 | 51.21 to 59.20 | 52.66 to 58.38 |
 | the same without the model's noise | 55.06 to 62.60 | 52.48 to 60.56 | 52.77 to 58.22 |
 
-The transistor transients had not finished when this revision was committed; their figures go in this table once
-they have.
+The transistor transients had not finished at 00:35 on 2026-12-22, after about 2 h 50 min of CPU each, when this
+revision was committed; their figures are not recorded yet (signoff/pending, spectrum_transistors), so the
+transistors have not been read against the model's spread on this revision.
 
 The runs of earlier revisions, at reltol 1e-3 and without the model, are kept below for comparison.
 
@@ -315,7 +316,7 @@ Python packages of requirements.txt into build/venv, and the Verilator library o
 | `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, model_match, model, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup, gm2_swing, gm3_hd3, int_leak, dumpbuf, offsets, clkbuf, and the logic's dwa_bench, dwa_reset and dwa_flow, which have no corner) |
 | `make layout`         | draws the DAC array into build/gds/dacarray.gds; `make layout-png` also redraws doc/dacarray.png |
 | `make dc-levels`      | the whole modulator at tt with DC inputs of -0.5, +0.25 and +0.5 FS, side by side (kept out of CI) |
-| `make spectrum CORNER=X` | the whole modulator and the model with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors, and the model's SNDR over 20 start phases, with and without its noise (kept out of CI, about 3.3 h of one core at the sign-off header's reltol); `make spectrum-corners` runs tt, ss_hot and ss_cold side by side, and SPECTRUM_ARGS passes `--no-model`, `--no-transistors` or `--codes` to tools/spectrum.py |
+| `make spectrum CORNER=X` | the whole modulator and the model with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors, and the model's SNDR over 20 start phases, with and without its noise (kept out of CI, more than 3 h of one core at the sign-off header's reltol); `make spectrum-corners` runs tt, ss_hot and ss_cold side by side, and SPECTRUM_ARGS passes `--no-model`, `--no-transistors` or `--codes` to tools/spectrum.py |
 | `make dwa-deck`       | the DWA logic through ngspice's bridges, by hand                              |
 | `make tables`         | regenerates the gm/ID tables in tables/ from the kit's models                  |
 
