@@ -42,7 +42,9 @@ an idle machine), except where a table names another run. All are schematic in t
 array, which is extracted. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and
 ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their high extreme in the slow corners and their low extreme
 in the fast one. That run read SIGNOFF FAIL for one row not on the pending list, model_agreement at ss_cold
-(section 2.5), whose bench was then changed; its other misses are all on the pending list.
+(section 2.5), whose bench was then changed. The CI run of revision cb7115e (2026-12-21, empty HOME, the same
+three transients beside it, 4953 s in all) read SIGNOFF OPEN for signoff/hodrin.toml, every miss on the pending
+list, and SIGNOFF PASS for signoff/dacarray.toml; it changed no other figure in these tables.
 
 ### 2.1 Rows of the specification
 
@@ -64,7 +66,7 @@ The rows of the specification read as follows.
 | cmfb1_phase_margin (deg)  | >= 45     | 63.2    | 63.0    | 69.3    | 61.4    | met                             |
 | cmfb2_phase_margin (deg)  | >= 45     | 50.9    | 55.2    | 50.7    | 47.8    | met                             |
 | bias_startup (ns)         | <= 200    | 155.6   | 175.7   | 169.5   | 137.5   | met                             |
-| model_agreement (%)       | <= 10     | 2.15    | 1.57    | 1.41    | 2.97    | met; ss_cold from the rerun of section 2.5 |
+| model_agreement (%)       | <= 10     | 1.72    | 1.31    | 1.41    | 2.83    | met, CI run of cb7115e (section 2.5) |
 | dwa_bench (failures)      | 0         | 0       |         |         |         | met, 21792 cycles               |
 | dwa_reset (unknown outputs) | 0       | 0       |         |         |         | met, 1256 check points          |
 | dwa_routed (violations)   | 0         | 0       |         |         |         | met                             |
@@ -200,7 +202,8 @@ cycle 40), the ladder's centre tap stood at 0.542 V of its 0.637 V, and three se
 to 65 ps). Over cycles 56 to 72 and 88 to 104 the same run's v1 rms was 52.3 and 53.5 mV. The window now begins at
 cycle 64, as the DC bench's does, and the transient runs 130 cycles. With that window `signoff sim
 signoff/hodrin.toml model_match --corner ss_cold` (2026-12-21) read 84.45 mV on the transistors against 85.64 mV
-on the model, 1.41%. The other corners have not been rerun with the new window.
+on the model, 1.41%. The CI run of revision cb7115e (2026-12-21) with that window read 1.72%, 1.31%, 1.41% and
+2.83% at tt, ss_hot, ss_cold and ff_cold.
 
 ### 2.6 Logic
 
