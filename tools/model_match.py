@@ -60,9 +60,8 @@ def main(argv=None):
     netlist = spicerun.netlist(folder)
 
     # block runs first, so the transistors take the model's own trim codes
-    runs = model_bench.block_runs(folder / "blocks")
     try:
-        corner, _ = model_bench.corner_from(model_bench.run_blocks(runs))
+        corner, _, _ = model_bench.measure(folder / "blocks")
     except model_bench.BlockError as error:
         print(f"model_match: {error}", file=sys.stderr)
         return 1

@@ -82,7 +82,7 @@ def main(argv=None):
     corner = None
     if not arguments.no_model:
         try:
-            corner, _ = model_bench.corner_from(model_bench.run_blocks(model_bench.block_runs(folder / "blocks")))
+            corner, _, _ = model_bench.measure(folder / "blocks")
         except model_bench.BlockError as error:
             print(f"spectrum: {error}", file=sys.stderr)
             return 1
