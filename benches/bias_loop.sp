@@ -29,7 +29,8 @@ xd5    ibdmp1 ibdmp1 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u 
 xd6    ibdmp2 ibdmp2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * unit under test
-xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad vtoi
+xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c ilad vtoi
 
 * ladder
 xlad   0 t0 t1 t2 t3 t4 t5 ilad ladder
@@ -41,7 +42,8 @@ vhi    hi 0 {vddd}
 xarr   vgdac 0
 +      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
 +      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
-+      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
++      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 xs1_0  v1 v1 v1 ns1_0 hi 0 0 vgdac vcdac 0 daccell units=3
 xs1_1  v1 v1 v1 ns1_1 hi 0 0 vgdac vcdac 0 daccell units=3
 xs1_2  v1 v1 v1 ns1_2 hi 0 0 vgdac vcdac 0 daccell units=3
@@ -62,8 +64,8 @@ vck    ck  0 0
 vckb   ckb 0 {vddd}
 vc1    c1  0 0.64
 vc2    c2  0 0.66
-xpc1   vdda c1 c1 c1 vgpc vcpc ck ckb dacpcomp units=3
-xpc2   vdda c2 c2 c2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc1   vdda c1 c1 c1 vgpc vcpc vgkeep ck ckb dacpcomp units=3
+xpc2   vdda c2 c2 c2 vgpc2 vcpc2 vgkeep2 ck ckb dacpcomp units=4
 
 * The loop is closed inside the block at unity feedback from vref to the
 * top of Rv, so its gain follows from the closed-loop response as H/(1-H).

@@ -13,7 +13,8 @@
 
 * bias and references
 xbias  vdda vssa pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
-xvtoi  vdda vssa vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi  vdda vssa vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c t6 vtoi
 xlad   vssa t0 t1 t2 t3 t4 t5 t6 ladder
 
 * first integrator
@@ -24,14 +25,15 @@ xc1n   v1n vssa trim1_0 trim1_1 captrim cnom=9.9p
 
 * second integrator
 xgm2   vdda vssa v1p v1n v2p v2n vcm1 t3 ib_gm2 pd gm2
-xc2p   v2p vssa trim2_0 trim2_1 captrim cnom=0.80p   $ 1.17 pF at code 1 over 0.54 pF of load, (1.17 - 0.54) / 0.787
-xc2n   v2n vssa trim2_0 trim2_1 captrim cnom=0.80p
+xc2p   v2p vssa trim2_0 trim2_1 captrim cnom=1.11p fixed=0.30   $ as the top level
+xc2n   v2n vssa trim2_0 trim2_1 captrim cnom=1.11p fixed=0.30
 
 * unit array of both DACs
 xarr   vgdac vssa
 +      d1_0 d1_0 d1_0 d1_1 d1_1 d1_1 d1_2 d1_2 d1_2 d1_3 d1_3 d1_3
 +      d1_4 d1_4 d1_4 d1_5 d1_5 d1_5 d1_6 d1_6 d1_6
-+      d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 dacarray
++      d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 
 * DAC1 cells, compensation and dump buffer
 xs1_0  v1p v1n dump1 d1_0 sp sn sd vgdac vcdac vssa daccell units=3
@@ -41,7 +43,7 @@ xs1_3  v1p v1n dump1 d1_3 sp sn sd vgdac vcdac vssa daccell units=3
 xs1_4  v1p v1n dump1 d1_4 sp sn sd vgdac vcdac vssa daccell units=3
 xs1_5  v1p v1n dump1 d1_5 sp sn sd vgdac vcdac vssa daccell units=3
 xs1_6  v1p v1n dump1 d1_6 sp sn sd vgdac vcdac vssa daccell units=3
-xpc1   vdda v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
+xpc1   vdda v1p v1n dump1 vgpc vcpc vgkeep ck ckb dacpcomp units=3
 xdb1   vdda vssa dump1 vcm1 ib_dmp1 pd dumpbuf
 
 * DAC2 cells, compensation and dump buffer
@@ -52,7 +54,7 @@ xs2_3  v2p v2n dump2 d2_3 sp sn sd vgdac vcdac vssa daccell units=1
 xs2_4  v2p v2n dump2 d2_4 sp sn sd vgdac vcdac vssa daccell units=1
 xs2_5  v2p v2n dump2 d2_5 sp sn sd vgdac vcdac vssa daccell units=1
 xs2_6  v2p v2n dump2 d2_6 sp sn sd vgdac vcdac vssa daccell units=1
-xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 vgkeep2 ck ckb dacpcomp units=4
 xdb2   vdda vssa dump2 t3 ib_dmp2 pd dumpbuf
 
 .ends hodrin_core

@@ -19,7 +19,8 @@ rref   vrefs vref 1k
 
 * bias and V-to-I driving the gate line
 xbias  vdda 0 pd ibgm1 ibgm2 ibgm3 ibvtoi ibdmp1 ibdmp2 bias
-xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad vtoi
+xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c ilad vtoi
 rgpc   vgpc  vdda 100k
 rlad   ilad  0    40k
 
@@ -58,7 +59,8 @@ vm28   ncas d2_6   0
 * unit array, drawn
 xarr   vgdac 0 d1_0_0 d1_0_1 d1_0_2 d1_1_0 d1_1_1 d1_1_2 d1_2_0 d1_2_1 d1_2_2
 +      d1_3_0 d1_3_1 d1_3_2 d1_4_0 d1_4_1 d1_4_2 d1_5_0 d1_5_1 d1_5_2 d1_6_0
-+      d1_6_1 d1_6_2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 dacarray
++      d1_6_1 d1_6_2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 
 .control
 set num_threads=1

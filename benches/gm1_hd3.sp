@@ -42,13 +42,23 @@ rinn  sn    inn   100
 * ----------------------------------------------------------------------------
 * The DAC cells are held in their return-to-zero state (sd high) and the
 * compensation with ck high, which a 1 MHz tone cannot tell from the pulsed
-* loop apart from the switched charge. v1 is loaded by an rppd of 5.6 kOhm
-* differential, so it swings about 0.3 V peak as in the loop, and v2 by
-* 0.94 kOhm, which keeps Gm3 in its linear range.
+* loop apart from the switched charge. v2 is loaded by 0.94 kOhm, which keeps
+* Gm3 in its linear range.
+*
+* v1 is loaded so that it swings as the loop's own v1 does at -3 dBFS, 162 mV
+* peak differential at tt (162.1 mV, 0.540 V to 0.702 V on v1p, whole
+* modulator on transistors, model_match transient of the CI run of revision
+* cb7115e, cycles 64 to 128). With Gm1 at 0.4975 mS (tb_gm1, tt) and C1 at
+* 9.9 pF a side with its loads, the differential load must have
+*   |1/Rl + j w C1/2| = (Gm1/2) vin / v1 = 0.249 mS x 0.212 V / 0.162 V = 325.5 uS
+*   1/Rl = sqrt(325.5^2 - 31.1^2) uS = 324.0 uS, Rl = 3.09 kOhm
+* which is 11.7 um of rppd at 260 Ohm/sq plus its two 35 Ohm heads. That read
+* 160.6 mV at tt, so the resistor is 11.8 um (3.12 kOhm), 161.9 mV at tt (hand
+* runs, 2026-12-22). It stays the same at every corner and moves with the kit.
 xcore vdda 0 vddd inp inn vref pd vddd 0 vddd 0 v1p v1n v2p v2n vcm1 vcm2
 +     t0 t1 t2 t3 t4 t5 t6 0 0 vddd vddd 0 hodrin_core
 xfl   vddd 0 v2p v2n t0 t1 t2 t3 t4 t5 t6 flash_idle
-xrl   v1p   v1n   0     rppd  w=1u l=21.5u
+xrl   v1p   v1n   0     rppd  w=1u l=11.8u
 xr2   v2p   v2n   0     rppd  w=1u l=3.6u
 
 .control

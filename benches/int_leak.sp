@@ -84,7 +84,8 @@ rsel6  sel_lo sel6 1k
 * ----------------------------------------------------------------------------
 
 xbias  vdda 0 pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
-xvtoi  vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi  vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c t6 vtoi
 xclk   vddd 0 clk pd ckc ck ckb ckl clkbuf
 xrt0   vddd 0 ck ckb sel0 sp_0 sn_0 sd_0 retime
 xrt1   vddd 0 ck ckb sel1 sp_1 sn_1 sd_1 retime
@@ -122,8 +123,8 @@ xgm3   vdda 0 v2n v2p v1p v1n ib_gm3 pd gm3
 xc1p   v1p 0 trim1_0 trim1_1 captrim cnom=9.9p
 xc1n   v1n 0 trim1_0 trim1_1 captrim cnom=9.9p
 xgm2   vdda 0 v1p v1n v2p v2n vcm1 t3 ib_gm2 pd gm2
-xc2p   v2p 0 trim2_0 trim2_1 captrim cnom=0.80p
-xc2n   v2n 0 trim2_0 trim2_1 captrim cnom=0.80p
+xc2p   v2p 0 trim2_0 trim2_1 captrim cnom=1.11p fixed=0.30
+xc2n   v2n 0 trim2_0 trim2_1 captrim cnom=1.11p fixed=0.30
 
 * The differential voltage of each integrator is held by a floating source,
 * so the common mode stays with its own CMFB.
@@ -137,7 +138,8 @@ vf2    v2p v2n dc 0 ac 1 pwl(0 0 1 0)
 xarr   vgdac 0
 +      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
 +      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
-+      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
++      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 
 xs1_0  v1p v1n dump1 ns1_0 sp_0 sn_0 sd_0 vgdac vcdac 0 daccell units=3
 xs1_1  v1p v1n dump1 ns1_1 sp_1 sn_1 sd_1 vgdac vcdac 0 daccell units=3
@@ -146,7 +148,7 @@ xs1_3  v1p v1n dump1 ns1_3 sp_3 sn_3 sd_3 vgdac vcdac 0 daccell units=3
 xs1_4  v1p v1n dump1 ns1_4 sp_4 sn_4 sd_4 vgdac vcdac 0 daccell units=3
 xs1_5  v1p v1n dump1 ns1_5 sp_5 sn_5 sd_5 vgdac vcdac 0 daccell units=3
 xs1_6  v1p v1n dump1 ns1_6 sp_6 sn_6 sd_6 vgdac vcdac 0 daccell units=3
-xpc1   vdda v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
+xpc1   vdda v1p v1n dump1 vgpc vcpc vgkeep ck ckb dacpcomp units=3
 xdb1   vdda 0 dump1 vcm1 ib_dmp1 pd dumpbuf
 
 xs2_0  v2p v2n dump2 ns2_0 sp_0 sn_0 sd_0 vgdac vcdac 0 daccell units=1
@@ -156,7 +158,7 @@ xs2_3  v2p v2n dump2 ns2_3 sp_3 sn_3 sd_3 vgdac vcdac 0 daccell units=1
 xs2_4  v2p v2n dump2 ns2_4 sp_4 sn_4 sd_4 vgdac vcdac 0 daccell units=1
 xs2_5  v2p v2n dump2 ns2_5 sp_5 sn_5 sd_5 vgdac vcdac 0 daccell units=1
 xs2_6  v2p v2n dump2 ns2_6 sp_6 sn_6 sd_6 vgdac vcdac 0 daccell units=1
-xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 vgkeep2 ck ckb dacpcomp units=4
 xdb2   vdda 0 dump2 t3 ib_dmp2 pd dumpbuf
 
 * ----------------------------------------------------------------------------

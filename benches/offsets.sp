@@ -32,10 +32,14 @@ rref  vrefs vref  1k
 * ----------------------------------------------------------------------------
 * bias, V-to-I and ladder
 * ----------------------------------------------------------------------------
-* The DAC gate lines of the V-to-I are left without their cells, which the
-* ladder current does not see.
+* The DAC units sink from vdda in place of their cells, which the ladder
+* current does not see; the ring units feed the compensation lines.
 xbias vdda  0     pd    ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
-xvtoi vdda  0     vref  pd    ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi vdda  0     vref  pd    ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c t6 vtoi
+xarr  vgdac 0     vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda
++      vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda  vdda
++      p1s   p1s   p1c   p1c   p2s   p2s   p2c   p2c   dacarray
 xlad  0     t0    t1    t2    t3    t4    t5    t6    ladder
 
 * ----------------------------------------------------------------------------
@@ -52,8 +56,8 @@ xgm3  vdda  0     v2n   v2p   v1p   v1n   ib_gm3 pd gm3
 xc1p  v1p   0     vddd  0     captrim cnom=9.9p
 xc1n  v1n   0     vddd  0     captrim cnom=9.9p
 xgm2  vdda  0     v1p   v1n   v2p   v2n   vcm1  t3    ib_gm2 pd  gm2
-xc2p  v2p   0     vddd  0     captrim cnom=0.80p
-xc2n  v2n   0     vddd  0     captrim cnom=0.80p
+xc2p  v2p   0     vddd  0     captrim cnom=1.11p fixed=0.30
+xc2n  v2n   0     vddd  0     captrim cnom=1.11p fixed=0.30
 xrl   v1p   v1n   0     rppd  w=1u l=21.5u
 xr2   v2p   v2n   0     rppd  w=1u l=3.6u
 

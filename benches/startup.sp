@@ -35,10 +35,11 @@ xd2p    ibgm2p  ibgm2p  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.6
 xd3p    ibgm3p  ibgm3p  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd5p    ibdmp1p ibdmp1p 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd6p    ibdmp2p ibdmp2p 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xvtoip  vddp 0 vrefp pdp ibvtoip vgdacp vcdacp vgpcp vcpcp vgpc2p vcpc2p t6p vtoi
+xvtoip  vddp 0 vrefp pdp ibvtoip vgdacp vcdacp vgpcp vcpcp vgpc2p vcpc2p vgkeepp vgkeep2p
++       p1sp p1cp p2sp p2cp t6p vtoi
 xladp   0 t0p t1p t2p t3p t4p t5p t6p ladder
-xpc1p   vddp c1p c1p c1p vgpcp vcpcp ck ckb dacpcomp units=3
-xpc2p   vddp c2p c2p c2p vgpc2p vcpc2p ck ckb dacpcomp units=4
+xpc1p   vddp c1p c1p c1p vgpcp vcpcp vgkeepp ck ckb dacpcomp units=3
+xpc2p   vddp c2p c2p c2p vgpc2p vcpc2p vgkeep2p ck ckb dacpcomp units=4
 vc1p    c1p 0 0.64
 vc2p    c2p 0 0.66
 
@@ -46,7 +47,8 @@ vc2p    c2p 0 0.66
 xarrp  vgdacp 0
 +       ns1_0p ns1_0p ns1_0p ns1_1p ns1_1p ns1_1p ns1_2p ns1_2p ns1_2p ns1_3p ns1_3p ns1_3p
 +       ns1_4p ns1_4p ns1_4p ns1_5p ns1_5p ns1_5p ns1_6p ns1_6p ns1_6p
-+       dmp ns2_1p ns2_2p ns2_3p ns2_4p ns2_5p ns2_6p dacarray
++       dmp ns2_1p ns2_2p ns2_3p ns2_4p ns2_5p ns2_6p
++       p1sp p1sp p1cp p1cp p2sp p2sp p2cp p2cp dacarray
 vmp    ns2_0p dmp 0
 xs1_0p  v1 v1 v1 ns1_0p hi 0 0 vgdacp vcdacp 0 daccell units=3
 xs1_1p  v1 v1 v1 ns1_1p hi 0 0 vgdacp vcdacp 0 daccell units=3
@@ -77,10 +79,11 @@ xd2r    ibgm2r  ibgm2r  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.6
 xd3r    ibgm3r  ibgm3r  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd5r    ibdmp1r ibdmp1r 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd6r    ibdmp2r ibdmp2r 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xvtoir  vddr 0 vrefr pdr ibvtoir vgdacr vcdacr vgpcr vcpcr vgpc2r vcpc2r t6r vtoi
+xvtoir  vddr 0 vrefr pdr ibvtoir vgdacr vcdacr vgpcr vcpcr vgpc2r vcpc2r vgkeepr vgkeep2r
++       p1sr p1cr p2sr p2cr t6r vtoi
 xladr   0 t0r t1r t2r t3r t4r t5r t6r ladder
-xpc1r   vddr c1r c1r c1r vgpcr vcpcr ck ckb dacpcomp units=3
-xpc2r   vddr c2r c2r c2r vgpc2r vcpc2r ck ckb dacpcomp units=4
+xpc1r   vddr c1r c1r c1r vgpcr vcpcr vgkeepr ck ckb dacpcomp units=3
+xpc2r   vddr c2r c2r c2r vgpc2r vcpc2r vgkeep2r ck ckb dacpcomp units=4
 vc1r    c1r 0 0.64
 vc2r    c2r 0 0.66
 
@@ -88,7 +91,8 @@ vc2r    c2r 0 0.66
 xarrr  vgdacr 0
 +       ns1_0r ns1_0r ns1_0r ns1_1r ns1_1r ns1_1r ns1_2r ns1_2r ns1_2r ns1_3r ns1_3r ns1_3r
 +       ns1_4r ns1_4r ns1_4r ns1_5r ns1_5r ns1_5r ns1_6r ns1_6r ns1_6r
-+       dmr ns2_1r ns2_2r ns2_3r ns2_4r ns2_5r ns2_6r dacarray
++       dmr ns2_1r ns2_2r ns2_3r ns2_4r ns2_5r ns2_6r
++       p1sr p1sr p1cr p1cr p2sr p2sr p2cr p2cr dacarray
 vmr    ns2_0r dmr 0
 xs1_0r  v1 v1 v1 ns1_0r vddr 0 0 vgdacr vcdacr 0 daccell units=3
 xs1_1r  v1 v1 v1 ns1_1r vddr 0 0 vgdacr vcdacr 0 daccell units=3

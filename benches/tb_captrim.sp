@@ -29,10 +29,10 @@ v20   a20   0     dc {vtop} ac 1
 v21   a21   0     dc {vtop} ac 1
 v22   a22   0     dc {vtop} ac 1
 v23   a23   0     dc {vtop} ac 1
-x20   a20   0     lo    lo    captrim cnom=0.80p
-x21   a21   0     vddd  lo    captrim cnom=0.80p
-x22   a22   0     lo    vddd  captrim cnom=0.80p
-x23   a23   0     vddd  vddd  captrim cnom=0.80p
+x20   a20   0     lo    lo    captrim cnom=1.11p fixed=0.30
+x21   a21   0     vddd  lo    captrim cnom=1.11p fixed=0.30
+x22   a22   0     lo    vddd  captrim cnom=1.11p fixed=0.30
+x23   a23   0     vddd  vddd  captrim cnom=1.11p fixed=0.30
 
 .control
 set num_threads=1

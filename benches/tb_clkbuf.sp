@@ -40,14 +40,20 @@ xbias  vdda 0 pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
 xd1    ib_gm1 ib_gm1 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd2    ib_gm2 ib_gm2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd3    ib_gm3 ib_gm3 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xvtoi  vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi  vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c t6 vtoi
 xlad   0 t0 t1 t2 t3 t4 t5 t6 ladder
 
 * ----------------------------------------------------------------------------
 * Clock, 160 MHz with 50 ps edges through 50 Ohm, rising edge n at n T
 * ----------------------------------------------------------------------------
 
-vclk   clk_s 0 pulse(0 {vddd} {tclk-25p} 50p 50p {tclk/2-50p} {tclk})
+* The clock starts high, so the operating point has every cell in its
+* return-to-zero state. Started low, the retiming latches held every switch
+* off, the unit drains sat near 0.1 V with the units in triode, and the first
+* edge kicked vgdac up by 26 mV through their gate charge. The line was still
+* 7 mV high at 49 ns, which read the cells' plateaus about 9% high.
+vclk   clk_s 0 pulse({vddd} 0 {tclk/2-25p} 50p 50p {tclk/2-50p} {tclk})
 rclk   clk_s clk 50
 
 xclk   vddd 0 clk pd ckc ck ckb ckl clkbuf
@@ -117,7 +123,8 @@ rcm2   cm2s cm2 10k
 xarr   vgdac 0
 +      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
 +      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
-+      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
++      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 
 * Meters on the pulsed side of cell 0 (sel0 held high) and on the positive
 * output of each compensation source
@@ -133,7 +140,7 @@ xs1_3  v1p v1n dump1 ns1_3 sp_3 sn_3 sd_3 vgdac vcdac 0 daccell units=3
 xs1_4  v1p v1n dump1 ns1_4 sp_4 sn_4 sd_4 vgdac vcdac 0 daccell units=3
 xs1_5  v1p v1n dump1 ns1_5 sp_5 sn_5 sd_5 vgdac vcdac 0 daccell units=3
 xs1_6  v1p v1n dump1 ns1_6 sp_6 sn_6 sd_6 vgdac vcdac 0 daccell units=3
-xpc1   vdda mc1 v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
+xpc1   vdda mc1 v1n dump1 vgpc vcpc vgkeep ck ckb dacpcomp units=3
 xdb1   vdda 0 dump1 cm1 ib_dmp1 pd dumpbuf
 
 xs2_0  md2 v2n dump2 ns2_0 sp_0 sn_0 sd_0 vgdac vcdac 0 daccell units=1
@@ -143,13 +150,15 @@ xs2_3  v2p v2n dump2 ns2_3 sp_3 sn_3 sd_3 vgdac vcdac 0 daccell units=1
 xs2_4  v2p v2n dump2 ns2_4 sp_4 sn_4 sd_4 vgdac vcdac 0 daccell units=1
 xs2_5  v2p v2n dump2 ns2_5 sp_5 sn_5 sd_5 vgdac vcdac 0 daccell units=1
 xs2_6  v2p v2n dump2 ns2_6 sp_6 sn_6 sd_6 vgdac vcdac 0 daccell units=1
-xpc2   vdda mc2 v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc2   vdda mc2 v2n dump2 vgpc2 vcpc2 vgkeep2 ck ckb dacpcomp units=4
 xdb2   vdda 0 dump2 cm2 ib_dmp2 pd dumpbuf
 
 .option method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
 .control
 set num_threads=1
-save v(clk) v(ck) v(ckb) v(ckc) i(vmd1) i(vmc1) i(vmd2) i(vmc2)
+save v(clk) v(ck) v(ckb) v(ckc) i(vmd1) i(vmc1) i(vmd2) i(vmc2) v(xpc1.xp) v(xpc2.xp)
+save @n.xpc1.xmpulsep.nsg13_lv_pmos[vth] @n.xpc1.xmdumpp.nsg13_lv_pmos[vth]
+save @n.xpc2.xmpulsep.nsg13_lv_pmos[vth] @n.xpc2.xmdumpp.nsg13_lv_pmos[vth]
 tran 5p 50n
 
 * ----------------------------------------------------------------------------
@@ -167,8 +176,8 @@ let ckc_sum = 0
 let n = 3
 while n < 7
   meas tran clk_up when v(clk)=$&vhalf rise=$&n
-  meas tran clk_down when v(clk)=$&vhalf fall=$&n
-  meas tran ck_down when v(ck)=$&vhalf fall=$&n
+  meas tran clk_down when v(clk)=$&vhalf td=clk_up fall=1
+  meas tran ck_down when v(ck)=$&vhalf td=clk_up fall=1
   meas tran ck_up when v(ck)=$&vhalf td=ck_down rise=1
   meas tran ckb_up when v(ckb)=$&vhalf td=clk_down rise=1
   meas tran ckb_down when v(ckb)=$&vhalf td=ckb_up fall=1
@@ -199,6 +208,53 @@ print ck_low_ps ckb_high_ps skew_fall_ps skew_rise_ps
 print ck_fall_time_ps ck_rise_time_ps ckc_delay_ns
 
 * ----------------------------------------------------------------------------
+* Compensation switch overlap at threshold, cycles 3 to 6
+* ----------------------------------------------------------------------------
+
+* A switch conducts while its source xp exceeds its gate by more than its own
+* threshold, taken from the device in the run. At 1.08 V that point lies near
+* a third of vddd, so the skews at vddd/2 above do not show the overlap.
+let pulse1_drive = v(xpc1.xp) - v(ck) - @n.xpc1.xmpulsep.nsg13_lv_pmos[vth]
+let dump1_drive  = v(xpc1.xp) - v(ckb) - @n.xpc1.xmdumpp.nsg13_lv_pmos[vth]
+let pulse2_drive = v(xpc2.xp) - v(ck) - @n.xpc2.xmpulsep.nsg13_lv_pmos[vth]
+let dump2_drive  = v(xpc2.xp) - v(ckb) - @n.xpc2.xmdumpp.nsg13_lv_pmos[vth]
+
+foreach unit 1 2
+  let start_sum = 0
+  let end_sum = 0
+  let n = 3
+  while n < 7
+    meas tran clk_up when v(clk)=$&vhalf rise=$&n
+    meas tran ck_down when v(ck)=$&vhalf td=clk_up fall=1
+    meas tran ck_up when v(ck)=$&vhalf td=ck_down rise=1
+    let start_from = ck_down - 0.4n
+    let end_from = ck_up - 0.4n
+    meas tran pulse_on when pulse{$unit}_drive=0 td=start_from rise=1
+    meas tran dump_off when dump{$unit}_drive=0 td=start_from fall=1
+    meas tran pulse_off when pulse{$unit}_drive=0 td=end_from fall=1
+    meas tran dump_on when dump{$unit}_drive=0 td=end_from rise=1
+    let start_sum = start_sum + dump_off - pulse_on
+    let end_sum = end_sum + pulse_off - dump_on
+    let n = n + 1
+  end
+  let comp{$unit}_overlap_start_ps = start_sum/4*1e12
+  let comp{$unit}_overlap_end_ps = end_sum/4*1e12
+end
+
+let comp_overlap_min_ps = comp1_overlap_start_ps
+if comp1_overlap_end_ps < comp_overlap_min_ps
+  let comp_overlap_min_ps = comp1_overlap_end_ps
+end
+if comp2_overlap_start_ps < comp_overlap_min_ps
+  let comp_overlap_min_ps = comp2_overlap_start_ps
+end
+if comp2_overlap_end_ps < comp_overlap_min_ps
+  let comp_overlap_min_ps = comp2_overlap_end_ps
+end
+print comp1_overlap_start_ps comp1_overlap_end_ps comp2_overlap_start_ps comp2_overlap_end_ps
+print comp_overlap_min_ps
+
+* ----------------------------------------------------------------------------
 * Pulse widths as charge over plateau current, cycles 3 to 6
 * ----------------------------------------------------------------------------
 
@@ -212,7 +268,8 @@ foreach meter vmd1 vmc1 vmd2 vmc2
   let width_sum = 0
   let n = 3
   while n < 7
-    meas tran ck_down when v(ck)=$&vhalf fall=$&n
+    meas tran clk_up when v(clk)=$&vhalf rise=$&n
+    meas tran ck_down when v(ck)=$&vhalf td=clk_up fall=1
     meas tran ck_up when v(ck)=$&vhalf td=ck_down rise=1
     let base_start = ck_down - 0.8n
     let base_stop = ck_down - 0.3n
@@ -254,5 +311,12 @@ let comp2_plateau_ua = vmc2_plateau_ua
 print dac1_width_ps dac2_width_ps comp1_width_ps comp2_width_ps
 print dac1_charge_fc dac2_charge_fc comp1_charge_fc comp2_charge_fc
 print dac1_plateau_ua dac2_plateau_ua comp1_plateau_ua comp2_plateau_ua
+
+* Each compensation side must match its DAC's half scale, 3.5 cells
+let dac1_half_ua = 3.5*dac1_plateau_ua
+let dac2_half_ua = 3.5*dac2_plateau_ua
+let comp1_error_pct = (comp1_plateau_ua/dac1_half_ua - 1)*100
+let comp2_error_pct = (comp2_plateau_ua/dac2_half_ua - 1)*100
+print dac1_half_ua dac2_half_ua comp1_error_pct comp2_error_pct
 .endc
 .end

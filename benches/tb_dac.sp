@@ -32,7 +32,8 @@ xbias  vddb 0 pd ibgm1 ibgm2 ibgm3 ibvtoi ibdmp1 ibdmp2 bias
 xd1    ibgm1 ibgm1 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd2    ibgm2 ibgm2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd3    ibgm3 ibgm3 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xvtoi  vddb 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi  vddb 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c t6 vtoi
 xlad   0 t0 t1 t2 t3 t4 t5 t6 ladder
 
 * ----------------------------------------------------------------------------
@@ -83,7 +84,8 @@ xdb2   vddf 0 dump2 cm2 ibdmp2 pd dumpbuf
 xarr   vgdac 0
 +      ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3 ns1_4 ns1_4 ns1_4
 +      ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6 ns1_7 ns1_7 ns1_7
-+      ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 ns2_7 dacarray
++      ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 ns2_7
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 
 * DAC1: cells 1-2 to p, 3-5 alternate, 6-7 to n
 xc1_1  v1p v1n dump1 ns1_1 sp1 low sd vgdac vcdac 0 daccell units=3
@@ -93,7 +95,7 @@ xc1_4  v1p v1n dump1 ns1_4 spa sna sd vgdac vcdac 0 daccell units=3
 xc1_5  v1p v1n dump1 ns1_5 spa sna sd vgdac vcdac 0 daccell units=3
 xc1_6  v1p v1n dump1 ns1_6 low spf sd vgdac vcdac 0 daccell units=3
 xc1_7  v1p v1n dump1 ns1_7 low spf sd vgdac vcdac 0 daccell units=3
-xpc1   vddc v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
+xpc1   vddc v1p v1n dump1 vgpc vcpc vgkeep ck ckb dacpcomp units=3
 
 * DAC2: cells 1-2 to p, 3-5 alternate, 6-7 to n
 xc2_1  v2p v2n dump2 ns2_1 spf low sd vgdac vcdac 0 daccell units=1
@@ -103,7 +105,7 @@ xc2_4  v2p v2n dump2 ns2_4 spa sna sd vgdac vcdac 0 daccell units=1
 xc2_5  v2p v2n dump2 ns2_5 spa sna sd vgdac vcdac 0 daccell units=1
 xc2_6  v2p v2n dump2 ns2_6 low spf sd vgdac vcdac 0 daccell units=1
 xc2_7  v2p v2n dump2 ns2_7 low spf sd vgdac vcdac 0 daccell units=1
-xpc2   vddc v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc2   vddc v2p v2n dump2 vgpc2 vcpc2 vgkeep2 ck ckb dacpcomp units=4
 
 * ----------------------------------------------------------------------------
 * Static headroom and output resistance, one cell each, steered to p
@@ -119,7 +121,8 @@ vh2n   h2n 0 0.66
 xarrh  vgdac 0
 +      nh1 nh1 nh1 hd hd hd hd hd hd hd hd hd
 +      hd hd hd hd hd hd hd hd hd
-+      nh2 hd hd hd hd hd hd dacarray
++      nh2 hd hd hd hd hd hd
++      hd hd hd hd hd hd hd hd dacarray
 xch1   h1  h1n h1n nh1 hi low low vgdac vcdac 0 daccell units=3
 xch2   h2  h2n h2n nh2 hi low low vgdac vcdac 0 daccell units=1
 vddh   vddh 0 {vdd}
@@ -127,8 +130,46 @@ vp1    p1 0 0.78
 vp2    p2 0 0.90
 vp1n   p1n 0 0.64
 vp2n   p2n 0 0.66
-xph1   vddh p1 p1n p1n vgpc vcpc low hi dacpcomp units=3
-xph2   vddh p2 p2n p2n vgpc2 vcpc2 low hi dacpcomp units=4
+xph1   vddh p1 p1n p1n vgpc vcpc vgkeep low hi dacpcomp units=3
+xph2   vddh p2 p2n p2n vgpc2 vcpc2 vgkeep2 low hi dacpcomp units=4
+
+* ----------------------------------------------------------------------------
+* Keep-alive balance, every branch idle
+* ----------------------------------------------------------------------------
+
+* A third array under all fourteen cells in the return-to-zero state and both
+* compensation sources on their dump switches. The integrator and dump nodes
+* are held at the common modes through meters, which take what the CMFB and
+* the dump buffers would.
+vk1    k1 0 {vcm1}
+vk2    k2 0 {vcm2}
+vmk1p  k1 k1p 0
+vmk1n  k1 k1n 0
+vmk1d  k1 k1d 0
+vmk2p  k2 k2p 0
+vmk2n  k2 k2n 0
+vmk2d  k2 k2d 0
+xarrk  vgdac 0
++      nk1_1 nk1_1 nk1_1 nk1_2 nk1_2 nk1_2 nk1_3 nk1_3 nk1_3 nk1_4 nk1_4 nk1_4
++      nk1_5 nk1_5 nk1_5 nk1_6 nk1_6 nk1_6 nk1_7 nk1_7 nk1_7
++      nk2_1 nk2_2 nk2_3 nk2_4 nk2_5 nk2_6 nk2_7
++      hd hd hd hd hd hd hd hd dacarray
+xk1_1  k1p k1n k1d nk1_1 low low hi vgdac vcdac 0 daccell units=3
+xk1_2  k1p k1n k1d nk1_2 low low hi vgdac vcdac 0 daccell units=3
+xk1_3  k1p k1n k1d nk1_3 low low hi vgdac vcdac 0 daccell units=3
+xk1_4  k1p k1n k1d nk1_4 low low hi vgdac vcdac 0 daccell units=3
+xk1_5  k1p k1n k1d nk1_5 low low hi vgdac vcdac 0 daccell units=3
+xk1_6  k1p k1n k1d nk1_6 low low hi vgdac vcdac 0 daccell units=3
+xk1_7  k1p k1n k1d nk1_7 low low hi vgdac vcdac 0 daccell units=3
+xpk1   vddh k1p k1n k1d vgpc vcpc vgkeep hi low dacpcomp units=3
+xk2_1  k2p k2n k2d nk2_1 low low hi vgdac vcdac 0 daccell units=1
+xk2_2  k2p k2n k2d nk2_2 low low hi vgdac vcdac 0 daccell units=1
+xk2_3  k2p k2n k2d nk2_3 low low hi vgdac vcdac 0 daccell units=1
+xk2_4  k2p k2n k2d nk2_4 low low hi vgdac vcdac 0 daccell units=1
+xk2_5  k2p k2n k2d nk2_5 low low hi vgdac vcdac 0 daccell units=1
+xk2_6  k2p k2n k2d nk2_6 low low hi vgdac vcdac 0 daccell units=1
+xk2_7  k2p k2n k2d nk2_7 low low hi vgdac vcdac 0 daccell units=1
+xpk2   vddh k2p k2n k2d vgpc2 vcpc2 vgkeep2 hi low dacpcomp units=4
 
 .option method=gear reltol=1e-4
 .control
@@ -147,6 +188,14 @@ let xp1_vsd  = v(vddh) - v(xph1.xp)
 let xp2_vsd  = v(vddh) - v(xph2.xp)
 let yp1_vsd  = v(xph1.xp) - v(xph1.yp)
 let yp2_vsd  = v(xph2.xp) - v(xph2.yp)
+
+* keep-alive sources less sinks on each output side, and the dump node's net
+let keep1_diff_ua  = -(i(vmk1p) + i(vmk1n))/2*1e6
+let keep2_diff_ua  = -(i(vmk2p) + i(vmk2n))/2*1e6
+let dump1_net_ua   = -i(vmk1d)*1e6
+let dump2_net_ua   = -i(vmk2d)*1e6
+let keep1_sink_ua  = (@n.xk1_1.xmkeepp.nsg13_lv_nmos[ids] + @n.xk1_2.xmkeepp.nsg13_lv_nmos[ids] + @n.xk1_3.xmkeepp.nsg13_lv_nmos[ids] + @n.xk1_4.xmkeepp.nsg13_lv_nmos[ids] + @n.xk1_5.xmkeepp.nsg13_lv_nmos[ids] + @n.xk1_6.xmkeepp.nsg13_lv_nmos[ids] + @n.xk1_7.xmkeepp.nsg13_lv_nmos[ids])*1e6
+let keep2_sink_ua  = (@n.xk2_1.xmkeepp.nsg13_lv_nmos[ids] + @n.xk2_2.xmkeepp.nsg13_lv_nmos[ids] + @n.xk2_3.xmkeepp.nsg13_lv_nmos[ids] + @n.xk2_4.xmkeepp.nsg13_lv_nmos[ids] + @n.xk2_5.xmkeepp.nsg13_lv_nmos[ids] + @n.xk2_6.xmkeepp.nsg13_lv_nmos[ids] + @n.xk2_7.xmkeepp.nsg13_lv_nmos[ids])*1e6
 alter vh1 dc=0.64
 alter vh2 dc=0.66
 alter vp1 dc=0.64
@@ -166,6 +215,7 @@ let rout_pcomp1_mohm     = 0.06/(op2.p1_mid - i(vp1))/1e6
 let rout_pcomp1_avg_mohm = 2*rout_pcomp1_mohm
 let rout_v1_mohm         = 2/(3.5/rout_cell1_mohm + 1/rout_pcomp1_mohm)
 print op1.com1_v op1.vds1_v op1.com2_v op1.xp1_vsd op1.yp1_vsd op1.xp2_vsd op1.yp2_vsd
+print op1.keep1_sink_ua op1.keep1_diff_ua op1.keep2_sink_ua op1.keep2_diff_ua op1.dump1_net_ua op1.dump2_net_ua
 print op2.dac1_cell_drop_pct op2.dac2_cell_drop_pct op2.pcomp1_drop_pct op2.pcomp2_drop_pct
 print rout_cell1_mohm rout_pcomp1_mohm rout_pcomp1_avg_mohm rout_v1_mohm
 

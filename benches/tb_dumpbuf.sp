@@ -27,7 +27,8 @@ xbias  vdda 0 pd ibgm1 ibgm2 ibgm3 ibvtoi ibdmp1 ibdmp2 bias
 xd1    ibgm1  ibgm1  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd2    ibgm2  ibgm2  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd3    ibgm3  ibgm3  0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi  vdda 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c t6 vtoi
 xlad   0 t0 t1 t2 t3 t4 t5 t6 ladder
 
 * integrator nodes at their common mode, and the common-mode references
@@ -48,7 +49,8 @@ vckb   ckb 0 0
 xarr   vgdac 0
 +      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
 +      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
-+      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
++      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 xs1_0  v1 v1 dump1 ns1_0 0 0 hi vgdac vcdac 0 daccell units=3
 xs1_1  v1 v1 dump1 ns1_1 0 0 hi vgdac vcdac 0 daccell units=3
 xs1_2  v1 v1 dump1 ns1_2 0 0 hi vgdac vcdac 0 daccell units=3
@@ -56,7 +58,7 @@ xs1_3  v1 v1 dump1 ns1_3 0 0 hi vgdac vcdac 0 daccell units=3
 xs1_4  v1 v1 dump1 ns1_4 0 0 hi vgdac vcdac 0 daccell units=3
 xs1_5  v1 v1 dump1 ns1_5 0 0 hi vgdac vcdac 0 daccell units=3
 xs1_6  v1 v1 dump1 ns1_6 0 0 hi vgdac vcdac 0 daccell units=3
-xpc1   vdda v1 v1 dump1 vgpc vcpc ck ckb dacpcomp units=3
+xpc1   vdda v1 v1 dump1 vgpc vcpc vgkeep ck ckb dacpcomp units=3
 xdb1   vdda 0 dump1 vcm1 ibdmp1 pd dumpbuf
 
 xs2_0  v2 v2 dump2 ns2_0 0 0 hi vgdac vcdac 0 daccell units=1
@@ -66,7 +68,7 @@ xs2_3  v2 v2 dump2 ns2_3 0 0 hi vgdac vcdac 0 daccell units=1
 xs2_4  v2 v2 dump2 ns2_4 0 0 hi vgdac vcdac 0 daccell units=1
 xs2_5  v2 v2 dump2 ns2_5 0 0 hi vgdac vcdac 0 daccell units=1
 xs2_6  v2 v2 dump2 ns2_6 0 0 hi vgdac vcdac 0 daccell units=1
-xpc2   vdda v2 v2 dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc2   vdda v2 v2 dump2 vgpc2 vcpc2 vgkeep2 ck ckb dacpcomp units=4
 xdb2   vdda 0 dump2 vcm2 ibdmp2 pd dumpbuf
 
 * The buffer follows its reference at unity feedback, so the loop gain

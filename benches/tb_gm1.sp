@@ -32,7 +32,8 @@ vref  vref_s 0    0.6
 rref  vref_s vref 1k
 vdda5 vdd5  0     {vdd}
 xbiasv vdd5 0     pd    nc11  nc12  nc13  ibv   nc14  nc15  bias
-xvtoi vdd5  0     vref  pd    ibv   vgdac vcdac vgpc  vcpc  vgpc2 vcpc2 t6 vtoi
+xvtoi vdd5  0     vref  pd    ibv   vgdac vcdac vgpc  vcpc  vgpc2 vcpc2 vgkeep vgkeep2
++     p1s   p1c   p2s   p2c   t6    vtoi
 xlad  0     t0    t1    t2    t3    t4    t5    t6    ladder
 
 * ----------------------------------------------------------------------------
@@ -50,8 +51,8 @@ xgm1  vdda  0     inp   inn   v1p   v1n   vcm1  ib1   pd  gm1
 xc1p  v1p   0     vddd  0     captrim cnom=9.9p
 xc1n  v1n   0     vddd  0     captrim cnom=9.9p
 xgm2  vdd2  0     v1p   v1n   v2p   v2n   vcm1  t3    ib2   pd  gm2
-xc2p  v2p   0     vddd  0     captrim cnom=0.80p
-xc2n  v2n   0     vddd  0     captrim cnom=0.80p
+xc2p  v2p   0     vddd  0     captrim cnom=1.11p fixed=0.30
+xc2n  v2n   0     vddd  0     captrim cnom=1.11p fixed=0.30
 vsp   v1p   acp   0
 vsn   v1n   acn   0
 cacp  acp   0     10n

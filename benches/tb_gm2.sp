@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../ip/bias.spice
 .include ../ip/vtoi.spice
+.include ../ip/dacarray.spice
 .include ../ip/ladder.spice
 .include ../ip/gm2.spice
 .include ../ip/gm3.spice
@@ -33,7 +34,14 @@ vref  vref_s 0    0.6
 rref  vref_s vref 1k
 xbiasv vdd5 0     pd    nc17  nc18  nc19  ibv   nc20  nc21  bias
 vdda5 vdd5  0     {vdd}
-xvtoi vdd5  0     vref  pd    ibv   vgdac vcdac vgpc  vcpc  vgpc2 vcpc2 t6 vtoi
+xvtoi vdd5  0     vref  pd    ibv   vgdac vcdac vgpc  vcpc  vgpc2 vcpc2 vgkeep vgkeep2
++     p1s   p1c   p2s   p2c   t6    vtoi
+* the unit array feeds the V-to-I's compensation lines; the DAC units sink
+* from the V-to-I's own supply
+xarr  vgdac 0
++     vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5
++     vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5 vdd5
++     p1s   p1s   p1c   p1c   p2s   p2s   p2c   p2c   dacarray
 xlad  0     t0    t1    t2    t3    t4    t5    t6    ladder
 
 * ----------------------------------------------------------------------------
@@ -50,8 +58,8 @@ vcm1  cm1   0     {vcm}
 * Gm2 into C2 and the Gm3 input; a 10 nF path shorts v2 for AC only
 * ----------------------------------------------------------------------------
 xgm2  vdda  0     inp   inn   v2p   v2n   cm1   t3    ib2   pd  gm2
-xc2p  v2p   0     vddd  0     captrim cnom=0.80p
-xc2n  v2n   0     vddd  0     captrim cnom=0.80p
+xc2p  v2p   0     vddd  0     captrim cnom=1.11p fixed=0.30
+xc2n  v2n   0     vddd  0     captrim cnom=1.11p fixed=0.30
 xgm3  vdd3  0     v2n   v2p   o3p   o3n   ib3   pd  gm3
 vo3p  o3p   0     {vcm}
 vo3n  o3n   0     {vcm}
@@ -60,7 +68,7 @@ vsn   v2n   acn   0
 cacp  acp   0     10n
 cacn  acn   0     10n
 
-* copy with v2 held, for the DC transfer
+* copy with v2 held at the ladder's centre tap, for the DC transfer
 vhcm  hc    0     {vcm}
 vdif  hd    0     0
 ehp   hp    hc    hd    0     0.5

@@ -35,7 +35,8 @@ xd5    ibdmp1 ibdmp1 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u 
 xd6    ibdmp2 ibdmp2 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * unit under test
-xvtoi  vddv 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad vtoi
+xvtoi  vddv 0 vref pd ibvtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c ilad vtoi
 
 * ladder
 vmlad  ilad t6 0
@@ -48,7 +49,8 @@ vhi    hi 0 {vddd}
 xarr   vgdac 0
 +      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
 +      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
-+      d2m ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
++      d2m ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 vmeas  ns2_0 d2m 0
 xs1_0  v1 v1 v1 ns1_0 hi 0 0 vgdac vcdac 0 daccell units=3
 xs1_1  v1 v1 v1 ns1_1 hi 0 0 vgdac vcdac 0 daccell units=3
@@ -71,8 +73,8 @@ vckb   ckb 0 {vddd}
 vc1    c1  0 0.78
 vc2    c2  0 0.90
 vmeasp c1  c1p 0
-xpc1   vddc c1p c1 c1 vgpc vcpc ck ckb dacpcomp units=3
-xpc2   vddc c2  c2 c2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc1   vddc c1p c1 c1 vgpc vcpc vgkeep ck ckb dacpcomp units=3
+xpc2   vddc c2  c2 c2 vgpc2 vcpc2 vgkeep2 ck ckb dacpcomp units=4
 
 .option method=gear reltol=1e-4
 .control

@@ -8,7 +8,7 @@ reading and arithmetic, with an ideal model of the loop, and ran no circuit.
 A second review of the plan added cases S1 to S3, and a review of the first
 cut, by reading its netlists and results and by runs of the whole modulator,
 added F1 to F6. A review of the repaired circuit added G1 to G10, of which
-G1 to G3, G6 and G10 are answered here. Each finding below has its
+G1 to G8 and G10 are answered here, and G9 stands open. Each finding below has its
 failing case, its severity, the fix taken in the plan or the design, and the
 test or run that covers it. Where the covering part is not built yet, the
 finding names that part, and the part stands in signoff/pending.
@@ -213,6 +213,36 @@ The table lists every finding with the run that covers it.
      - the spectrum comparison can mislead
      - the model prints the spread of the same record over 20 start phases
      - `make spectrum`
+   * - G4
+     - The gm1_hd3 bench swung v1 1.8 times the loop's own v1, and its
+       pending reason blamed a cascode that changes no current.
+     - a binding row blocked on an untested cause
+     - bench load from the loop's v1 at -3 dBFS; loads added one at a
+       time at ss_hot; Gm1's output branch at 320 uA; keep-alives from
+       copies of the sinks
+     - gm1_hd3 and gm1_hd3_input_cm rows; tb_dac keep-alive balance
+   * - G5
+     - The compensation replicas were a quarter of a unit's area and
+       tracked the unit only at tt.
+     - common-mode ripple on v1 and v2
+     - compensation lines fed from full-size units in the array's ring
+     - clock buffer bench, compensation against DAC1's half scale
+   * - G7
+     - C2's code 0 was 13% slow at ss_hot.
+     - int2 trim range
+     - C2's fixed part lowered to 0.30 of cnom with larger steps
+     - int2 trim search at every corner
+   * - G8
+     - CI took 1639 s with duplicated transients and block runs.
+     - CI time
+     - identical decks of several benches run once a build
+     - .ci/run prints its time
+   * - G9
+     - Whole-modulator sines at the slow corners read near or below 57 dB
+       with the second harmonic above its floor.
+     - sndr_peak at the slow corners
+     - not answered on transistors in this revision
+     - signoff/pending, spectrum_slow_corners
 
 2. Results of the second review
 ===============================
@@ -316,10 +346,14 @@ at ss_cold. tools/waves.py pairs each sel move with the falling edge that it
 serves, and tests/test_waves.py checks a late move as a negative margin.
 
 G2, run. int_leak reads the leak at the common mode and at +-0.16 V of v1
-and +-0.27 V of v2 differential. int2_leak then reads 0.064 per cycle at tt
-and 0.092 at ss_hot against 0.021 and 0.024 at the common mode, so the row
-is missed and stands in signoff/pending; the repair of Gm2's window is
-open. The model takes the leak against swing.
+and +-0.27 V of v2 differential, and the model takes the leak against swing.
+int2_leak reads 0.0788, 0.1001, 0.0205 and 0.0951 per cycle at tt, ss_hot,
+ss_cold and ff_cold (signoff sim, 2026-12-22). Gm2's usable output window at
+ss_hot is about 0.18 V wide and its best point follows vdda, so raising t3
+or lowering the cascode line helps one corner and hurts another; four
+attempts are recorded in the gm2 notes, section 13, and the row stands in
+signoff/pending. The ladder's tap capacitors were cut, so it now settles
+with 51.5 ns at tt against 103.7 ns (gm2 notes, section 14).
 
 G3, run. The clock buffer bench takes each pulse as its charge over its
 plateau current. DAC1's cell reads 3181.8 ps at tt and 3182.9 ps at ss_hot,
@@ -336,6 +370,43 @@ G10, fixed. `make spectrum` prints the model's SNDR of the same record over
 20 start phases beside the transistors' figure, and the transient runs at
 the sign-off header's reltol. The runs of this revision are in the README.
 
-G4, G5, G7, G8 and G9 are not answered in this revision. Their items stand in
-signoff/pending (gm1_hd3, compensation_replica_tracking, int2_trim_range,
-modulator_cpu_time and spectrum_hd2_ss_cold).
+G4, fixed. The gm1_hd3 bench loads v1 with 11.8 um of rppd (3.12 kOhm), so
+v1 swings 161 mV peak differential at tt, as the loop's v1p - v1n does at
+-3 dBFS (162.1 mV, model_match transient of the CI run of revision cb7115e).
+With the loads added one at a time at ss_hot, the DAC1 cells and their
+compensation cost 1.9 dB at that swing and the keep-alive difference is not
+the cause; at ss_cold Gm1 alone read -58.8 dBc, because its bias falls with
+temperature while the signal current does not (gm1 notes, section 14). The
+output branch now carries 320 uA, and gm1_hd3 reads -68.62, -63.56, -63.41
+and -68.14 dBc at tt, ss_hot, ss_cold and ff_cold, with 0.8 dB of margin at
+worst (signoff sim, 2026-12-22). The keep-alive sources now come from copies
+of one idle branch's sinks, and the sources less the sinks read 0.09, -0.02,
+-0.05 and 0.21 uA a side for DAC1 (tb_dac, 2026-12-22). Gm1's extra current
+raised its noise, which 60 mV of rppd degeneration on its current sources
+more than took back (gm1 notes, section 15).
+
+G5, fixed. Two full-size units of the array's ring feed each compensation
+line. The pulsed DAC1 compensation reads -1.14, -1.27, -0.97 and -1.07% of
+DAC1's half scale at tt, ss_hot, ss_cold and ff_cold (clock buffer bench,
+signoff sim, 2026-12-22), against -2.48 to -15.97% with the quarter-area
+replicas in the same bench. Most of the review's 13% at ss_hot came from the
+bench's start, where every switch was off and the first clock edge kicked
+vgdac; the bench now starts with the clock high. DRC, LVS and the array row
+stay clean.
+
+G7, fixed. C2 is 0.33 pF fixed under steps of 0.16 and 0.32 pF, fitted to the
+int2 trim search, so the best code lands within -4.80, +4.63, -2.96 and
++4.14% of nominal at tt, ss_hot, ss_cold and ff_cold (captrim notes,
+section 5). tt's code is now 2.
+
+G8, run. Decks that several benches run at a corner (the trim searches, the
+decision decks and the model's block runs) now run once a build and are
+copied to each bench (tools notes, section 5), and model_match starts its
+transient beside its block runs. .ci/run prints its time; the time of this
+revision's run is in the README.
+
+G9, open. The make spectrum transients of the repaired circuit were not run
+in this revision. The model's budget at ss_hot gives the v2 leak over the
+swing 58.75 dB alone, the first cause to remove; Gm2's window at 1.08 V is
+too narrow for it (gm2 notes, section 13), and the item stands in
+signoff/pending.

@@ -2,16 +2,16 @@
 * captrim.spice  --  integrator capacitor with 2-bit trim
 * ============================================================================
 
-.subckt captrim top vssa t0 t1 params: cnom=9.9p
+.subckt captrim top vssa t0 t1 params: cnom=9.9p fixed=0.64
 
 * plate sizes from the kit's area and edge terms, 1.5 fF/um^2 and 0.04 fF/um
 .param carea=1.5e-15 cedge=4e-17
-.param sfix  = {(sqrt(16*cedge*cedge + 4*carea*0.32*cnom) - 4*cedge)/(2*carea)}
+.param sfix  = {(sqrt(16*cedge*cedge + 4*carea*0.5*fixed*cnom) - 4*cedge)/(2*carea)}
 .param sstep = {(sqrt(16*cedge*cedge + 4*carea*0.145*cnom) - 4*cedge)/(2*carea)}
 .param sdbl  = {(sqrt(16*cedge*cedge + 4*carea*0.29*cnom) - 4*cedge)/(2*carea)}
 .param wsw   = {2e-6*cnom/1p}
 
-* fixed part, 0.64 cnom in two plates
+* fixed part, fixed x cnom in two plates
 xcf1  top   vssa  cap_cmim w={sfix*1u}  l={sfix*1u}                                              $ 46 um square at 9.9 pF
 xcf2  top   vssa  cap_cmim w={sfix*1u}  l={sfix*1u}                                              $ 46 um square at 9.9 pF
 

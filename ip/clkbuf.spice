@@ -35,9 +35,10 @@ xd2p  ck   dc   vddd vddd sg13_lv_pmos w=40u  l=0.13u ng=5 ad=6.8p  as=6.8p  pd=
 xd2n  ck   dc   vssd vssd sg13_lv_nmos w=16u  l=0.13u ng=2 ad=2.72p as=2.72p pd=16u ps=16u   $ seven retime cells, compensation switches and dummies
 
 * DAC phase ckb, a pass gate in place of the first inverter keeps it aligned with ck
-* The pass gate and xb2n are set by block runs so that ckb's high phase sits a
-* few ps inside ck's low phase at both edges, and the compensation source
-* always has a switch on. At ss_cold the end edge misses this by 1.8 ps.
+* The pass gate and xb2n were set by block runs so that ckb's high phase sits
+* a few ps inside ck's low phase at vddd/2. At the compensation switches'
+* thresholds it does not, because ckb's edges are about 1.5 times slower than
+* ck's (retiming and clock notes, section 6).
 xtp   db   vssd g    vddd sg13_lv_pmos w=9u   l=0.13u ad=3.06p as=3.06p pd=18.7u ps=18.7u   $ always on, delay of one inverter
 xtn   db   vddd g    vssd sg13_lv_nmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u   $ always on, half of xtp
 xb2p  ckb  db   vddd vddd sg13_lv_pmos w=32u  l=0.13u ng=4 ad=5.44p as=5.44p pd=32u ps=32u   $ same load as ck

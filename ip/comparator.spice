@@ -9,7 +9,7 @@
 xmt   tail ck    vssd vssd sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ slow enough integration for gain before regeneration
 
 * input pairs, signal and reference
-xmi1  xa   inp   tail vssd sg13_lv_nmos w=2u   l=0.2u  ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ gm/ID 8 at eval start, 5.5 mV sigma offset
+xmi1  xa   inp   tail vssd sg13_lv_nmos w=2u   l=0.2u  ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ gm/ID 8 at eval start; 6.2 mV sigma of VT each, 12.3 mV for the four
 xmr1  xa   refn  tail vssd sg13_lv_nmos w=2u   l=0.2u  ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ matches xmi1
 xmi2  xb   inn   tail vssd sg13_lv_nmos w=2u   l=0.2u  ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ matches xmi1
 xmr2  xb   refp  tail vssd sg13_lv_nmos w=2u   l=0.2u  ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ matches xmi1

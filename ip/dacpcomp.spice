@@ -2,7 +2,7 @@
 * dacpcomp.spice  --  pulsed cascoded PMOS compensation of one DAC
 * ============================================================================
 
-.subckt dacpcomp vdda outp outn dump vgpc vcpc ck ckb params: units=3
+.subckt dacpcomp vdda outp outn dump vgpc vcpc vgkeep ck ckb params: units=3
 
 * The gate lines set the current, units only the size. DAC1 runs units=3 at
 * 147 uA a side, DAC2 units=4 at 49 uA a side to keep 0.18 V of headroom.
@@ -54,23 +54,29 @@ XMdummydp  zp      ck      zp      vdda    sg13_lv_pmos w={6u*units} l=0.13u ng=
 XMdummydn  zn      ck      zn      vdda    sg13_lv_pmos w={6u*units} l=0.13u ng={units}
 +        ad={6u*units*0.17u} as={6u*units*0.17u} pd={6u*units} ps={6u*units}
 
-* Keep-alive sources at the source density. The seven NMOS cells sink a
-* quarter of their current in every branch, and a side carries 3.5 cells, so
+* Keep-alive sources on their own line vgkeep, made in vtoi from copies of
+* the cells' NMOS keep-alive sinks, so each PMOS source carries what the sinks
+* opposite it take. The seven NMOS cells sink a quarter of their current in
+* every branch, and a side carries 3.5 cells, so
 *   output:  Ika = 7 x Icell / 4       = Iside / 2
 *   dump:    Ika = 7 x Icell / 4 / 2   = Iside / 4  (each side)
 * and neither the integrator's common mode nor the dump buffer carries the
-* keep-alive current.
-XMkeepp    yp      vgpc    vdda    vdda    sg13_lv_pmos w={49u*units} l=1u ng={7*units}
+* keep-alive current. The widths are those that carried it from vgpc. The
+* dump sources are drawn in fingers near 7 um, as the copy in vtoi: in 3.5 um
+* fingers they carried 4% more than the sinks opposite (operating point at
+* tt, 76.5 uA against 73.6 uA).
+XMkeepp    yp      vgkeep  vdda    vdda    sg13_lv_pmos w={49u*units} l=1u ng={7*units}
 +        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
-XMkeepn    yn      vgpc    vdda    vdda    sg13_lv_pmos w={49u*units} l=1u ng={7*units}
+XMkeepn    yn      vgkeep  vdda    vdda    sg13_lv_pmos w={49u*units} l=1u ng={7*units}
 +        ad={49u*units*0.17u} as={49u*units*0.17u} pd={49u*units} ps={49u*units}
-XMkeepdp   zp      vgpc    vdda    vdda    sg13_lv_pmos w={24.5u*units} l=1u ng={7*units}
+XMkeepdp   zp      vgkeep  vdda    vdda    sg13_lv_pmos w={24.5u*units} l=1u ng={ceil(3.5*units)}
 +        ad={24.5u*units*0.17u} as={24.5u*units*0.17u} pd={24.5u*units} ps={24.5u*units}
-XMkeepdn   zn      vgpc    vdda    vdda    sg13_lv_pmos w={24.5u*units} l=1u ng={7*units}
+XMkeepdn   zn      vgkeep  vdda    vdda    sg13_lv_pmos w={24.5u*units} l=1u ng={ceil(3.5*units)}
 +        ad={24.5u*units*0.17u} as={24.5u*units*0.17u} pd={24.5u*units} ps={24.5u*units}
 
 Cwvgpc     vgpc    vdda    50f     $ estimated wiring
 Cwvcpc     vcpc    vdda    50f     $ estimated wiring
+Cwvgkeep   vgkeep  vdda    50f     $ estimated wiring
 Cwdump     dump    vdda    50f     $ estimated wiring
 
 .ends dacpcomp

@@ -26,7 +26,8 @@
 
 * bias and references
 xbias  vdda vssa pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
-xvtoi  vdda vssa vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi  vdda vssa vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++      p1s p1c p2s p2c t6 vtoi
 
 * first integrator
 xgm1   vdda vssa inp inn v1p v1n vcm1 ib_gm1 pd gm1
@@ -36,8 +37,8 @@ xc1n   v1n vssa trim1_0 trim1_1 captrim cnom=9.9p
 
 * second integrator
 xgm2   vdda vssa v1p v1n v2p v2n vcm1 t3 ib_gm2 pd gm2
-xc2p   v2p vssa trim2_0 trim2_1 captrim cnom=0.80p   $ 1.17 pF at code 1 over 0.54 pF of load, (1.17 - 0.54) / 0.787
-xc2n   v2n vssa trim2_0 trim2_1 captrim cnom=0.80p
+xc2p   v2p vssa trim2_0 trim2_1 captrim cnom=1.11p fixed=0.30   $ 0.33 pF fixed under 0.16 and 0.32 pF steps, so code 0 reaches ss_hot over 0.54 pF of load
+xc2n   v2n vssa trim2_0 trim2_1 captrim cnom=1.11p fixed=0.30
 
 * flash quantizer
 xlad   vssa t0 t1 t2 t3 t4 t5 t6 ladder
@@ -66,7 +67,8 @@ xrt6   vddd vssd ck ckb sel6 sp_6 sn_6 sd_6 retime
 xarr   vgdac vssa
 +      ns1_0 ns1_0 ns1_0 ns1_1 ns1_1 ns1_1 ns1_2 ns1_2 ns1_2 ns1_3 ns1_3 ns1_3
 +      ns1_4 ns1_4 ns1_4 ns1_5 ns1_5 ns1_5 ns1_6 ns1_6 ns1_6
-+      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6 dacarray
++      ns2_0 ns2_1 ns2_2 ns2_3 ns2_4 ns2_5 ns2_6
++      p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 
 * DAC1, seven cells of three units
 xs1_0  v1p v1n dump1 ns1_0 sp_0 sn_0 sd_0 vgdac vcdac vssa daccell units=3
@@ -76,7 +78,7 @@ xs1_3  v1p v1n dump1 ns1_3 sp_3 sn_3 sd_3 vgdac vcdac vssa daccell units=3
 xs1_4  v1p v1n dump1 ns1_4 sp_4 sn_4 sd_4 vgdac vcdac vssa daccell units=3
 xs1_5  v1p v1n dump1 ns1_5 sp_5 sn_5 sd_5 vgdac vcdac vssa daccell units=3
 xs1_6  v1p v1n dump1 ns1_6 sp_6 sn_6 sd_6 vgdac vcdac vssa daccell units=3
-xpc1   vdda v1p v1n dump1 vgpc vcpc ck ckb dacpcomp units=3
+xpc1   vdda v1p v1n dump1 vgpc vcpc vgkeep ck ckb dacpcomp units=3
 xdb1   vdda vssa dump1 vcm1 ib_dmp1 pd dumpbuf
 
 * DAC2, seven cells of one unit
@@ -87,7 +89,7 @@ xs2_3  v2p v2n dump2 ns2_3 sp_3 sn_3 sd_3 vgdac vcdac vssa daccell units=1
 xs2_4  v2p v2n dump2 ns2_4 sp_4 sn_4 sd_4 vgdac vcdac vssa daccell units=1
 xs2_5  v2p v2n dump2 ns2_5 sp_5 sn_5 sd_5 vgdac vcdac vssa daccell units=1
 xs2_6  v2p v2n dump2 ns2_6 sp_6 sn_6 sd_6 vgdac vcdac vssa daccell units=1
-xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 ck ckb dacpcomp units=4
+xpc2   vdda v2p v2n dump2 vgpc2 vcpc2 vgkeep2 ck ckb dacpcomp units=4
 xdb2   vdda vssa dump2 t3 ib_dmp2 pd dumpbuf
 
 .ends hodrin

@@ -43,13 +43,17 @@ xrb25 b25  b26  vssa rppd w=1u l=6.08u               $ as xrb0
 xrb26 b26  vssa vssa rppd w=1u l=6.08u               $ as xrb0
 
 * tap decoupling against comparator kickback
-xct0  t0   vssa cap_cmim w=14u l=14u                    $ 0.29 pF, kick of seven comparators under 1 mV
-xct1  t1   vssa cap_cmim w=14u l=14u                    $ as xct0
-xct2  t2   vssa cap_cmim w=14u l=14u                    $ as xct0
-xct3  t3   vssa cap_cmim w=14u l=14u                    $ as xct0
-xct4  t4   vssa cap_cmim w=14u l=14u                    $ as xct0
-xct5  t5   vssa cap_cmim w=14u l=14u                    $ as xct0
-xct6  t6   vssa cap_cmim w=14u l=14u                    $ as xct0
+* The ladder is fed by a current, so its common mode settles with the tap
+* capacitance on about 30 units: 104 ns at tt with 0.29 pF on every tap. The
+* outer taps' kick is differential and relaxes through a few units within the
+* cycle, so they carry 0.1 pF, and t3 keeps 0.29 pF (55 ns, tb_ladder at tt).
+xct0  t0   vssa cap_cmim w=8u l=8u                      $ 0.1 pF
+xct1  t1   vssa cap_cmim w=8u l=8u                      $ as xct0
+xct2  t2   vssa cap_cmim w=8u l=8u                      $ as xct0
+xct3  t3   vssa cap_cmim w=14u l=14u                    $ 0.29 pF, kick of the centre comparator and Gm2's reference
+xct4  t4   vssa cap_cmim w=8u l=8u                      $ as xct0
+xct5  t5   vssa cap_cmim w=8u l=8u                      $ as xct0
+xct6  t6   vssa cap_cmim w=8u l=8u                      $ as xct0
 
 * wiring
 Cwt0  t0   vssa 10f                                      $ estimated wiring to two comparators

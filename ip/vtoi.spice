@@ -2,7 +2,8 @@
 * vtoi.spice  --  V-to-I reference for the DAC, compensation and ladder
 * ============================================================================
 
-.subckt vtoi vdda vssa vref pd ib vgdac vcdac vgpc vcpc vgpc2 vcpc2 ilad
+.subckt vtoi vdda vssa vref pd ib vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++ p1s p1c p2s p2c ilad
 
 * power-down inverter
 XMpdbp     pdb     pd      vdda    vdda    sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -131,38 +132,43 @@ XRc        nrc     vssa    vssa    rppd         w=1u l=25.3u b=0
 * Compensation gate lines and ladder current
 * ----------------------------------------------------------------------------
 
-* DAC1 source line, four replica units into a copy of one dacpcomp side at
-* 0.381 of its width (56 uA against 147 uA): source, pulse switch held on and
-* cascode, in the cell's order. The copy has no keep-alive source, so its
-* cascode is 37 um wide for the density of the cell's output cascode, which
-* carries 1.5 Iside on 147 um at L 0.35 um. The replicas have a quarter of
-* the unit's area, so the line charges its 5 pF of compensation gates in the
-* start-up time without loading vgdac much. At the unit's W/L (4 um by 5.2 um)
-* a finger carried 17% less than the unit (narrow-width effect, operating
-* point at tt with 0.3 V on both), so the fingers are 4.7 um wide.
-XMqsrc     nqs     vgdac   vssa    vssa    sg13_lv_nmos w=18.8u l=5.2u ng=4
-+        ad=3.196p      as=3.196p      pd=18.8u      ps=18.8u
-XMqcas     vgpc    vcdac   nqs     vssa    sg13_lv_nmos w=40.8u l=0.75u ng=6
-+        ad=6.936p      as=6.936p      pd=40.8u      ps=40.8u
-XMpcs      xr      vgpc    vdda    vdda    sg13_lv_pmos w=112u l=1u ng=16
-+        ad=19.04p      as=19.04p      pd=112u      ps=112u
-XMpcw      xrw     vssa    xr      vdda    sg13_lv_pmos w=13.6u l=0.13u ng=4
-+        ad=2.312p      as=2.312p      pd=13.6u      ps=13.6u
-XMpcc      vgpc    vcpc    xrw     vdda    sg13_lv_pmos w=37u l=0.35u ng=5
-+        ad=6.29p       as=6.29p       pd=37u       ps=37u
+* Every compensation line is fed from two full-size units in the array's
+* dummy ring (p1s, p1c, p2s, p2c), 28 uA, under a steering switch held on as
+* the reference diode's (2 um per unit), and a cascode at the cells' density
+* (13.6 um per 1.25 units, 20.4 um). Quarter-area replicas (4.7 um by 5.2 um
+* fingers) tracked the unit only at tt and left the DAC1 compensation 8%
+* below DAC1's half scale at ss_cold (operating point, hand run). Four units a
+* line put 14 units on vgdac, and the extra 7 pF slowed the settling after a
+* supply ramp at ss_hot from 145 ns to 207 ns (startup.sp by hand).
 
-* DAC1 cascode line, four quarter-area replica units through Rb into a diode
-* at the cascode density, so the sources keep a drop near 0.17 V at every
-* corner and the line settles with the source line. The output cascode
-* carries 1.5 Iside (keep-alive included) on 49 um / 0.35 um per unit, so the
-* diode is W/L = 56 uA / (220.5 uA / 420) = 107 at L 0.35 um.
-XMbsrc     nbs     vgdac   vssa    vssa    sg13_lv_nmos w=18.8u l=5.2u ng=4
-+        ad=3.196p      as=3.196p      pd=18.8u      ps=18.8u
-XMbcas     vcpc    vcdac   nbs     vssa    sg13_lv_nmos w=40.8u l=0.75u ng=6
-+        ad=6.936p      as=6.936p      pd=40.8u      ps=40.8u
-XRb        vdda    nb      vssa    rppd         w=1u l=15.6u b=0
-XMpcb      vcpc    vcpc    nb      vdda    sg13_lv_pmos w=37u l=0.35u ng=5
-+        ad=6.29p       as=6.29p       pd=37u       ps=37u
+* DAC1 source line, two units into a copy of one dacpcomp side at 0.19 of
+* its width (28 uA against 147 uA): source, pulse switch held on and cascode,
+* in the cell's order. The copy has no keep-alive source, so its cascode is
+* 18.5 um wide for the density of the cell's output cascode, which carries
+* 1.5 Iside on 147 um at L 0.35 um.
+XMqsw      nqw     vdda    p1s     vssa    sg13_lv_nmos w=4u l=0.13u ng=1
++        ad=1.36p       as=1.36p       pd=8.68u       ps=8.68u
+XMqcas     vgpc    vcdac   nqw     vssa    sg13_lv_nmos w=20.4u l=0.75u ng=3
++        ad=3.468p      as=3.468p      pd=20.4u      ps=20.4u
+XMpcs      xr      vgpc    vdda    vdda    sg13_lv_pmos w=56u l=1u ng=8
++        ad=9.52p       as=9.52p       pd=56u       ps=56u
+XMpcw      xrw     vssa    xr      vdda    sg13_lv_pmos w=6.8u l=0.13u ng=2
++        ad=1.156p      as=1.156p      pd=6.8u       ps=6.8u
+XMpcc      vgpc    vcpc    xrw     vdda    sg13_lv_pmos w=18.5u l=0.35u ng=3
++        ad=3.145p      as=3.145p      pd=18.5u      ps=18.5u
+
+* DAC1 cascode line, two units through Rb into a diode at the cascode
+* density, so the sources keep a drop near 0.17 V at every corner. The output
+* cascode carries 1.5 Iside (keep-alive included) on 49 um / 0.35 um per
+* unit, so the diode is W/L = 28 uA / (220.5 uA / 420) = 53 at L 0.35 um, and
+* Rb is twice the 15.6 um of a 56 uA line for the same drop.
+XMbsw      nbw     vdda    p1c     vssa    sg13_lv_nmos w=4u l=0.13u ng=1
++        ad=1.36p       as=1.36p       pd=8.68u       ps=8.68u
+XMbcas     vcpc    vcdac   nbw     vssa    sg13_lv_nmos w=20.4u l=0.75u ng=3
++        ad=3.468p      as=3.468p      pd=20.4u      ps=20.4u
+XRb        vdda    nb      vssa    rppd         w=1u l=31.2u b=0
+XMpcb      vcpc    vcpc    nb      vdda    sg13_lv_pmos w=18.5u l=0.35u ng=3
++        ad=3.145p      as=3.145p      pd=18.5u      ps=18.5u
 
 * The cascode sources swing by tens of millivolts each clock edge and kick
 * the line through their gates, and the line is about 30 kOhm, so it is held
@@ -171,25 +177,62 @@ XCdc       vcpc    vdda    cap_cmim     w=36u l=36u
 
 * DAC2 lines, for dacpcomp units=4 at 49 uA a side, so its sources run in weak
 * inversion with 0.09 V across them, because v2 at 0.90 V leaves the
-* compensation 0.18 V at 1.08 V
-XMq2src    nq2     vgdac   vssa    vssa    sg13_lv_nmos w=18.8u l=5.2u ng=4
-+        ad=3.196p      as=3.196p      pd=18.8u      ps=18.8u
-XMq2cas    vgpc2   vcdac   nq2     vssa    sg13_lv_nmos w=40.8u l=0.75u ng=6
-+        ad=6.936p      as=6.936p      pd=40.8u      ps=40.8u
-XMpcs2     xr2     vgpc2   vdda    vdda    sg13_lv_pmos w=448u l=1u ng=64
-+        ad=76.16p      as=76.16p      pd=448u      ps=448u
-XMpcw2     xrw2    vssa    xr2     vdda    sg13_lv_pmos w=54.4u l=0.13u ng=8
-+        ad=9.248p      as=9.248p      pd=54.4u      ps=54.4u
-XMpcc2     vgpc2   vcpc2   xrw2    vdda    sg13_lv_pmos w=149u l=0.35u ng=16
-+        ad=25.33p      as=25.33p      pd=149u      ps=149u
-XMb2src    nb2s    vgdac   vssa    vssa    sg13_lv_nmos w=9.4u l=5.2u ng=2
-+        ad=1.598p      as=1.598p      pd=9.4u       ps=9.4u
-XMb2cas    vcpc2   vcdac   nb2s    vssa    sg13_lv_nmos w=20.4u l=0.75u ng=3
+* compensation 0.18 V at 1.08 V. The source copy is 28/49 of a side, 224 um.
+XMq2sw     nq2w    vdda    p2s     vssa    sg13_lv_nmos w=4u l=0.13u ng=1
++        ad=1.36p       as=1.36p       pd=8.68u       ps=8.68u
+XMq2cas    vgpc2   vcdac   nq2w    vssa    sg13_lv_nmos w=20.4u l=0.75u ng=3
++        ad=3.468p      as=3.468p      pd=20.4u      ps=20.4u
+XMpcs2     xr2     vgpc2   vdda    vdda    sg13_lv_pmos w=224u l=1u ng=32
++        ad=38.08p      as=38.08p      pd=224u      ps=224u
+XMpcw2     xrw2    vssa    xr2     vdda    sg13_lv_pmos w=27.2u l=0.13u ng=4
++        ad=4.624p      as=4.624p      pd=27.2u      ps=27.2u
+XMpcc2     vgpc2   vcpc2   xrw2    vdda    sg13_lv_pmos w=74.5u l=0.35u ng=8
++        ad=12.67p      as=12.67p      pd=74.5u      ps=74.5u
+XMb2sw     nb2w    vdda    p2c     vssa    sg13_lv_nmos w=4u l=0.13u ng=1
++        ad=1.36p       as=1.36p       pd=8.68u       ps=8.68u
+XMb2cas    vcpc2   vcdac   nb2w    vssa    sg13_lv_nmos w=20.4u l=0.75u ng=3
 +        ad=3.468p      as=3.468p      pd=20.4u      ps=20.4u
 XRb2       vdda    nb2     vssa    rppd         w=1u l=18u b=0
 XMpcb2     vcpc2   vcpc2   nb2     vdda    sg13_lv_pmos w=75u l=0.35u ng=8
 +        ad=12.75p      as=12.75p      pd=75u       ps=75u
 XCdc2      vcpc2   vdda    cap_cmim     w=36u l=36u
+
+* ----------------------------------------------------------------------------
+* Keep-alive lines
+* ----------------------------------------------------------------------------
+
+* The PMOS keep-alive sources of dacpcomp take their gate from copies of the
+* cells' NMOS keep-alive sink (1.3 um by 5.2 um fingers on vgdac), so both
+* sides of every idle branch carry the same current at every corner. On
+* vgpc the PMOS side followed the unit instead, which the narrow sinks do not:
+* the sources gave 1.3 uA to 6.5 uA a side more than the sinks took (tb_dac,
+* ss_cold worst), and the common-mode loops of Gm1 and Gm2 carried the rest. Each copy is an idle branch of both sides in
+* series: sink fingers, an NMOS cascode on vcdac at the cells' 13.6 um a
+* finger, then a PMOS cascode on the line's vcpc and the keep-alive source,
+* both at dacpcomp's width for each sink finger that they balance.
+
+* DAC1, six sink fingers (21 uA) against 21 a side, so the source is 6/21 of
+* dacpcomp's 147 um
+XMk1snk    xk1     vgdac   vssa    vssa    sg13_lv_nmos w=7.8u l=5.2u ng=6
++        ad=2.652p      as=2.652p      pd=19.68u      ps=19.68u
+XMk1ncas   vgkeep  vcdac   xk1     vssa    sg13_lv_nmos w=81.6u l=0.75u ng=12
++        ad=13.87p      as=13.87p      pd=81.6u      ps=81.6u
+XMk1pcas   vgkeep  vcpc    yk1     vdda    sg13_lv_pmos w=42u l=0.35u ng=6
++        ad=7.14p       as=7.14p       pd=42u        ps=42u
+XMk1src    yk1     vgkeep  vdda    vdda    sg13_lv_pmos w=42u l=1u ng=6
++        ad=7.14p       as=7.14p       pd=42u        ps=42u
+
+* DAC2, seven sink fingers (24.5 uA) against 7 a side, so the source is
+* dacpcomp's 196 um at units=4. Seven fingers let the line move its 6 pF of
+* keep-alive gates as fast as vgpc2 moved them before.
+XMk2snk    xk2     vgdac   vssa    vssa    sg13_lv_nmos w=9.1u l=5.2u ng=7
++        ad=3.094p      as=3.094p      pd=22.96u      ps=22.96u
+XMk2ncas   vgkeep2 vcdac   xk2     vssa    sg13_lv_nmos w=95.2u l=0.75u ng=14
++        ad=16.18p      as=16.18p      pd=95.2u      ps=95.2u
+XMk2pcas   vgkeep2 vcpc2   yk2     vdda    sg13_lv_pmos w=196u l=0.35u ng=28
++        ad=33.32p      as=33.32p      pd=196u       ps=196u
+XMk2src    yk2     vgkeep2 vdda    vdda    sg13_lv_pmos w=196u l=1u ng=28
++        ad=33.32p      as=33.32p      pd=196u       ps=196u
 
 * Ladder current, 0.936 of a unit. The quantizer's differential step of 2/7
 * of 0.15 V needs ilad Ru = 21.43 mV = vref Ru / (28 Ru), and Rv is 26.2 Ru,
@@ -249,6 +292,10 @@ XMpdgp2    vgpc2   pdb     vdda    vdda    sg13_lv_pmos w=1u l=0.13u ng=1
 +        ad=0.34p       as=0.34p       pd=2.68u       ps=2.68u
 XMpdcp2    vcpc2   pdb     vdda    vdda    sg13_lv_pmos w=1u l=0.13u ng=1
 +        ad=0.34p       as=0.34p       pd=2.68u       ps=2.68u
+XMpdk1     vgkeep  pdb     vdda    vdda    sg13_lv_pmos w=1u l=0.13u ng=1
++        ad=0.34p       as=0.34p       pd=2.68u       ps=2.68u
+XMpdk2     vgkeep2 pdb     vdda    vdda    sg13_lv_pmos w=1u l=0.13u ng=1
++        ad=0.34p       as=0.34p       pd=2.68u       ps=2.68u
 
 * ----------------------------------------------------------------------------
 * Wiring
@@ -260,6 +307,8 @@ Cwvgpc   vgpc   vdda   0.3p   $ estimated wiring
 Cwvcpc   vcpc   vdda   0.3p   $ estimated wiring
 Cwvgpc2  vgpc2  vdda   0.1p   $ estimated wiring
 Cwvcpc2  vcpc2  vdda   0.1p   $ estimated wiring
+Cwvgkeep  vgkeep  vdda   0.3p   $ estimated wiring
+Cwvgkeep2 vgkeep2 vdda   0.1p   $ estimated wiring
 Cwilad   ilad   vssa   0.1p   $ estimated wiring
 
 .ends vtoi

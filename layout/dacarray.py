@@ -2,23 +2,16 @@
 # ============================================================================
 # dacarray.py  --  common-centroid DAC unit array, drawn in gdstk
 # ============================================================================
-# Writes build/gds/dacarray.gds, and with --png also doc/dacarray.png, the
-# picture of the layout that the notes show.
 
 import argparse
-import math
-import struct
-import zlib
+import os
 from pathlib import Path
-
-import gdstk
-import numpy as np
 
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 # Core of 4 rows by 7 columns, top row first. Ak is a unit of DAC1 cell k,
-# Bk the unit of DAC2 cell k. A ring of dummies surrounds the core.
+# Bk the unit of DAC2 cell k. A ring of the same devices surrounds the core.
 
 PLACEMENT = (
     "A1 A5 A4 B4 A3 A2 A0",
@@ -29,6 +22,16 @@ PLACEMENT = (
 
 CORE_ROWS, CORE_COLUMNS = len(PLACEMENT), 7
 ROWS, COLUMNS = CORE_ROWS + 2, CORE_COLUMNS + 2
+
+# Eight places in the top and bottom rows of the ring, columns c1 to c7, feed
+# the compensation lines: p1s and p1c of DAC1, p2s and p2c of DAC2. Each
+# line's pair sits symmetrically about the centre. The other 18 places of the
+# ring, marked -, are dummies.
+
+RING = (
+    "-     p2c_0 p1c_0 p1s_0 p2s_0 -     -",
+    "-     -     p2s_1 p1s_1 p1c_1 p2c_1 -",
+)
 
 # ----------------------------------------------------------------------------
 # Layers (GDS number, datatype)
@@ -153,15 +156,27 @@ def units():
     return found
 
 
+def ring_units():
+    """(row, column, port) of every compensation feed in the top and bottom rows."""
+    return [(row, column, port)
+            for row, line in zip((ROWS - 1, 0), RING)
+            for column, port in enumerate(line.split(), start=1) if port != "-"]
+
+
 def draw():
     core = {(row, column): port for row, column, port in units()}
     if sorted(core.values()) != sorted([f"d1_{k}_{j}" for k in range(7) for j in range(3)] + [f"d2_{k}" for k in range(7)]):
         raise SystemExit("placement does not hold 3 units of each DAC1 cell and 1 of each DAC2 cell")
+    ring = {(row, column): port for row, column, port in ring_units()}
+    feeds = [f"p{dac}{line}_{j}" for dac in (1, 2) for line in "sc" for j in range(2)]
+    if sorted(ring.values()) != sorted(feeds):
+        raise SystemExit("ring does not hold 2 units of each of p1s, p1c, p2s and p2c")
+    active = {**core, **ring}
 
     # devices
     for row in range(ROWS):
         for column in range(COLUMNS):
-            device(column * PITCH_X, row * PITCH_Y + DEVICE_Y, (row, column) not in core)
+            device(column * PITCH_X, row * PITCH_Y + DEVICE_Y, (row, column) not in active)
 
     # substrate taps with vssa in Metal1 and Metal2
     for row in range(ROWS + 1):
@@ -180,19 +195,19 @@ def draw():
         for row in range(ROWS + 1):
             cuts(VIA2, VIA, x0 + 0.10, x1 - 0.10, row * PITCH_Y + 0.205, 0.45)
 
-    # gate buses in Metal2 and vgdac straps in Metal3
+    # gate buses in Metal2 and vgdac straps in Metal3, every row from c1 to c7
     first, last = PITCH_X, CORE_COLUMNS * PITCH_X
-    for row in range(1, CORE_ROWS + 1):
+    for row in range(ROWS):
         y = row * PITCH_Y + DEVICE_Y
         rect(METAL2, first + SD + 0.30, y + GATE_BUS[0], last + DEVICE_WIDTH - SD - 0.30, y + GATE_BUS[1])
     for column in range(1, CORE_COLUMNS + 1):
         x0, x1 = (column * PITCH_X + edge for edge in VGDAC_STRAP)
         rect(METAL3, x0, 0.05, x1, Y_TOP - 0.05)
-        for row in range(1, CORE_ROWS + 1):
+        for row in range(ROWS):
             cuts(VIA2, VIA, x0 + 0.10, x1 - 0.10, row * PITCH_Y + DEVICE_Y + W + 0.285, 0.41)
 
     # drains in Metal2, the left three columns out to the left edge
-    for (row, column), port in core.items():
+    for (row, column), port in active.items():
         x = column * PITCH_X + DEVICE_WIDTH - SD
         y = row * PITCH_Y + DEVICE_Y + TRACK_Y + (column - 1) * TRACK_PITCH
         if column <= 3:
@@ -207,7 +222,7 @@ def draw():
     centre = (COLUMNS // 2) * PITCH_X
     pin(METAL3[0], "vssa", centre + VSSA_STRAP[0], 0.05, centre + VSSA_STRAP[1], 1.05)
     pin(METAL3[0], "vgdac", centre + VGDAC_STRAP[0], Y_TOP - 1.05, centre + VGDAC_STRAP[1], Y_TOP - 0.05)
-    return core
+    return active
 
 
 # ----------------------------------------------------------------------------
@@ -215,6 +230,8 @@ def draw():
 # ----------------------------------------------------------------------------
 
 def write_gds(path):
+    import gdstk
+
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("dacarray")
     for layer, x0, y0, x1, y1 in shapes:
@@ -225,46 +242,29 @@ def write_gds(path):
     library.write_gds(path)
 
 
-PNG_LAYERS = (
-    (PSD,     (0.85, 0.75, 0.10), 0.20),
-    (ACTIV,   (0.10, 0.60, 0.10), 0.55),
-    (GATPOLY, (0.85, 0.10, 0.10), 0.45),
-    (METAL1,  (0.10, 0.35, 0.95), 0.45),
-    (METAL2,  (0.65, 0.10, 0.75), 0.45),
-    (METAL3,  (0.05, 0.70, 0.70), 0.35),
-)
+def render(gds, png, width=1400):
+    """Picture of the drawn array from KLayout's own renderer, in the kit's layer colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    height = round(width * Y_TOP / (X_RIGHT - X_LEFT))
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
 
 
-def write_png(path, pixels_per_um=8):
-    """Rasterise the rectangles layer by layer with alpha blending."""
-    width = math.ceil((X_RIGHT - X_LEFT + 2) * pixels_per_um)
-    height = math.ceil((Y_TOP + 2) * pixels_per_um)
-    image = np.ones((height, width, 3))
-    for layer, colour, alpha in PNG_LAYERS:
-        mask = np.zeros((height, width), dtype=bool)
-        for shape_layer, x0, y0, x1, y1 in shapes:
-            if shape_layer == layer:
-                left, right = (round((x - X_LEFT + 1) * pixels_per_um) for x in (x0, x1))
-                bottom, top = (round((y + 1) * pixels_per_um) for y in (y0, y1))
-                mask[height - max(top, bottom + 1):height - bottom, left:max(right, left + 1)] = True
-        image[mask] = image[mask] * (1 - alpha) + np.array(colour) * alpha
-    pixels = (image * 255).round().astype(np.uint8)
-    raw = b"".join(b"\x00" + pixels[row].tobytes() for row in range(height))
-
-    def chunk(tag, data):
-        return struct.pack(">I", len(data)) + tag + data + struct.pack(">I", zlib.crc32(tag + data))
-
-    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b""))
-
-
-def centroids(core):
-    """Offset of each cell's centroid from the array centre, um."""
+def centroids(active):
+    """Offset of each cell's and each compensation line's centroid from the array centre, um."""
     centre = ((COLUMNS - 1) / 2 * PITCH_X, (ROWS - 1) / 2 * PITCH_Y)
     groups = {}
-    for (row, column), port in core.items():
-        groups.setdefault(port.rsplit("_", 1)[0] if port.startswith("d1") else port, []).append(
+    for (row, column), port in active.items():
+        groups.setdefault(port if port.startswith("d2") else port.rsplit("_", 1)[0], []).append(
             (column * PITCH_X - centre[0], row * PITCH_Y - centre[1]))
     return {name: tuple(sum(axis) / len(points) for axis in zip(*points)) for name, points in sorted(groups.items())}
 
@@ -272,16 +272,20 @@ def centroids(core):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", type=Path, default=Path("build/gds/dacarray.gds"))
-    parser.add_argument("--png", type=Path)
-    parser.add_argument("--centroids", action="store_true", help="print each cell's centroid offset")
+    parser.add_argument("--centroids", action="store_true", help="print the centroid offset of each cell and line")
+    parser.add_argument("--png", type=Path, help="render the GDS already drawn into this PNG with KLayout, and draw nothing")
     arguments = parser.parse_args()
 
-    core = draw()
-    write_gds(arguments.gds)
+    # KLayout's Python module sits in another interpreter than gdstk, so
+    # rendering is a run of its own
     if arguments.png:
-        write_png(arguments.png)
+        render(arguments.gds, arguments.png)
+        return
+
+    active = draw()
+    write_gds(arguments.gds)
     if arguments.centroids:
-        for name, (x, y) in centroids(core).items():
+        for name, (x, y) in centroids(active).items():
             print(f"{name:6s} {x:7.2f} {y:7.2f}")
 
 

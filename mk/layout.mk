@@ -4,6 +4,7 @@
 
 LAYOUT_GDS := build/gds/dacarray.gds
 LAYOUT_PNG := doc/dacarray.png
+PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
@@ -11,5 +12,6 @@ LAYOUT_PNG := doc/dacarray.png
 layout: $(PYTHON)
 	$(PYTHON) layout/dacarray.py --gds $(LAYOUT_GDS)
 
-layout-png: $(PYTHON)
-	$(PYTHON) layout/dacarray.py --gds $(LAYOUT_GDS) --png $(LAYOUT_PNG)
+# KLayout's renderer, from the interpreter that holds its Python module
+layout-png: layout
+	$(PYTHON_EXE) layout/dacarray.py --gds $(LAYOUT_GDS) --png $(LAYOUT_PNG)

@@ -156,3 +156,22 @@ def test_first_integrator_leak_against_dc_error():
     slope = np.polyfit(leaks, errors, 1)[0] * 1e-3
     assert slope == pytest.approx(0.085, rel=0.25)
     assert errors[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settled_edge_after_an_overload():
+    import modulator
+    codes = [0] * 20 + [5, 6] * 54
+    # the mean of codes 20 to 27 (one zero, 38 in all) is the first within a code of 5.5
+    assert modulator.settled_edge(codes) == 27
+    assert modulator.settled_edge([7] * 10 + [3, 4] * 59) == 16
+
+
+def test_settled_edge_when_settled_from_the_start():
+    import modulator
+    assert modulator.settled_edge([4, 5] * 64) == modulator.SETTLE_SPAN
+
+
+def test_settled_edge_needs_the_whole_window():
+    import modulator
+    with pytest.raises(ValueError):
+        modulator.settled_edge([4] * 100)

@@ -107,7 +107,7 @@ def test_search_picks_and_reports(monkeypatch, tmp_path):
 
 
 def test_failed_simulation_raises(monkeypatch, tmp_path):
-    def broken(deck, folder, stem):
+    def broken(deck, folder, stem, shared=False):
         raise spicerun.SpiceError("ngspice exited with 1")
 
     monkeypatch.setenv("HODRIN_CORNER", "tt")

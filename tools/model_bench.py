@@ -44,7 +44,6 @@ POINTS = 8192
 SIGNAL_BIN = 73
 SETTLE = 256
 OVERDRIVES = (1e-4, 1e-3, 1e-2)
-DECISION_CYCLES = 7
 VCM_IN = 0.90
 VREF = 0.60
 V1_CM = 0.60
@@ -219,10 +218,12 @@ vpd   pd    0 0
 vrefs vrefs 0 {VREF}
 rref  vrefs vref 1k
 xbias vdda 0 pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
-xvtoi vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++     p1s p1c p2s p2c t6 vtoi
 xlad  0 t0 t1 t2 t3 t4 t5 t6 ladder
 xarr  vgdac 0 {units1}
-+     {units2} dacarray
++     {units2}
++     p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 * every cell steered to its p output, which is held at the integrator's common mode
 vsp   sp    0 {{vddd}}
 vsn   sn    0 0
@@ -292,13 +293,15 @@ itest v1p v1n dc 0 ac 0
 xbm   vdda 0 pd mb1 mb2 mb3 mbv mbd1 mbd2 bias
 vrfm  vrfms 0 dc {VREF} ac 0
 rrfm  vrfms vrfm 1k noisy=0
-xvm   vdda 0 vrfm pd mbv mgdac mcdac mgpc mcpc mgpc2 mcpc2 mt6 vtoi
+xvm   vdda 0 vrfm pd mbv mgdac mcdac mgpc mcpc mgpc2 mcpc2 mgkeep mgkeep2
++     mp1s mp1c mp2s mp2c mt6 vtoi
 xlm   0 mt0 mt1 mt2 mt3 mt4 mt5 mt6 ladder
 xam   mgdac 0 {units1}
-+     {units2} dacarray
++     {units2}
++     mp1s mp1s mp1c mp1c mp2s mp2s mp2c mp2c dacarray
 {meter1}
 {meter2}
-xpm   vdda mp mn mdump mgpc mcpc mck mckb dacpcomp units=3
+xpm   vdda mp mn mdump mgpc mcpc mgkeep mck mckb dacpcomp units=3
 vmspa mspa  0 0
 vmsna msna  0 0
 vmspb mspb  0 0
@@ -452,7 +455,7 @@ class Run:
 
     def __call__(self):
         self.folder.mkdir(parents=True, exist_ok=True)
-        job = spicerun.start(self.deck, self.folder, self.name)
+        job = spicerun.start(self.deck, self.folder, self.name, shared=True)
         try:
             log = spicerun.finish(job)
         except spicerun.SpiceError as error:
@@ -468,8 +471,7 @@ def decision_run(header, netlist, vdd, vddd, overdrive, folder):
     for name in ("cycles", "overdrive"):
         if name not in accepted:
             raise BlockError("decision", name, f"tools/modulator.py decision_deck takes no {name}")
-    # seven cycles leave the centre comparator two flips from the fourth edge on
-    deck = modulator.decision_deck(header, netlist, vdd, vddd, cycles=DECISION_CYCLES, overdrive=overdrive)
+    deck = modulator.decision_deck(header, netlist, vdd, vddd, overdrive=overdrive)
 
     def read(log, where):
         try:
@@ -535,11 +537,16 @@ def measure(folder):
     return corner, results, figures
 
 
+def trim_codes(results):
+    """Trim codes that the int1 and int2 trim runs pick."""
+    return (trim.pick(results["trim_int1"], trim.nominal_hz("int1")),
+            trim.pick(results["trim_int2"], trim.nominal_hz("int2")))
+
+
 def corner_from(results):
     int1 = results["trim_int1"]
     int2 = results["trim_int2"]
-    code1 = trim.pick(int1, trim.nominal_hz("int1"))
-    code2 = trim.pick(int2, trim.nominal_hz("int2"))
+    code1, code2 = trim_codes(results)
     leak = results["int_leak"]
     clock = results["clkbuf"]
     reference = results["reference"]

@@ -59,13 +59,16 @@ def main(argv=None):
     header = spicerun.header(folder)
     netlist = spicerun.netlist(folder)
 
-    # block runs first, so the transistors take the model's own trim codes
+    # The trims come first, so the transistors take the model's own codes, and
+    # the other block runs go beside the transient.
+    runs = model_bench.block_runs(folder / "blocks")
+    trim_names = ("trim_int1", "trim_int2")
     try:
-        corner, _, _ = model_bench.measure(folder / "blocks")
+        results = model_bench.run_blocks({name: runs[name] for name in trim_names})
+        trims = model_bench.trim_codes(results)
     except model_bench.BlockError as error:
         print(f"model_match: {error}", file=sys.stderr)
         return 1
-    trims = (corner.code1, corner.code2)
 
     cycles = SETTLE + COMPARED
     amplitude = 10.0 ** (AMPLITUDE_DBFS / 20.0)
@@ -74,6 +77,12 @@ def main(argv=None):
                           sine=(amplitude, FREQUENCY_HZ), corner=corner_name)
     transient = spicerun.start(text, folder, "model_match")
     try:
+        try:
+            results |= model_bench.run_blocks({name: run for name, run in runs.items() if name not in trim_names})
+            corner, _ = model_bench.corner_from(results)
+        except model_bench.BlockError as error:
+            print(f"model_match: {error}", file=sys.stderr)
+            return 1
         spicerun.finish(transient)
     finally:
         transient.stop()

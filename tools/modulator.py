@@ -32,8 +32,9 @@ FULL_SCALE = 0.30
 FIRST, LAST = loop.WINDOW_FIRST, loop.WINDOW_LAST
 DECISION_OVERDRIVE = 1e-3
 DECISION_SMALL = 0.1e-3
-DECISION_CYCLES = 10
+DECISION_CYCLES = 7       # two flips of the centre comparator from the fourth edge on
 DECISION_FIRST = 4
+SETTLE_SPAN = 8
 
 # Routed path from the clk_flash pin to the sel pins (dwa_flow, slow and fast
 # Liberty with a 5% derate, run of 2026-12-21). The slow figure also serves
@@ -179,7 +180,11 @@ rclk  clk_s clk 50
 
 * bias, V-to-I, ladder and clock as in the modulator
 xbias vdda 0 pd ib_gm1 ib_gm2 ib_gm3 ib_vtoi ib_dmp1 ib_dmp2 bias
-xvtoi vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 t6 vtoi
+xvtoi vdda 0 vref pd ib_vtoi vgdac vcdac vgpc vcpc vgpc2 vcpc2 vgkeep vgkeep2
++     p1s p1c p2s p2c t6 vtoi
+* the units sink from vdda in place of their cells; the ring units feed the compensation lines
+xarr  vgdac 0 vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++     p1s p1s p1c p1c p2s p2s p2c p2c dacarray
 xlad  0 t0 t1 t2 t3 t4 t5 t6 ladder
 xclk  vddd 0 clk pd ckc ck ckb ckl clkbuf
 xfck  vddd 0 ckc t6 t0 t3 ckf flashclk
@@ -262,6 +267,19 @@ def read_codes(plot, vddd, count):
     return waves.codes(plot.scale, [plot["v(dout0)"], plot["v(dout1)"], plot["v(dout2)"]], at, vddd / 2)
 
 
+def settled_edge(codes, first=FIRST, last=LAST, span=SETTLE_SPAN):
+    """First rising edge from which the mean of every span codes ending there stays within one
+    code of the mean of codes first to last (code n is taken at edge n)."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < last or span < 1 or span > first:
+        raise ValueError(f"{codes.size} codes cannot give a running mean of {span} up to code {last}")
+    settled = np.mean(codes[first - 1:last])
+    running = np.convolve(codes[:last], np.ones(span) / span, mode="valid")
+    outside = np.flatnonzero(np.abs(running - settled) > 1.0)
+    # running[i] is the mean of codes i + 1 to i + span
+    return span if outside.size == 0 else int(outside[-1]) + span + 1
+
+
 def figures(plot, vdd, vddd, level):
     t = plot.scale
     codes = read_codes(plot, vddd, LAST)
@@ -292,6 +310,8 @@ def figures(plot, vdd, vddd, level):
         "tap_step_mv": taps / 3 * 1e3,
         "pulse_width_ps": float(np.mean(widths)) * 1e12,
         "sel_margin_ns": float(margins.min()) * 1e9,
+        # pd is low from the start, so power-up is also pd falling
+        "settle_from_pd_ns": settled_edge(codes) * PERIOD * 1e9,
     }
     return codes, values
 
@@ -323,7 +343,8 @@ def main(argv=None):
         for name, overdrive in (("decision", DECISION_OVERDRIVE), ("decision_small", DECISION_SMALL)):
             where = folder / name
             where.mkdir(exist_ok=True)
-            spicerun.run(decision_deck(header, netlist, vdd, vddd, overdrive=overdrive), where, "decision")
+            spicerun.run(decision_deck(header, netlist, vdd, vddd, overdrive=overdrive), where, "decision",
+                         shared=True)
             decisions[name] = decision_figures(rawfile.read(where / "decision.raw"), vddd)
         spicerun.finish(transient)
     finally:

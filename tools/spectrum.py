@@ -121,6 +121,7 @@ def main(argv=None):
         behaviour = model.Model(parameters)
         u = model.sine(model.dbfs_to_volts(arguments.amplitude), frequency, 0.0, total + 1, behaviour.steps)
         modelled_codes = behaviour.run(u).codes[1:total + 1]
+        np.savetxt(folder / "model_codes.txt", modelled_codes, fmt="%d")
         modelled = sndr.sndr(loop.code_to_y(modelled_codes[arguments.settle:]), arguments.signal_cycles,
                              loop.OSR, harmonics=(2, 3))
         lines += [f"model trim codes {corner.code1} {corner.code2}, noise a .noise estimate",

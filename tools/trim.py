@@ -127,7 +127,7 @@ def simulate(block, folder):
     folder.mkdir(parents=True, exist_ok=True)
     header = spicerun.header(folder)
     cells = spicerun.netlist(folder, CELLS)
-    log = spicerun.run(deck(block, header, cells), folder, f"trim_{block}")
+    log = spicerun.run(deck(block, header, cells), folder, f"trim_{block}", shared=True)
     return parse(log)
 
 

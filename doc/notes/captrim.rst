@@ -88,3 +88,48 @@ because there v2 must stay near zero so that Gm3 feeds nothing back into v1. A f
 version that used the larger resistor for both searches read int1 at 38.6 MHz at code 1
 at tt instead of about 8.5 MHz and picked code 3 at ss_cold, and the modulator then sat at
 codes 3 and 4 with a half-scale input (DC error 50% FS, hand run at ss_cold).
+
+5. Second integrator's bank
+---------------------------
+
+About half of C2 at code 0 is the load of the devices on v2, which does not scale with the
+code, so with the shared bank (0.64 cnom fixed) code 3 of C2 was only 1.32 times code 0,
+while Gm2/C2 spreads by 1.52 from ss_hot to ff_cold. The bank therefore takes a parameter
+fixed, the fixed part as a fraction of cnom (0.64 by default, which C1 keeps), and C2 has
+a smaller fixed part under larger steps.
+
+The sizes come from a fit of the int2 search at each corner with C2 at cnom = 0.80 pF
+(hand runs, 2026-12-22, with v2's centre at 0.70 V, a change later taken back, so ss_hot
+read 19.8% slow at code 0 there). Each corner's four codes give 1/f = A + B k. With the
+nominal fixed part over one step of 0.64/0.145, the load's share is A - 4.41 B, and a bank
+at cnom = s x 0.80 pF with a fixed part p gives 1/f = (A - 4.41 B) + (p / 0.145 + k) s B.
+A search over s and p for the smallest worst residual of the best code gave s = 1.39 and
+p = 0.30, so C2 is cnom = 1.11 pF with a fixed part of 0.30 cnom (0.33 pF) and steps of
+0.16 pF and 0.32 pF. tb_captrim gives the bank alone at 0.340, 0.498, 0.658 and 0.816 pF
+for codes 0 to 3 (tt).
+
+The table below gives the int2 search before and after on the present circuits (hand runs
+of the search, 2026-12-22, with the integrator fixture's C2 set as in the top level for
+the second column), against the nominal 40.81 MHz.
+
++-----------+----------------------------------+------+----------+---------------------------------+------+----------+
+| corner    | cnom 0.80 pF, codes 0 to 3, MHz  | code | error    | cnom 1.11 pF, fixed 0.30, MHz   | code | error    |
++===========+==================================+======+==========+=================================+======+==========+
+| tt        | 43.96, 39.72, 36.17, 33.25       | 1    | -2.66%   | 52.83, 44.81, 38.85, 34.33      | 2    | -4.80%   |
++-----------+----------------------------------+------+----------+---------------------------------+------+----------+
+| ss_hot    | 35.36, 31.87, 28.97, 26.59       | 0    | -13.35%  | 42.70, 36.06, 31.16, 27.47      | 0    | +4.63%   |
++-----------+----------------------------------+------+----------+---------------------------------+------+----------+
+| ss_cold   | 38.81, 34.85, 31.58, 28.91       | 0    | -4.91%   | 47.22, 39.60, 34.04, 29.90      | 1    | -2.96%   |
++-----------+----------------------------------+------+----------+---------------------------------+------+----------+
+| ff_cold   | 53.74, 48.83, 44.67, 41.22       | 3    | +1.00%   | 63.87, 54.73, 47.81, 42.50      | 3    | +4.14%   |
++-----------+----------------------------------+------+----------+---------------------------------+------+----------+
+
+Every corner now lands within 4.8% of nominal. Two costs come with it. At tt the search
+picks code 2, and code 1 reads 9.8% fast. C2 at code 1 is 12% smaller, so a leak read at
+code 1 per cycle rises by as much (gm2 notes, section 13).
+
+Raising Gm2 was tried first, with v2's centre at 0.70 V. With 6.6% more Gm2 (degeneration
+unit 8.65 um in place of 9.3 um) and 17 kOhm in place of 22 kOhm above the PMOS output
+sources, code 0 at ss_hot read -9.3% and code 3 at ff_cold +9.1%, at the edge of the 10%
+that the first integrator's row allows, and `signoff sim` of int_leak at ss_cold read
+0.0506 per cycle, so the bank was changed instead.

@@ -81,8 +81,20 @@ quantizer's 0.15 V differential.
 | 6          | -26.41    | 14.50      | 9.67%     | -45.7 to +4.7    |
 +------------+-----------+------------+-----------+------------------+
 
-The sigma of 13 mV to 18 mV is about three times the 5.5 mV that the input pairs were
-sized for. The means follow the threshold gain of the common-mode difference above.
+The sigma of 13 mV to 18 mV is what the devices give. With the kit's 3.9 mV um for the
+NMOS threshold, each 2 um by 0.2 um input device has 6.2 mV of sigma, and all four
+enter the input difference, so the pairs alone give 12.3 mV. The latch NMOS (1 um by
+0.13 um, 10.8 mV each) and PMOS (6.1 mV each) give 15.3 mV and 8.6 mV as pairs,
+divided by the input pairs' gain before regeneration, and the input devices' current
+factors (0.8% each at gm/ID 8) about 2 mV. The measured 13.1 mV to 19.0 mV of the CI
+run of revision 52d5062 therefore leave 5 mV to 14 mV in quadrature for the latch,
+which puts that gain between one and three. The comment beside the input devices once
+gave 5.5 mV, which left out two of the four devices and the latch. Halving the sigma
+would take four times the input area and its load on v2, which the second
+integrator's trim range cannot carry (captrim notes, section 4), and the model's
+budget gives the offsets 64.2 dB alone at tt against 61.5 dB for the noise (model
+bench, CI run of revision 52d5062), so the sizes stay. The means follow the
+threshold gain of the common-mode difference above.
 With decisions counted from 9 ns, a hand run of seed 12 (the draw of sample 12) gives
 +3.4 mV for comparator 4 and values within the table's ranges for the others.
 

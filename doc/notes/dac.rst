@@ -19,13 +19,15 @@ vcpc) to the output or to the dump node. A dummy switch of half the width,
 gated by the opposite clock, sits on each cascode source and cancels the
 switch's clock charge (section 10). PMOS keep-alive sources on the
 cascode sources balance the NMOS keep-alive sinks, so the integrators'
-common-mode loops and the dump buffers carry none of it. A side carries 3.5
-cells, so
+common-mode loops and the dump buffers carry none of it. Their gate line
+(vgkeep, vgkeep2 for DAC2) comes from copies of the sinks in the V-to-I
+(section 13), and the source lines from full-size units in the array's ring
+(section 12). A side carries 3.5 cells, so
 
     Ika(output) = 7 Icell / 4 = Iside / 2,   Ika(dump) = Iside / 4 per side.
 
-DAC1 runs dacpcomp with units=3 on vgpc and vcpc, DAC2 with units=4 on
-vgpc2 and vcpc2 at 49 uA a side, so its sources run in weak inversion with
+DAC1 runs dacpcomp with units=3 on vgpc, vcpc and vgkeep, DAC2 with
+units=4 on vgpc2, vcpc2 and vgkeep2 at 49 uA a side, so its sources run in weak inversion with
 about 0.13 V across them. A one-stage buffer with a 1 pF reservoir holds
 each dump node near vcm. Figures are from schematic runs of int_leak.sp,
 tb_dumpbuf.sp, tb_dac.sp and dac_match.sp.
@@ -58,6 +60,7 @@ outn       negative integrator node (v1n or v2n)
 dump       dump node of the same DAC
 vgpc       source gate line (vgpc for DAC1, vgpc2 for DAC2)
 vcpc       cascode gate line (vcpc for DAC1, vcpc2 for DAC2)
+vgkeep     keep-alive source gate line (vgkeep for DAC1, vgkeep2 for DAC2)
 ck         clock, the pulse switches conduct while it is low
 ckb        inverted clock, the dump switches conduct while it is low
 =========  ==================================================================
@@ -306,7 +309,9 @@ dac2_pulse_width the DAC2 cell, both against 3115 ps to 3135 ps. The
 compensation widths are printed beside them and are not rows.
 
 The figures below come from `signoff sim signoff/hodrin.toml clkbuf` at tt
-and ss_hot (schematic, 2026-12-21).
+and ss_hot (schematic, 2026-12-21), with the bench's clock starting low.
+They carry a transient of the gate line (section 12), so they are kept only
+as the record of that run.
 
 =====================================  ========  ========
 figure                                 tt        ss_hot
@@ -348,3 +353,122 @@ hence 3093 ps. Over cycles 3 to 6 the compensation lines are still settling
 The transient now runs to 50 ns, so that the baseline at the end of cycle 6
 lies inside it. The bench took 3.8 minutes of one core at tt and 5.1 minutes
 at ss_hot.
+
+12. Compensation from full-size units
+-------------------------------------
+
+The compensation lines were first fed from replica units of a quarter of the
+unit's area (4.7 um by 5.2 um fingers), sized to carry the unit's current at
+tt. At the operating point with every cell steered to one side and the
+outputs held at the common mode (hand run, schematic), the DAC1
+compensation side then read 0.52%, 0.40%, -8.20% and 0.26% against DAC1's
+half scale at tt, ss_hot, ss_cold and ff_cold, and DAC2's 0.63%, 0.67%,
+-8.04% and 0.31%. The lines are now fed from full-size units in the array's
+ring, two to a line (vtoi notes, section 16), and the same run reads 0.10%,
+-0.17%, -0.09% and 0.27% for DAC1 and 0.22%, 0.14%, 0.08% and 0.32% for
+DAC2.
+
+The clock bench started from an operating point in which the retiming
+latches held every switch off, so the unit drains sat near 0.1 V with the
+units in triode. The first clock edge then raised the drains to 0.3 V and
+kicked vgdac up by 26 mV through the units' gate charge, and the line was
+still 7 mV high at 49 ns (hand run at tt, 2026-12-22). Over cycles 3 to 6
+the cells' plateaus therefore read 9% (tt) and 12% (ss_hot) above three
+times the settled unit current, while the compensation lines, which move
+more slowly, had not followed. Most of the shortfall that the review of the
+repaired circuit found at ss_hot (finding G5, 125.8 uA against 145.3 uA)
+came from this start. The bench's clock now starts high, so the operating
+point is the return-to-zero state and vgdac stays within 0.1 mV of
+0.5026 V through the run (hand run at tt).
+
+The bench prints DAC1's half scale as 3.5 times the plateau of cell 0 and
+the compensation's plateau against it. The figures below come from `signoff
+sim signoff/hodrin.toml clkbuf` at each corner (extracted array, the rest
+schematic, 2026-12-22). The rows before the present circuits are hand runs of
+the same deck on the quarter-area replicas (schematic array), with the
+clock starting high.
+
+==========================================  ========  ========  ========  ========
+figure                                      tt        ss_hot    ss_cold   ff_cold
+==========================================  ========  ========  ========  ========
+ck low phase at vddd/2 (ps)                 3126.1    3120.7    3127.4    3120.5
+DAC1 cell width (ps)                        3110.6    3093.2    3106.4    3109.7
+DAC2 cell width (ps)                        3112.1    3106.5    3100.8    3104.7
+DAC1 compensation width (ps)                3105.6    3107.0    3119.8    3096.3
+DAC2 compensation width (ps)                3126.8    3177.8    3127.3    3078.2
+DAC1 half scale, 3.5 cells (uA)             148.39    134.22    136.58    165.30
+DAC1 compensation plateau (uA)              146.70    132.53    135.26    163.53
+DAC1 compensation against half scale (%)    -1.14     -1.27     -0.97     -1.07
+the same, quarter-area replicas (%)         -2.48     -3.66     -15.97    -2.74
+DAC2 half scale, 3.5 cells (uA)             49.46     44.58     45.61     55.20
+DAC2 compensation plateau (uA)              47.11     41.62     43.77     53.33
+DAC2 compensation against half scale (%)    -4.76     -6.63     -4.03     -3.40
+the same, quarter-area replicas (%)         -4.72     -6.73     -10.18    -3.55
+==========================================  ========  ========  ========  ========
+
+DAC1's compensation now stays within 1.3% of its half scale in the pulse.
+DAC2's reads 3% to 7% low in the pulse although it matches within 0.4% at
+the operating point, so the shortfall is not in its bias. A hand run at
+ss_hot (2026-12-22) shows its output still rising through the pulse, from
+42.8 uA 0.3 ns after ck falls to 65.8 uA at its end over a baseline of
+22.8 uA, with a time constant near 1 ns. Its cascode sources move by 43 mV
+between the two states (0.904 V and 0.947 V) on the small currents of
+sources in weak inversion, so the plateau in the middle of the pulse reads
+below the settled current. This has not been changed here.
+
+With the clock starting high the cell widths read 3093.2 ps to 3112.1 ps, so
+both cell rows now miss below 3115 ps, where the earlier start read them
+near 3182 ps. The extra charge and the tail described above for the earlier
+figures came largely from the gate line's decay through the cycles.
+
+13. Keep-alive lines
+--------------------
+
+The PMOS keep-alive sources of dacpcomp took their gate from vgpc, so they
+followed the unit current, while the NMOS sinks opposite them (1.3 um by
+5.2 um fingers) do not track the unit over the corners. The difference
+flowed into Gm1's and Gm2's common-mode loops and into the dump buffers.
+Each DAC's keep-alive sources now have a gate line of their own, the diode
+of a copy of one idle branch in vtoi (vtoi notes, section 17), six sink
+fingers for DAC1 and seven for DAC2.
+
+tb_dac.sp holds a third array and all fourteen cells in the return-to-zero
+state, with both compensation sources on their dump switches and the
+integrator and dump nodes held at 0.64 V and 0.66 V through meters. It
+prints the NMOS sinks on one output side (keep1_sink_ua, keep2_sink_ua),
+the keep-alive sources less the sinks a side (keep1_diff_ua,
+keep2_diff_ua) and the net current into each dump node. The figures below
+are from its operating point at each corner (hand runs, schematic,
+2026-12-22), before and after the change.
+
+==========================================  ========  ========  ========  ========
+figure                                      tt        ss_hot    ss_cold   ff_cold
+==========================================  ========  ========  ========  ========
+DAC1 sinks a side (uA)                      74.40     67.34     57.38     82.36
+DAC1 sources less sinks, before (uA)        1.37      1.34      6.47      1.79
+DAC1 sources less sinks, now (uA)           0.09      -0.02     -0.05     0.21
+DAC2 sinks a side (uA)                      24.80     22.45     19.13     27.46
+DAC2 sources less sinks, before (uA)        0.49      0.55      2.10      0.58
+DAC2 sources less sinks, now (uA)           0.04      0.01      -0.01     0.07
+dump1 net, before (uA)                      6.58      5.54      -13.11    7.52
+dump1 net, now (uA)                         1.48      0.73      0.48      2.23
+dump2 net, before (uA)                      2.49      2.31      -4.20     2.86
+dump2 net, now (uA)                         0.59      0.57      0.29      0.72
+==========================================  ========  ========  ========  ========
+
+The review of the repaired circuit (finding G4) gives 79 uA to 92 uA of
+sinks a side at ss_hot, against 67.34 uA here with the outputs at their
+common mode. That difference was not traced in these runs.
+
+The dump sources of dacpcomp were drawn in 3.5 um fingers against the
+copy's 7 um, and carried 76.5 uA against 73.6 uA of sinks on dump1 at tt.
+They are now drawn in fingers near 7 um.
+
+The clock bench holds the integrator nodes only through 400 kOhm and
+200 kOhm, so the difference also moved its common modes. At its operating
+point at tt (hand runs, 2026-12-22) v1 sat at 0.918 V and v2 at 0.762 V
+before the change, against 0.669 V and 0.668 V now. On that bench, with the
+clock starting high and the schematic array, the DAC1 cell width moved from
+3122.3 ps to 3111.1 ps and the DAC2 cell width from 3117.4 ps to 3111.3 ps
+at tt with the change. These runs do not separate how much of that shift
+comes from the common mode and how much from the lines themselves.

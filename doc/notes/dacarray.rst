@@ -3,12 +3,17 @@ DAC array notes
 
 The unit current sources of both DACs are drawn as one array of 6 rows by
 9 columns of identical sg13_lv_nmos devices (w = 8 um, l = 10.4 um, one
-finger). The inner 4 by 7 devices are the 28 units, and the outer ring holds
-the 26 dummies, so every unit has eight drawn neighbours of the same shape.
-The device follows the kit's nmos PCell, with its source and drain Metal1
-widened from 0.16 um to 0.26 um so that a Via1 lands on it. The array is
-112.2 um by 63.0 um (7010 um2). layout/dacarray.py draws it with gdstk
-(`make layout`) and writes the picture doc/dacarray.png (`make layout-png`).
+finger). The inner 4 by 7 devices are the 28 units, so every unit has eight
+drawn neighbours of the same shape. The outer ring holds 26 devices. Eight
+of them, in its top and bottom rows, feed the compensation lines of the
+V-to-I (section 1), and the other 18 are dummies. The device follows
+the kit's nmos PCell, with its source and drain Metal1 widened from 0.16 um
+to 0.26 um so that a Via1 lands on it. The array is 112.2 um by 63.0 um
+(7010 um2). layout/dacarray.py draws it with gdstk (`make layout`).
+
+The picture below is KLayout's own rendering of the drawn GDS in the kit's
+layer colours, made by layout/dacarray.py with --png from `make
+layout-png`.
 
 .. image:: ../dacarray.png
 
@@ -27,6 +32,22 @@ row    c1    c2    c3    c4    c5    c6    c7
 2      A2    A5    B5    B0    B3    A3    A1
 1      A3    A4    A0    A1    A2    A6    A5
 =====  ====  ====  ====  ====  ====  ====  ====
+
+The ring's top and bottom rows hold the compensation feeds, listed below
+from c1 to c7, with a dash for a dummy. p1s and p1c feed DAC1's source and
+cascode lines (vgpc and vcpc), and p2s and p2c those of DAC2 (vgpc2 and
+vcpc2), two units each.
+
+======  =====  =====  =====  =====  =====  =====  =====
+row     c1     c2     c3     c4     c5     c6     c7
+======  =====  =====  =====  =====  =====  =====  =====
+5       --     p2c_0  p1c_0  p1s_0  p2s_0  --     --
+0       --     --     p2s_1  p1s_1  p1c_1  p2c_1  --
+======  =====  =====  =====  =====  =====  =====  =====
+
+Every line's pair lies symmetrically about the centre, so its centroid is
+the array's and a linear gradient cancels in it. A feed has no dummy beyond
+it, so an offset of the array's edge is not cancelled in the compensation.
 
 The seven DAC2 units take the seven places nearest the centre. Each DAC1
 cell takes three of the other 21 places, with no two of its units side by
@@ -86,38 +107,45 @@ vgdac          Metal3  top edge of the centre column's gate strap
 vssa           Metal3  bottom edge of the centre column's supply strap
 d1_k_j, d2_k   Metal2  left edge for columns c1 to c3, right edge
                        for columns c4 to c7
+p1s_j, p1c_j,  Metal2  as the units, in the ring's top and bottom rows
+p2s_j, p2c_j
 =============  ======  ==============================================
 
 Each row of devices sits above a substrate tap strip (Activ in pSD, Metal1
 and Metal2 over it), and every source runs down into its strip in Metal1.
 A 3 um Metal3 strap over every column joins the seven strips to vssa. The
-gates of each core row are joined by a Metal2 bus, and a 1 um Metal3 strap
-over every core column joins the four buses to vgdac. Each drain has its own
-Metal2 track, one of seven per row, out to the nearer edge. A dummy has its
-gate, source and drain joined in Metal1 and tied to its tap strip.
+gates of each row from c1 to c7 are joined by a Metal2 bus, and a 1 um
+Metal3 strap over every core column joins the six buses to vgdac. Each drain
+has its own Metal2 track, one of seven per row, out to the nearer edge. A
+dummy has its gate, source and drain joined in Metal1 and tied to its tap
+strip.
 
 4. Verification
 ---------------
 
-The array passes `signoff run signoff/dacarray.toml`, which runs the kit's
-KLayout DRC, LVS on Magic's extraction with netgen, the extraction that the
-benches simulate, the matching row and the planted layout fault.
+The array passes the checks of `signoff run signoff/dacarray.toml`: the
+kit's KLayout DRC, LVS on Magic's extraction with netgen, the extraction
+that the benches simulate, the matching row and the planted layout fault.
+The figures below come from that run on the array with its compensation
+feeds (2026-12-22). Its matching deck ran from a copy of
+benches/dac_match.sp whose two instances carried the new ports.
 
 ====================================================  ===================
 check                                                 result
 ====================================================  ===================
 DRC, kit deck and maximal rule set (latch-up too)     0 errors
 LVS against ip/dacarray.spice                         match, 54 devices
-wiring capacitance, whole array                       506.6 fF
-wiring capacitance, vgdac                             406.9 fF
-wiring capacitance, vssa                              424.9 fF
-wiring capacitance, one drain                         3.1 fF to 8.3 fF
+wiring capacitance, whole array                       657.9 fF
+wiring capacitance, vgdac                             521.7 fF
+wiring capacitance, vssa                              554.9 fF
+wiring capacitance, one drain or feed                 3.1 fF to 8.3 fF
 planted open drain (d1_3_1 without its via)           caught by LVS
 ====================================================  ===================
 
 The capacitance of a net adds every extracted capacitor on it, coupling to
-other nets included. The gate line's wiring adds 0.41 pF to the gate
-capacitance of the units.
+other nets included. The gate line's wiring adds 0.52 pF to the gate
+capacitance of the units, against 0.41 pF when the ring's gates were tied
+off.
 
 Wire resistance is not part of the sign-off extraction. One extraction with
 resistance (parasitics "rc", tt, no mismatch, array_match deck) fed all
@@ -155,7 +183,12 @@ Magic numbers the devices in another order, so each unit takes another
 draw. A sigma from 30 samples is known to about 13%.
 
 The array configuration has its own row (array_unit_sigma, the same figure
-from the same deck, at most 0.4%), which reads 0.190% at tt.
+from the same deck, at most 0.4%), which read 0.190% at tt. With the
+compensation feeds drawn it reads 0.287%, and the mean array sigma over the
+30 samples 0.256% with a mean unit current of 13.93 uA. Magic numbers the eight
+active ring devices among the units, so every unit draws another sample,
+while the array figure stayed within 0.003% of the table. Without mismatch the
+unit current is 13.963 uA with and without the feeds (operating point, tt).
 
 At tt a unit carries 13.94 uA with its drain at 0.30 V, 14.10 uA at 0.35 V
 and 14.21 uA at 0.40 V (drain swept by hand on the extracted array, one
@@ -166,4 +199,5 @@ about 1.2%, nearly twice the slope above 0.4 V.
 6. Design failures
 ------------------
 
-No DRC or LVS error was met. The first drawing passed both.
+No DRC or LVS error was met. The first drawing passed both, and so did the
+drawing with the compensation feeds.

@@ -182,13 +182,14 @@ The table below gives the rows of this block from `signoff sim signoff/hodrin.to
 +-----------------------------+---------+---------+---------+---------+-------------+
 
 The gm1_hd3 figures come from runs with the resized capacitor bank (captrim notes,
-section 2), the cmfb figures from runs before it. The row gm1_hd3_input_cm (ss_cold at
+section 2), the cmfb figures from runs before it. They were taken with v1 swinging 0.28 V
+peak differential and are superseded by section 14. The row gm1_hd3_input_cm (ss_cold at
 0.85 V and 0.95 V) reads -56.62 dBc at worst. Without the DAC1 cells and the
 compensation block the same bench gave -64.8 dBc at tt and -61.5 dBc at ss_hot (section
 8), so the DAC1 loads cost 3 dB to 7 dB here.
 
 
-12. Bias lines at start-up
+13. Bias lines at start-up
 --------------------------
 
 The line vbp carries about 45 pF of fold-source gates, nbs about 1.6 pF and
@@ -209,3 +210,240 @@ booster's bandwidth: a slow booster makes the boosted output impedance fall
 with frequency, which looks like extra capacitance on v1 at 1 MHz, and four
 times the tail current moves that roll-off up. This was not measured. The
 trim residual at tt is now 6.3% at code 1.
+
+
+14. Third harmonic at the loop's swing
+--------------------------------------
+
+The bench of sections 8 and 12 swung v1 by 0.28 V peak differential. The loop's own v1p -
+v1n at -3 dBFS reads 162.1 mV peak at tt and 158.9 mV at ss_hot (whole modulator on
+transistors, model_match transient of the CI run of revision cb7115e, cycles 64 to 128),
+with v1p between 0.540 V and 0.702 V at tt. The v1 load of gm1_hd3 is now 11.8 um of rppd
+(3.12 kOhm), sized from Gm1 and C1 by the equation in the bench, and it reads 161.9 mV at
+tt with the former Gm1. The same resistor is used at every corner.
+
+With that load the loads on v1 were added one at a time at ss_hot, in the gm1_hd3 fixture
+with the DAC cells and compensation of revision 0477e29 (hand runs, 2026-12-22). The table
+below gives the third harmonic at both swings.
+
++---------------------------------------+----------------+----------------+
+| loads on v1                           | 0.28 V peak    | 0.16 V peak    |
++=======================================+================+================+
+| Gm1, C1 and the rppd load only        | -62.12         | -66.08         |
++---------------------------------------+----------------+----------------+
+| and Gm2's input                       | -62.07         | -66.07         |
++---------------------------------------+----------------+----------------+
+| and Gm3's output                      | -61.15         | -65.69         |
++---------------------------------------+----------------+----------------+
+| and the DAC1 cells with the array     | -45.65         | -60.47         |
++---------------------------------------+----------------+----------------+
+| and the DAC1 compensation             | -54.40         | -64.15         |
++---------------------------------------+----------------+----------------+
+| and DAC2, its compensation and flash  | -54.40         | -64.15         |
++---------------------------------------+----------------+----------------+
+
+The DAC1 cells alone pull 61.6 uA a side out of v1, because their keep-alive is not yet
+matched by the compensation's, and v1 then sits 94 mV below vcm1. With the compensation in
+place the currents balance at the operating point: the seven DAC1 cells sink 67.3 uA a
+side, the compensation sources 68.7 uA, Gm3 sources 5.3 uA, and Gm1's common-mode loop
+absorbs the remaining 6.6 uA a side, 5% of its 120 uA common-mode part. The keep-alive
+difference is therefore not the cause. At the large swing the idle DAC1 cascodes and the
+compensation inject 3f currents of 67 nA and 43 nA against Gm1's 80 nA, but at the loop's
+swing they inject 4 nA to 5 nA against Gm1's 49 nA and cost 1.9 dB. Most of the former miss
+at ss_hot was the bench's swing.
+
+At ss_cold the bench then read -57.77 dBc, with DAC1 cells and compensation injecting less
+than 1 nA of 3f current. Gm1 alone with v1 held near zero by a 0.2 kOhm load read -58.8
+dBc. The 3f currents inside Gm1 in that run were 65.9 nA from the input pair (of 102 uA at
+1f), 27.6 nA from the fold sources xmp1 and 18.5 nA from xmq1, and 110.6 nA at the output.
+The bias current is proportional to absolute temperature, so at ss_cold the output branch
+carried 103 uA against 160 uA at tt while the signal stays 48 uA peak. The cascode xmc1
+then moves its source nonlinearly, and the fold sources, left 0.12 V of source-drain
+voltage there, turn that movement into current. The pair's own share follows the same fall
+of the bias current, as the square of the modulation index.
+
+The branch now carries 320 uA (xms1 and xms2 are eight times xmbs, xmc1 and xmc2 twice as
+wide). xmp1 and xmp2 were widened for it until v1 sat within 8 mV of vcm1 at ss_cold, and
+the pair narrowed from 96 um to 62.4 um so that Gm1 into a short is unchanged, 0.4972 mS
+against 0.4975 mS (tb_gm1, tt). The attempts on the way are listed below, all at the
+loop's swing with the loads of the fixture.
+
++----------------------------------------------+---------+---------+---------+---------+
+| change to Gm1                                | tt      | ss_hot  | ss_cold | ff_cold |
++==============================================+=========+=========+=========+=========+
+| none                                         | -66.21  | -64.15  | -57.77  | -65.47  |
++----------------------------------------------+---------+---------+---------+---------+
+| branch 240 uA                                |         |         | -62.37  |         |
++----------------------------------------------+---------+---------+---------+---------+
+| fold nodes 50% lower (xrvp 8.4 um)           |         | -62.51  | -58.90  |         |
++----------------------------------------------+---------+---------+---------+---------+
+| pair at 1.5 times its current, 48 um wide    |         |         | -57.62  |         |
++----------------------------------------------+---------+---------+---------+---------+
+| branch 320 uA, pair 96 um, xmk1 640 um       | -69.91  | -67.02  | -63.88  | -69.27  |
++----------------------------------------------+---------+---------+---------+---------+
+
+The lower fold nodes lost at ss_hot, where the cascodes need the room above v1. The pair
+at 1.5 times its current raised Gm1 by 5% at tt, which the DAC reference does not follow,
+so it was not kept. xmk1 keeps its former width, so the boosters' load is unchanged.
+
+The table below gives the rows from `signoff sim signoff/hodrin.toml gm1_hd3 --corner C`
+(2026-12-22, schematic, with the DAC cells and compensation of the working tree on that
+date).
+
++-----------------------------+---------+---------+---------+---------+-------------+
+| figure                      | tt      | ss_hot  | ss_cold | ff_cold | limit       |
++=============================+=========+=========+=========+=========+=============+
+| gm1_hd3.hd3_dbc             | -69.17  | -66.55  | -63.79  | -68.73  | -62 max     |
++-----------------------------+---------+---------+---------+---------+-------------+
+| the same, vcm 0.85 V        | -69.15  | -67.06  | -63.22  | -68.46  | -62 max     |
++-----------------------------+---------+---------+---------+---------+-------------+
+| the same, vcm 0.95 V        | -69.15  | -66.08  | -64.31  | -68.96  | -62 max     |
++-----------------------------+---------+---------+---------+---------+-------------+
+| v1 peak, V differential     | 0.161   | 0.157   | 0.160   | 0.165   |             |
++-----------------------------+---------+---------+---------+---------+-------------+
+
+The change costs 342 uA at tt (tb_gm1, 1512 uA to 1855 uA with Gm1's bias block), about
+0.41 mW. The larger sinks and fold sources raise the output noise of Gm1 on its load by
+2.0 dB over 10 kHz to 5 MHz at tt (98.4 uV against 78.2 uV, .noise, hand runs), and v1
+settles 24 mV below vcm1 in tb_gm1 at tt against 15 mV before. With the same tree
+`signoff sim signoff/hodrin.toml ugf_trim --corner tt` read 7.84 MHz at code 1 (2.3%),
+and the cmfb bench at ss_hot read 64.2 deg for the first integrator.
+
+
+
+15. Input noise
+---------------
+
+Gm1's current sources set most of the modulator's thermal noise. Its in-band input
+noise is read with the core of the model bench's noise deck (both integrators on the
+bias block with their loop loads, DAC switches held in return-to-zero), with ngspice
+.noise giving each device's contribution. Each contribution is referred to the input by
+the deck's gain from the input to v1 and integrated from 10 kHz to 5 MHz, and dBFS is
+taken against the 212 mV rms of a 300 mV peak differential sine. The pulse-half noise of
+the DAC1 cells, which the model bench adds from its meter, is not included. All figures
+of this section come from hand runs in build/run/noise (2026-12-22), except where a
+table names `signoff sim`.
+
+The table below gives each group's share before and after the change, in dBFS and as a
+fraction of the total power. Both sides of a pair are summed.
+
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| devices                          | tt, before      | tt, after       | ss_hot, before  | ss_hot, after   |
++==================================+=================+=================+=================+=================+
+| fold sources xmp1, xmp2          | -67.9 (37.1%)   | -75.0 (15.0%)   | -66.8 (37.3%)   | -73.7 (15.4%)   |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| their resistors xrgp1, xrgp2     |                 | -74.6 (16.7%)   |                 | -73.4 (16.6%)   |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| common-mode part xmq1, xmq2      | -71.8 (14.9%)   | -78.1 (7.3%)    | -70.7 (15.2%)   | -76.9 (7.4%)    |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| their resistors xrgq1, xrgq2     |                 | -81.4 (3.4%)    |                 | -80.1 (3.5%)    |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| sinks xms1, xms2                 | -72.3 (13.5%)   | -78.2 (7.2%)    | -71.4 (12.9%)   | -77.0 (7.3%)    |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| their resistors xrgs1, xrgs2     |                 | -77.1 (9.2%)    |                 | -76.2 (8.6%)    |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| boosters xba, xbb, xbm, xbd      | -71.1 (17.8%)   | -79.0 (5.9%)    | -69.8 (18.5%)   | -76.5 (8.1%)    |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| tails xmt1, xmt2                 | -75.5 (6.4%)    | -75.5 (13.4%)   | -74.6 (6.1%)    | -74.7 (12.3%)   |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| pair xm1, xm2 and xrs1, xrs2     | -80.5 (2.0%)    | -80.2 (4.6%)    | -79.2 (2.1%)    | -78.9 (4.7%)    |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| DAC1 compensation (keep-alive)   | -75.7 (6.1%)    | -75.7 (12.8%)   | -74.8 (5.8%)    | -74.8 (11.9%)   |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| all other devices                | -80.2 (2.2%)    | -80.3 (4.4%)    | -79.3 (2.1%)    | -79.4 (4.1%)    |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| total, 10 kHz to 5 MHz           | -63.56          | -66.79          | -62.48          | -65.57          |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+| total, 39 kHz to 5 MHz           | -63.82          | -66.94          | -62.73          | -65.71          |
++----------------------------------+-----------------+-----------------+-----------------+-----------------+
+
+The fold sources and the sinks run close to weak inversion so that they stay saturated
+with 0.18 V and 0.23 V across them at ss_hot, at gm/ID 15 to 17.5 and 11 to 13. Every
+current source on the vbp, cmx and nbs lines now has an rppd resistor in its source that
+drops 60 mV. At gm R near 1 this divides the transistor's own noise by about 4 and adds
+the resistor's 4kT/R, itself scaled by (gm R / (1 + gm R))^2. A mirror keeps its ratio
+because every resistor on one gate line drops the same voltage: an rppd of 1 um by
+11.4 um is 3.0 kOhm (257 Ohm/um and 69 Ohm of heads at tt), 60 mV at 20 uA, and each
+width is the device's current over 20 uA. The fold nodes sit 60 mV further below vdda
+(xrvp 8.5 um) and vxr 51 mV higher at tt (xrx 186.5 um), so the transistors keep the
+voltage they had. The booster pairs are 8 um by 4 um and their loads 4 um by 4 um, 16
+and 4 times the former area, because their flicker noise sat on the sink drains.
+
+The degenerated fold nodes take less of the pair's signal, so Gm1 into a short rose to
+0.5039 mS. xmp1 and xmp2 were narrowed to 3340 um so that xmq1 carries 118 uA at tt, and
+the pair to 48 um, which gives 0.4972 mS (tb_gm1, tt, against 0.4972 mS before). With v1
+left free the gain from the input to v1 is still 3% higher than before, which accounts
+for about 0.27 dB of the improvement.
+
+The attempts are listed below. The gm1_hd3 figures at ss_hot are hand runs of the bench
+at 0.90 V, except the first row (section 14) and the last, which are from `signoff sim`.
+
++--------------------------------------------------+----------+----------+---------------+
+| change to Gm1                                    | tt       | ss_hot   | gm1_hd3       |
+|                                                  | (dBFS)   | (dBFS)   | ss_hot (dBc)  |
++==================================================+==========+==========+===============+
+| none                                             | -63.56   | -62.48   | -66.55        |
++--------------------------------------------------+----------+----------+---------------+
+| 1. booster devices at 16 and 4 times the area    | -63.92   |          |               |
++--------------------------------------------------+----------+----------+---------------+
+| 2. sinks at half width, vxr 55 mV higher         | -63.96   |          |               |
++--------------------------------------------------+----------+----------+---------------+
+| 3. as 1, 60 mV on every vbp, cmx and nbs source  | -66.88   | -65.66   |               |
++--------------------------------------------------+----------+----------+---------------+
+| 4. as 3, xmp1 narrowed for xmq1's 120 uA         | -66.89   |          | -63.68        |
++--------------------------------------------------+----------+----------+---------------+
+| 5. as 4, tails 120 mV on their own line          | -66.69   | -65.47   |               |
++--------------------------------------------------+----------+----------+---------------+
+| 6. as 4, sinks at 90 mV                          | -67.00   | -65.78   | -62.68        |
++--------------------------------------------------+----------+----------+---------------+
+| 7. as 4, pair 48 um (kept)                       | -66.79   | -65.57   | -63.56        |
++--------------------------------------------------+----------+----------+---------------+
+
+Attempt 5 fed the tails from a 40 uA source on vbp into their own diode, with 120 mV of
+rppd in every source. Their share fell from 13% to 6%, but the gain to v1 fell by 5% at
+the same tail current, because the tails' own output resistance had been in parallel
+with the pair's degeneration, and the input-referred total did not fall. Attempt 6 cost
+0.9 dB of third harmonic at ss_hot for 0.2 dB of noise. Neither was kept. Rows 5 and 6
+were run with the pair at 48 um and row 4 at 62.4 um.
+
+The table below gives the rows of this block for the kept design from `signoff sim
+signoff/hodrin.toml BENCH --corner C` (2026-12-22, schematic, with the other cells of the
+working tree on that date).
+
++-----------------------------+---------+---------+---------+---------+-------------+
+| figure                      | tt      | ss_hot  | ss_cold | ff_cold | limit       |
++=============================+=========+=========+=========+=========+=============+
+| gm1_hd3.hd3_dbc             | -68.62  | -63.56  | -63.41  | -68.14  | -62 max     |
++-----------------------------+---------+---------+---------+---------+-------------+
+| the same, vcm 0.85 V        | -68.61  | -64.00  | -62.89  | -67.89  | -62 max     |
++-----------------------------+---------+---------+---------+---------+-------------+
+| the same, vcm 0.95 V        | -68.59  | -62.83  | -63.88  | -68.36  | -62 max     |
++-----------------------------+---------+---------+---------+---------+-------------+
+| v1 peak, V differential     | 0.162   | 0.158   | 0.161   | 0.165   |             |
++-----------------------------+---------+---------+---------+---------+-------------+
+| cmfb.int1_pm_deg            |         | 66.01   |         |         | 45 min      |
++-----------------------------+---------+---------+---------+---------+-------------+
+| ugf_trim, MHz at code 1     | 8.07    |         |         |         |             |
++-----------------------------+---------+---------+---------+---------+-------------+
+
+The same noise run gives -67.63 dBFS at ss_cold (-64.85 before) and -68.25 dBFS at
+ff_cold (-64.90 before), from 10 kHz to 5 MHz. `signoff sim signoff/hodrin.toml int_leak
+--corner ss_hot` reads int1_leak 0.0066 per cycle, as before.
+
+The trim search read 7.84 MHz at code 1 with the former Gm1 and 8.07 MHz with this one
+(hand runs of tools/trim.py on the same tree), so the residual at tt fell from 2.3% to
+0.57%. The lower fold nodes cost about 3 dB of third harmonic at ss_hot, where xmc1 has
+the least room above v1, and the bench keeps 0.8 dB of margin there at vcm 0.95 V. The
+row gm1_hd3_input_cm reads -62.89 dBc at worst (ss_cold, 0.85 V). In tb_gm1 at tt, v1
+settles 14.8 mV below vcm1 (24.2 mV before) and the supply current of the bias block
+and Gm1 is 1835 uA (1855 uA before). The start-up of the vbp line (section 13) was not
+run again. Its diode now has 187 Ohm in its source, so vbp settles 60 mV lower.
+
+The noise is still 3.2 dB (tt) and 4.4 dB (ss_hot) above the -70 dBFS of thermal noise
+in the budget (Hodrin architecture, section 6). What is left comes from current sources
+that carry about 600 uA a side in the fold and 340 uA in the branch. A resistor carrying
+a current I with V across it gives 4kT I / V, and a saturated transistor with the same
+voltage gives more, so the remaining noise is fixed by those currents and by the 0.24 V
+and 0.28 V that 1.08 V leaves them beside v1's swing from 0.52 V to 0.68 V (ss_hot). Of
+the total at tt, 12.8% comes from the keep-alive sources of the DAC1 compensation
+(xmkeepp and xmkeepn of dacpcomp), which are outside Gm1.

@@ -281,8 +281,8 @@ spans 57.5 mV pp at ss_cold and 48.2 mV pp at tt, while each cycle's own ripple 
 holds. The step takes under 0.3 ns against the ladder's 110 ns, so it is charge from the
 clocked comparators rather than a change of the ladder current, though no run has
 separated it further. v2's common mode steps by about 20 mV at the same edges. The modulator bench prints
-v2's common mode both as it is and less t3 (v2_cm_t3_pp_mv). The ladder's settling
-is not changed here and stands in signoff/pending.
+v2's common mode both as it is and less t3 (v2_cm_t3_pp_mv). Section 14 gives the
+ladder's repair.
 
 
 12. Leak over the loop's swing
@@ -358,3 +358,129 @@ is met. A hand run at tt of a five-point form of the deck (0.14 V and 0.25 V of 
 the swing and 0.0582 at the ends, so the leak grows about as the square of the swing. It
 took 11.4 minutes of one core, against 5.6 minutes (tt) and 5.8 minutes (ss_hot) for the
 three points, each with a second simulation on the machine.
+
+
+13. Output window
+-----------------
+
+The loop swings v2 by about 0.12 V a side, and int_leak reads each side out to 0.135 V
+from the common mode (section 12). A deck of gm2 alone with its bias block (hand runs,
+2026-12-22) held v1 at 0.16 V and v2 at 0.27 V differential of the same sign, stepped
+vcm2, and read the small-signal conductance a side at 10 kHz. The table below gives that
+conductance in uS at the end of the swing against vcm2. In this deck v2's common mode sits
+10 mV to 30 mV below vcm2.
+
++-----------+--------+--------+--------+--------+--------+--------+
+| vcm2, V   | 0.62   | 0.64   | 0.66   | 0.68   | 0.70   | 0.72   |
++===========+========+========+========+========+========+========+
+| tt        | 11.69  | 8.67   | 6.45   | 4.79   | 3.78   | 3.58   |
++-----------+--------+--------+--------+--------+--------+--------+
+| ss_hot    | 16.58  | 13.39  | 12.33  | 13.16  | 15.89  | 20.66  |
++-----------+--------+--------+--------+--------+--------+--------+
+| ss_cold   | 1.89   | 1.90   | 2.00   | 2.22   | 2.67   | 3.75   |
++-----------+--------+--------+--------+--------+--------+--------+
+| ff_cold   | 9.70   | 8.04   | 6.34   | 4.57   | 3.10   | 2.25   |
++-----------+--------+--------+--------+--------+--------+--------+
+
+The middle of the window follows the supply, because the PMOS side hangs from vdda. It
+lies near 0.70 V at tt and near 0.63 V at ss_hot, where the window itself is only about
+0.18 V wide: from about 0.55 V (pair drain at 0.44 V and 0.1 V across the NMOS cascode)
+to about 0.73 V (0.25 V across the output sources and 0.1 V across the PMOS cascode
+below 1.08 V). No centre puts both ends of a 0.27 V swing inside it at ss_hot, and t3 at
+0.64 V already sits where int_leak's v2 (about 6 mV below t3 at ss_hot) is best there.
+Four changes were run and none was kept.
+
+- Ladder centre raised. With the bottom leg at 30 units (t3 at 0.71 V), the lower NMOS
+  line of the next item and the C2 of the captrim notes (section 5), `signoff sim` of
+  int_leak read 0.0361 per cycle at tt but 0.147 at ss_hot. Hand runs of two of the
+  bench's points at ss_hot with the same line and C2 read 0.0913 with t3 at 0.641 V and
+  0.101 at 0.663 V. Raising t3 helps tt and ff_cold and costs ss_hot, the worst corner.
+- NMOS cascode line lowered. Fifteen drop units in place of sixteen put the pair drains at
+  15/8 of the source voltage and give the cascode about 30 mV more. The scan above then
+  read 11.25 uS in place of 12.33 uS at the best ss_hot point and 7.11 uS in place of
+  8.67 uS at tt (vcm2 0.64 V), but tb_gm2 read gm2_droop_pct at 3.14% (ss_hot) and 3.72%
+  (ss_cold), against 1.71% and 1.94% with sixteen units and the row's 3%.
+- PMOS sources given less drop. 17 kOhm in place of 22 kOhm (0.17 V at tt) read 11.22 uS
+  at the best ss_hot point. `signoff sim` of int_leak at ss_cold then read 0.0506 per
+  cycle against 0.0251, in a run that also had t3 at 0.71 V and 6.6% more Gm2, so the
+  share of each change there is not separated.
+- Wider cascodes. PMOS cascodes of 220 um read 11.76 uS at the best ss_hot point, NMOS
+  cascodes of 320 um 13.12 uS.
+
+gm2 needs about 0.1 V more window at 1.08 V to meet 0.03 per cycle at ss_hot, which its
+stack of degeneration, pair and cascode below v2 and two PMOS devices above it does not
+leave. int2_leak therefore stays open. C2's smaller fixed part (captrim notes, section 5)
+lowers C2 at trim code 1, at which int_leak runs, by 12% at ss_hot, and the leak per
+cycle rises by as much. The table below gives `signoff sim signoff/hodrin.toml int_leak`
+on the present circuits (2026-12-22, schematic).
+
++----------------------------------+----------+----------+----------+----------+
+| figure                           | tt       | ss_hot   | ss_cold  | ff_cold  |
++==================================+==========+==========+==========+==========+
+| int2 leak at dv2 = -0.27 V       | 0.0786   | 0.0993   | 0.0205   | 0.0951   |
++----------------------------------+----------+----------+----------+----------+
+| int2 leak at the common mode     | 0.0255   | 0.0266   | 0.0178   | 0.0334   |
++----------------------------------+----------+----------+----------+----------+
+| int2 leak at dv2 = +0.27 V       | 0.0788   | 0.1001   | 0.0201   | 0.0951   |
++----------------------------------+----------+----------+----------+----------+
+| int2_leak, worst (bar 0.03)      | 0.0788   | 0.1001   | 0.0205   | 0.0951   |
++----------------------------------+----------+----------+----------+----------+
+| int2_leak, CI run of 52d5062     | 0.0637   | 0.0919   | 0.0251   | 0.0744   |
++----------------------------------+----------+----------+----------+----------+
+| conductance per side, v2 (uS)    | 12.91    | 17.71    | 3.47     | 14.81    |
++----------------------------------+----------+----------+----------+----------+
+| capacitance per side, v2 (pF)    | 1.023    | 1.106    | 1.060    | 0.973    |
++----------------------------------+----------+----------+----------+----------+
+| v2 common mode, V                | 0.628    | 0.634    | 0.630    | 0.624    |
++----------------------------------+----------+----------+----------+----------+
+| v2_ripple_mv                     | 32.6     | 30.4     | 28.6     | 33.5     |
++----------------------------------+----------+----------+----------+----------+
+| int1_leak                        | 0.0040   | 0.0066   | 0.0033   | 0.0042   |
++----------------------------------+----------+----------+----------+----------+
+
+int2_leak meets 0.03 at ss_cold only. The conductance a side at the ends reads close to
+the CI run's (11.80 uS at tt and 18.39 uS at ss_hot there), so most of the rise is C2's
+smaller value at code 1. At the codes that the trim search picks (2 at tt, 0 at ss_hot,
+3 at ff_cold) C2 is larger at tt and ff_cold and smaller at ss_hot than at code 1.
+
+
+14. Ladder settling
+-------------------
+
+The ladder is fed by a current, so its common mode settles with the tap capacitance on
+the resistance below it, and neither can fall without more current from the V-to-I. The
+kick that the decoupling holds is mostly differential on the outer taps, and there it
+relaxes through a few units within the cycle, while t3 carries Gm2's common-mode reference
+and the centre comparator's two reference inputs. The outer six taps now carry 0.1 pF
+(8 um by 8 um) and t3 keeps 0.29 pF.
+
+tb_ladder runs the ladder from the V-to-I with its bias block and the DAC gate line it
+drives, under the seven comparators and the flash clock's replicas with their clock held
+low, and steps pd low at 200 ns. It takes the time constant from the fall of t3's error
+from 20 mV to 2 mV, and t3's drift between the modulator's codes 65 and 128 (406 ns and
+800 ns after pd). The table below gives hand runs of 2026-12-22.
+
++-------------------------------+-----------+-----------+-----------+-----------+
+| figure                        | before,   | after,    | before,   | after,    |
+|                               | tt        | tt        | ss_cold   | ss_cold   |
++===============================+===========+===========+===========+===========+
+| time constant, ns             | 103.7     | 51.5      | 119.7     | 59.2      |
++-------------------------------+-----------+-----------+-----------+-----------+
+| settled to 1 mV after pd, ns  | 673       | 321       | 765       | 317       |
++-------------------------------+-----------+-----------+-----------+-----------+
+| t3 drift, codes 65 to 128, mV | 13.0      | 0.17      | 19.4      | 0.22      |
++-------------------------------+-----------+-----------+-----------+-----------+
+| t3, V                         | 0.641     | 0.641     | 0.637     | 0.637     |
++-------------------------------+-----------+-----------+-----------+-----------+
+| tap step, mV                  | 42.73     | 42.73     | 42.47     | 42.47     |
++-------------------------------+-----------+-----------+-----------+-----------+
+
+In the decision deck of the modulator bench at ss_cold (hand run with the earlier V-to-I,
+before the compensation's keep-alive lines, 1 mV of overdrive), the latest decision read
+1.668 ns after clk and ckf 1.499 ns, against 1.666 ns and 1.488 ns with 0.29 pF on every
+tap. t6 - t0 read 126.5 mV to 126.9 mV at the clock edges against 126.8 mV to 126.9 mV,
+although within the cycle it now kicks by 21.1 mV pp against 4.7 mV pp, and t3 dips by
+36.6 mV pp against 28.0 mV pp. The deeper dip on t3 reaches v2's common mode through
+Gm2's reference. The modulator bench was not run, so v2's common-mode span over codes
+65 to 128 is not measured yet. t3's part of it falls from about 25 mV at ss_cold to under
+1 mV, and v2's span less t3 read 14 mV to 22 mV in the last sign-off run.

@@ -140,3 +140,181 @@ whose move alternates between a late and an early cycle gives both margins
 in their cycles, whichever comes first. A short, NaN-holding or empty input
 and a window without a falling edge fail (pytest, 2026-12-21). No
 modulator run has been made here with the new reading.
+
+6. Switch edges at their thresholds
+-----------------------------------
+
+The clock bench prints the overlap of the pulse and dump switches of each
+compensation unit at their thresholds (comp1_overlap_start_ps,
+comp1_overlap_end_ps, comp2_overlap_start_ps, comp2_overlap_end_ps and
+comp_overlap_min_ps). A switch conducts while its source xp exceeds its
+gate by more than its own threshold, read from the device in the run. The
+start overlap is the dump switch turning off less the pulse switch turning
+on, and the end overlap the pulse switch turning off less the dump switch
+turning on, so make before break reads positive. Cycles 3 to 6 are
+averaged. The overlap should be at least 5 ps at both edges.
+
+The table below gives the crossings at each corner. The cell switches are
+read as v(sp) or v(sd) less the common node ns less the switch's threshold,
+and the cell's charge edges as the times that, with the plateau current,
+give the charge before and after the middle of the pulse. Times are in ps
+from ck at vddd/2, falling for the start and rising for the end. The runs
+are hand runs of the sign-off deck of the clock bench (extracted array,
+the rest schematic, the corner's supplies, 2026-12-22) with the present
+sizes, and their widths agree with `signoff sim` to 0.1 ps.
+
+==========================================  ========  ========  ========  ========
+figure                                      tt        ss_hot    ss_cold   ff_cold
+==========================================  ========  ========  ========  ========
+ck low phase at vddd/2                      3126.1    3120.7    3127.4    3120.5
+ckb high phase at vddd/2                    3108.0    3103.7    3125.1    3103.5
+start skew at vddd/2                        +4.1      +4.1      +5.2      +4.6
+end skew at vddd/2                          -14.0     -12.9     +2.8      -12.4
+ck fall, 20-80%                             71.7      102.8     93.0      53.1
+ckb rise, 20-80%                            105.6     151.6     136.6     77.5
+DAC1 compensation threshold / vddd          0.43      0.36      0.29      0.49
+DAC1 cell, sp on                            113.1     197.3     196.8     66.9
+DAC1 cell, sd off                           162.2     223.8     214.8     128.2
+DAC1 cell, sd on                            100.0     184.4     197.6     54.3
+DAC1 cell, sp off                           143.8     197.8     187.4     112.7
+DAC1 cell, charge start                     389.2     494.5     423.8     294.8
+DAC1 cell, charge end                       373.6     467.0     402.8     284.0
+DAC1 cell width                             3110.5    3093.2    3106.4    3109.7
+DAC2 cell, charge start                     393.2     485.8     421.2     308.1
+DAC2 cell, charge end                       379.1     471.5     394.6     292.3
+DAC2 cell width                             3112.0    3106.4    3100.7    3104.7
+DAC1 compensation, pulse switch on          3.8       14.2      21.0      -1.5
+DAC1 compensation, dump switch off          -1.7      -20.3     -32.0     6.6
+DAC1 compensation, dump switch on           -8.1      7.4       29.3      -14.1
+DAC1 compensation, pulse switch off         -3.1      -15.3     -24.0     1.6
+DAC1 compensation overlap, start            -5.5      -34.5     -53.0     +8.1
+DAC1 compensation overlap, end              +5.0      -22.7     -53.3     +15.7
+DAC2 compensation overlap, start            +11.4     -14.8     -34.9     +20.4
+DAC2 compensation overlap, end              +21.4     -3.3      -36.6     +27.8
+DAC1 compensation width                     3105.6    3107.0    3119.8    3096.3
+DAC2 compensation width                     3127.5    3177.6    3127.6    3078.2
+DAC1 cell charge (fC)                       131.9     118.6     121.2     146.9
+DAC2 cell charge (fC)                       44.0      39.6      40.4      49.0
+DAC1 compensation charge (fC)               455.6     411.8     422.0     506.3
+DAC2 compensation charge (fC)               147.3     132.2     136.9     164.1
+==========================================  ========  ========  ========  ========
+
+At the start of the pulse sp turns on 18 ps (ss_cold) to 61 ps (ff_cold)
+before sd turns off. At the end sd turns on 13 ps to 58 ps before sp turns
+off at tt, ss_hot and ff_cold, but at ss_cold sp turns off 10.2 ps before
+sd turns on, so the cell's common node is briefly left without a switch.
+The cell's charge follows the switch that breaks. The pulse starts as sd falls through
+its threshold (ckb rising through the NOR) and ends as sp falls through its
+threshold (ck rising), so the width is about the ck low phase less the
+start skew less the extra delay of the sd path. The sd path reaches its
+threshold 14 ps (tt), 22 ps (ss_hot and ss_cold) and 11 ps (ff_cold) later
+than the sp path beyond the start skew, because ckb's edges are about 1.5
+times slower than ck's and the NOR, with its 0.3 um pull-down, trips high
+on the input. The cell itself adds a few ps more, which gives the widths of
+3093 ps to 3112 ps and their spread by corner.
+
+The compensation switches trip low, at 0.29 vddd (ss_cold) to 0.49 vddd
+(ff_cold). On ckb's slow edges that point comes early on the rise and late
+on the fall, so at both slow corners the pulse and dump switches of DAC1's
+unit are off together for 23 ps to 53 ps at each edge, and at tt for
+5.5 ps at the start. The skews at vddd/2 in section 4 do not show this.
+
+Changes to the ck and ckb drivers were tried in hand runs of the same deck
+(2026-12-22). None yet meets both the widths and the overlap at every
+corner, and the sizes in ip/clkbuf.spice are unchanged. The first three
+keep the present topology.
+
+=============================  ========  =============  ==============  ==============  ==================
+change                         corner    DAC1 overlap   DAC1 width      DAC2 width      reading
+                                         start / end
+=============================  ========  =============  ==============  ==============  ==================
+xd2n 24 um, xd2p 32 um         ss_hot    -12.3 / -8.2   3124.6          3137.1          ck low +45 ps
+xd1p 14 um, xd2n 32 um,        ss_cold   +7.4 / -14.0   3150.2          3137.7          ck low +96 ps,
+xb2n 32 um                                                                              ckb high -35 ps
+xd2n 32 um, xb2n 32 um         tt        +8.4 / +32.3   3102.2          3101.8          widths fall at tt
+xd2n 32 um, xb2n 32 um         ss_cold   -33.3 / -19.5  3115.3          3110.0          and rise at ss_cold
+=============================  ========  =============  ==============  ==============  ==================
+
+Moving ck's falling edge earlier helps the start overlap but widens the
+cells by about 0.6 ps for each ps, because sp then shares the current with
+sd for longer before sd falls. A wider xb2n sharpens ckb's fall but loads
+db, so ckb's rise slows and the start overlap at ss_cold gets worse. The
+common cause of both misses is ckb's slow edge, which comes from db, driven
+by g through the pass gate onto 54 um of gate.
+
+The next attempts give ckb the same chain as ck and make the two phases
+non-overlapping in their high states. Each phase has its own NOR (8 um
+stacked PMOS, 2 um NMOS), followed by an inverter (9.4 um / 4.7 um) and a
+last stage of 40 um / 16 um. The NOR of ck takes gn (g through an inverter
+of 4 um / 2 um) and the NOR of ckb takes gd (g through an always-on pass
+gate). With each NOR fed back from the other phase's last stage, the
+overlap read 162 ps to 179 ps at tt and the operating point failed at
+ss_cold. With each NOR fed back from the other NOR's output, the loop
+holds only the NORs, and the overlap tracks the corners.
+
+===========================  ========  ========  ========  ========  ========  ========
+figure                       fed back from the   fed back from the   as before, pass
+                             last stage          other NOR           gate 2 um / 1 um
+---------------------------  ------------------  ------------------  ------------------
+                             tt        ss_cold   tt        ss_cold   tt        ss_cold
+===========================  ========  ========  ========  ========  ========  ========
+ck low phase at vddd/2       3311.3    no op     3210.7    3261.2    3231.7    3294.7
+ckb high phase at vddd/2     2946.7    no op     3054.4    3023.0    3074.9    3055.8
+DAC1 overlap, start          162.4     no op     55.6      50.7      56.3      51.5
+DAC1 overlap, end            164.6     no op     59.4      56.6      59.3      56.3
+DAC2 overlap, start          176.5     no op     70.6      70.9      71.4      71.8
+DAC2 overlap, end            178.6     no op     74.5      76.7      74.4      76.5
+DAC1 cell width              3116.4    no op     3114.5    3120.3    3135.8    3153.9
+DAC2 cell width              3094.3    no op     3105.5    3115.1    3126.6    3148.5
+DAC1 compensation width      3062.5    no op     3103.7    3127.2    3125.0    3160.8
+DAC2 compensation width      2961.0    no op     3034.8    3056.4    3055.9    3090.0
+ckc delay (ns)               0.216     no op     0.216     0.330     0.205     0.311
+===========================  ========  ========  ========  ========  ========  ========
+
+With each NOR fed back from the other NOR's output and the pass gate at
+4 um / 2 um, the same deck at ss_hot read DAC1 and DAC2 widths of 3109.9 ps
+and 3121.1 ps with overlaps of 66.3 ps and 86.7 ps or more, and at ff_cold
+3119.8 ps and 3105.8 ps with 44.8 ps and 54.9 ps or more, so its cells span
+3105.5 ps to 3121.1 ps over the four corners.
+
+Two more runs widened the feedback NORs to 12 um of stacked PMOS and 3 um
+of NMOS, and the gn inverter to 6 um / 3 um, for their 15 um of NOR input.
+The table below gives them with the pass gate at 3 um / 1.5 um and at
+4.5 um / 2.25 um.
+
+===========================  ========  ========  ========  ========
+figure                       pass gate 3 / 1.5   pass gate 4.5 / 2.25
+---------------------------  ------------------  ------------------
+                             tt        ss_cold   tt        ss_cold
+===========================  ========  ========  ========  ========
+ck low phase at vddd/2       3227.2    3289.0    3212.8    3265.9
+ckb high phase at vddd/2     3093.6    3086.9    3079.9    3064.8
+DAC1 overlap, start          46.0      36.0      45.2      35.0
+DAC1 overlap, end            47.4      39.1      47.5      39.2
+DAC2 overlap, start          60.8      55.0      60.0      54.0
+DAC2 overlap, end            62.2      57.7      62.2      57.9
+DAC1 cell width              3143.9    3169.2    3129.1    3146.3
+DAC2 cell width              3138.4    3165.2    3123.8    3142.5
+DAC1 compensation width      3140.3    3178.0    3125.6    3155.2
+DAC2 compensation width      3089.0    3131.1    3074.7    3108.2
+ckc delay (ns)               0.224     0.341     0.232     0.356
+===========================  ========  ========  ========  ========
+
+The faster NORs cut the overlap by about 10 ps and brought DAC1 and DAC2
+within 4 ps to 6 ps of each other. With the 4.5 um pass gate both cells
+meet the row at tt, but ss_cold reads 17 ps to 19 ps wider than tt and
+misses by up to 11.3 ps. At ss_hot the same circuit read 3135.1 ps and
+3147.0 ps with an overlap of at least 50.8 ps.
+
+In these runs the cell width follows the difference between the delays of
+the pass gate and the gn inverter. Halving the pass gate added 21 ps at tt
+and 34 ps at ss_cold, so the width window of 20 ps leaves little room for
+that ratio. The overlap of 50 ps to 77 ps is ten times the 5 ps needed, and
+DAC1 and DAC2 now differ by 9 ps at tt against 1.5 ps before. The current
+that the cell switches share during the overlap is a likely cause, which
+these runs do not separate. A faster feedback NOR would shorten it. The lighter load on g moves ckc
+about 86 ps earlier at tt, which the flash clock notes would have to take
+up. The pass gate's delay grows faster than the inverter's toward ss_cold, so
+the next step is a split of g whose two branches track over the corners,
+for example matched gates in both branches instead of a pass gate against
+an inverter. None of these circuits has been run in any other bench.

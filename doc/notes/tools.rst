@@ -61,3 +61,26 @@ way, at 951 ns (tt) and 1276 ns (ss_cold). The decks therefore keep trtol 1
 and ngspice's default solver. The decision deck now runs beside the
 transient on a core of its own, which takes its 2.7 minutes off the bench's
 wall time.
+
+5. Block runs shared between benches
+------------------------------------
+
+The model bench, model_match and the modulator bench run several of the same
+decks at a corner: the two trim searches, the decision decks at 1 mV and
+0.1 mV, and model_match repeats every block run of the model bench. A shared
+deck (spicerun.start with shared set) now runs once for a build. Its key is
+a digest of the deck with every included file put in place and comment lines
+left out, with the simulator's .spiceinit, so two benches whose header and
+cell files lie in their own folders but hold the same text share a run, and
+any other difference runs again. The kit's model files enter the key by
+their path and section only, so after a kit update build/run/shared must be
+emptied (a clean clone starts without it). The run goes in build/run/shared/KEY.work,
+under a lock on KEY, and is renamed to KEY once it has finished without an
+error; a second bench that asks for the same key waits on the lock and
+copies the files. A failed run leaves no entry, so the next bench runs it
+again and fails on its own. A shared deck may include only absolute paths,
+because it runs in a folder of its own. The modulator bench's decision decks
+now take seven cycles, as the model's do, so the two benches share them.
+
+model_match also runs the trim searches first and starts its transient
+before the other block runs, which then go beside it.

@@ -14,16 +14,25 @@ steering switch held on and a cascode at the density of the cells'
 cascodes, so its drain sits within 2 mV of the array's drains at every
 corner. The cascode line vcdac is a cascode replica over Rc (0.366 V at
 56 uA), which puts the unit drains near 0.35 V. The gate line carries about
-35 pF: the 28 array units, the reference, the compensation replicas and the
-cells' keep-alive sinks.
+38 pF by gate area: the 28 array units, the eight compensation feeds of the
+array's ring, the reference and the cells' keep-alive sinks and their
+copies.
 
-The compensation gate lines come from replica units of the DAC, each a
-quarter of the unit's area (4.7 um by 5.2 um fingers). Each line pair drives
-a copy of one dacpcomp side in the cell's order (source, a pulse switch held
-on, cascode) whose cascode gate is set by a diode at the density of the
-cell's output cascode under a resistor Rb, so the source keeps a drop of
-about vref*Rb/Rv. DAC1 uses vgpc and vcpc, DAC2 its own vgpc2 and vcpc2,
+The compensation gate lines are fed from full-size units in the ring of the
+unit array (dacarray notes, section 1), two to each line, each under a
+steering switch held on as the reference diode's. Each line pair drives a copy of one dacpcomp side in the cell's order (source, a pulse
+switch held on, cascode) whose cascode gate is set by a diode at the density
+of the cell's output cascode under a resistor Rb, so the source keeps a drop
+of about vref*Rb/Rv. DAC1 uses vgpc and vcpc, DAC2 its own vgpc2 and vcpc2,
 because v2 at 0.90 V leaves its compensation 0.18 V at 1.08 V.
+
+The keep-alive sources of dacpcomp take their own lines, vgkeep for DAC1 and
+vgkeep2 for DAC2. Each is the diode of a copy of one idle branch: keep-alive
+sink fingers of the cells (1.3 um by 5.2 um on vgdac), an NMOS cascode on
+vcdac, a PMOS cascode on the DAC's vcpc line and a keep-alive source. Every
+device of the copy has the width that dacpcomp and the cells give each sink
+finger, so the PMOS keep-alive sources carry what the NMOS sinks take at
+every corner (section 17).
 
 The pins are listed below in order.
 
@@ -41,6 +50,12 @@ vgpc       DAC1 compensation source gate line
 vcpc       DAC1 compensation cascode gate line
 vgpc2      DAC2 compensation source gate line
 vcpc2      DAC2 compensation cascode gate line
+vgkeep     DAC1 compensation keep-alive gate line
+vgkeep2    DAC2 compensation keep-alive gate line
+p1s        drains of the two ring units that feed vgpc
+p1c        drains of the two ring units that feed vcpc
+p2s        drains of the two ring units that feed vgpc2
+p2c        drains of the two ring units that feed vcpc2
 ilad       ladder current, sourced into the ladder's top node
 =========  ==================================================================
 
@@ -287,3 +302,65 @@ The remaining time is the slew of the amplifier from vdda (20 uA tail into
 about 2 pF on vg) and the decay of the gate line after the overshoot that
 follows it. A shorter start-up would need vg brought near its operating
 point when pd falls, or a larger reference diode.
+
+16. Compensation feeds from full-size units
+-------------------------------------------
+
+The quarter-area replicas of section 9 carried the unit's current at tt
+only, and left the DAC1 compensation 8.2% below DAC1's half scale at
+ss_cold (DAC notes, section 12). The four lines are now fed from full-size
+units in the array's ring. A first version kept four units a line (two for
+vcpc2), so 14 units of 83.2 um2 took the place of 14 fingers of 24.4 um2 and
+added about 7 pF to vgdac. startup.sp at ss_hot (hand run, 2026-12-22) then
+read 207.3 ns from the supply ramp against 145.3 ns before, because the
+gate line came up slowly from below once the booster stopped. Each line now
+takes two units (28 uA), and its copy of a dacpcomp side, Rb and the
+cascode diodes are scaled to match:
+
+    copy width = 28 uA / Iside x dacpcomp side width
+      DAC1: 28 / 147 x 294 um = 56 um,  DAC2: 28 / 49 x 392 um = 224 um
+    Rb = drop / 28 uA, twice the length of the 56 uA line (31.2 um)
+
+The replica branches draw 112 uA in all against 196 uA before, and the
+keep-alive lines of section 17 add 45.5 uA. tb_vtoi.sp at tt (hand runs,
+2026-12-22) reads 492.6 uA in the V-to-I against 532.2 uA before, 39.6 uA
+less, and 0.038 uA in power-down at 27 C against 0.044 uA. bias_loop.sp
+with the new ports (hand runs) reads 66.7 deg at tt and 62.9 deg at ff_cold,
+as before. The same
+bench then reads the figures below (hand runs of startup.sp with the new
+ports, schematic, 2026-12-22). The compensation column is the time for the
+current of both compensation sources, keep-alives included, to stay within
+1% after pd falls.
+
+=====================================  ======  =======  =======  =======
+figure                                 tt      ss_hot   ss_cold  ff_cold
+=====================================  ======  =======  =======  =======
+unit within 1%, from pd (ns)           80.1    174.1    164.5    108.5
+unit within 1%, from the ramp (ns)     167.5   98.4     171.4    144.6
+DAC1 compensation within 1% (ns)       201.6   248.3    224.3    169.9
+DAC2 compensation within 1% (ns)       166.9   213.0    196.6    142.1
+=====================================  ======  =======  =======  =======
+
+The sign-off tool read 155.6 ns, 175.7 ns, 169.5 ns and 137.5 ns for the
+unit before the change, and a hand run of the earlier circuit at ss_hot gave
+176.0 ns from pd, 145.3 ns from the ramp, 191.5 ns for the DAC1 compensation
+and 202.5 ns for DAC2's. The DAC1 compensation now settles about 57 ns later
+at ss_hot.
+
+17. Keep-alive lines
+--------------------
+
+vgkeep and vgkeep2 each come from a copy of one idle branch of both sides in
+series, whose PMOS keep-alive source is diode-connected through its
+cascode: sink fingers of the cells (1.3 um by 5.2 um on vgdac), an NMOS
+cascode on vcdac at the cells' 13.6 um a finger, a PMOS cascode on vcpc or
+vcpc2, and the keep-alive source. The PMOS devices take dacpcomp's width for
+each sink finger that they balance:
+
+    DAC1: 147 um / 21 fingers = 7 um a finger,  6 fingers: 42 um
+    DAC2: 196 um / 7 fingers = 28 um a finger,  7 fingers: 196 um
+
+DAC1's copy carries 21 uA and DAC2's 24.5 uA at tt. With seven fingers
+vgkeep2 has about as much current for each picofarad of its keep-alive gates
+(about 6 pF) as vgpc2 had when it drove them. The DAC notes (section 13) give the balance at each
+corner.

@@ -317,7 +317,9 @@ Python packages of requirements.txt into build/venv, and the Verilator library o
 | `make run`            | the whole modulator at tt in transistors: trim search, transient from power-up at half-scale DC, codes and DC error |
 | `make test`           | builds the layout, pytest, then `signoff run` on signoff/hodrin.toml and signoff/dacarray.toml, whole (the command CI runs) |
 | `make BENCH CORNER=X` | one sign-off bench at one corner (modulator, model_match, model, powerdown, ugf_trim, gm1_hd3, dac_match, bias_loop, cmfb, startup, gm2_swing, gm3_hd3, int_leak, dumpbuf, offsets, clkbuf, and the logic's dwa_bench, dwa_reset and dwa_flow, which have no corner) |
-| `make layout`         | draws the DAC array into build/gds/dacarray.gds; `make layout-png` also redraws doc/dacarray.png |
+| `make layout`         | draws the DAC array into build/gds/dacarray.gds; `make layout-png` renders doc/dacarray.png from that GDS with KLayout's renderer |
+| `make power CORNER=X` | each block's supply power in a 50-cycle modulator transient at half-scale DC (tools/power.py, kept out of CI) |
+| `make plots`          | the datasheet's curves (tools/plots.py): SNDR against amplitude from the model bench of the last sign-off run, and the spectra of `make spectrum` |
 | `make dc-levels`      | the whole modulator at tt with DC inputs of -0.5, +0.25 and +0.5 FS, side by side (kept out of CI) |
 | `make spectrum CORNER=X` | the whole modulator and the model with a -6 dBFS sine, 512 codes after 64, SNDR, HD2 and HD3 beside their floors, and the model's SNDR over 20 start phases, with and without its noise (kept out of CI, more than 3 h of one core at the sign-off header's reltol); `make spectrum-corners` runs tt, ss_hot and ss_cold side by side, and SPECTRUM_ARGS passes `--no-model`, `--no-transistors` or `--codes` to tools/spectrum.py |
 | `make dwa-deck`       | the DWA logic through ngspice's bridges, by hand                              |
