@@ -36,15 +36,12 @@ inp/inn --> [gm1] --> v1 (captrim) --> [gm2] --> v2 (captrim) --+--> [7 x compar
 
 ## 2. Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of revision 52d5062 (2026-12-21, empty
-HOME, with three `make spectrum` transients running beside it, so its 4173 s for the spec step are not CI's time on
-an idle machine), except where a table names another run. All are schematic in transistors except the DAC unit
+The figures below come from the sign-off run of `.ci/run` on a clean clone of revision ca1d6ca (2026-12-22, empty
+HOME, 3252 s in all, with a 50-cycle power transient beside it for its first 20 minutes), except where a table names another run. All are schematic in transistors except the DAC unit
 array, which is extracted. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and
 ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their high extreme in the slow corners and their low extreme
-in the fast one. That run read SIGNOFF FAIL for one row not on the pending list, model_agreement at ss_cold
-(section 2.5), whose bench was then changed. The CI run of revision cb7115e (2026-12-21, empty HOME, the same
-three transients beside it, 4953 s in all) read SIGNOFF OPEN for signoff/hodrin.toml, every miss on the pending
-list, and SIGNOFF PASS for signoff/dacarray.toml; it changed no other figure in these tables.
+in the fast one. That run read SIGNOFF OPEN for signoff/hodrin.toml, every miss on the pending list, and SIGNOFF
+PASS for signoff/dacarray.toml. The aim for CI is 50 minutes (signoff/pending, ci_time).
 
 ### 2.1 Rows of the specification
 
@@ -52,21 +49,21 @@ The rows of the specification read as follows.
 
 | row                       | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                          |
 |---------------------------|-----------|---------|---------|---------|---------|---------------------------------|
-| sndr_peak (dB), model     | >= 57     | 58.02   | 55.41   | 55.55   | 58.15   | missed at ss_hot and ss_cold, pending |
-| sndr_peak_stretch (dB)    | >= 60     | 58.02   |         |         |         | stretch, missed                 |
-| dc_half_scale_typ (% FS)  | <= 1.5    | 0.00    |         |         |         | met                             |
-| dc_half_scale (% FS)      | <= 3      | 0.00    | 1.34    | 0.89    | 0.89    | met                             |
-| power (mW)                | <= 6      | 5.02    |         |         |         | met, 4.37 transistors and 0.65 logic estimate |
-| powerdown_current (uA)    | <= 3      | 1.89    |         |         |         | met, 1.2 V, 85 C                |
-| ugf_trimmed (%)           | <= 10     | 6.29    | 0.97    | 7.26    | 2.49    | met                             |
-| ugf_untrimmed (%)         | reported  | 6.29    | 14.57   | 9.56    | 33.48   | stretch, reported               |
-| gm1_hd3 (dBc)             | <= -62    | -61.43  | -54.40  | -57.27  | -64.30  | missed, pending                 |
-| dac_unit_sigma (%)        | <= 0.4    | 0.223   |         |         |         | met, extracted array, 30 samples |
-| vtoi_phase_margin (deg)   | >= 60     | 66.6    | 68.6    | 77.7    | 62.9    | met                             |
-| cmfb1_phase_margin (deg)  | >= 45     | 63.2    | 63.0    | 69.3    | 61.4    | met                             |
-| cmfb2_phase_margin (deg)  | >= 45     | 50.9    | 55.2    | 50.7    | 47.8    | met                             |
-| bias_startup (ns)         | <= 200    | 155.6   | 175.7   | 169.5   | 137.5   | met                             |
-| model_agreement (%)       | <= 10     | 1.72    | 1.31    | 1.41    | 2.83    | met, CI run of cb7115e (section 2.5) |
+| sndr_peak (dB), model     | >= 57     | 58.26   | 55.77   | 56.96   | 58.53   | missed at ss_hot and ss_cold, pending |
+| sndr_peak_stretch (dB)    | >= 60     | 58.26   |         |         |         | stretch, missed                 |
+| dc_half_scale_typ (% FS)  | <= 1.5    | 0.45    |         |         |         | met                             |
+| dc_half_scale (% FS)      | <= 3      | 0.45    | 1.34    | 0.45    | 0.89    | met                             |
+| power (mW)                | <= 6      | 5.36    |         |         |         | met, 4.71 transistors and 0.65 logic estimate |
+| powerdown_current (uA)    | <= 3      | 1.91    |         |         |         | met, 1.2 V, 85 C                |
+| ugf_trimmed (%)           | <= 10     | 0.57    | 6.35    | 1.30    | 2.03    | met                             |
+| ugf_untrimmed (%)         | reported  | 0.57    | 19.83   | 13.82   | 26.09   | stretch, reported               |
+| gm1_hd3 (dBc)             | <= -62    | -68.62  | -63.58  | -63.42  | -68.14  | met                             |
+| dac_unit_sigma (%)        | <= 0.4    | 0.287   |         |         |         | met, extracted array, 30 samples |
+| vtoi_phase_margin (deg)   | >= 60     | 66.6    | 68.7    | 77.8    | 62.9    | met                             |
+| cmfb1_phase_margin (deg)  | >= 45     | 65.0    | 66.0    | 66.8    | 62.8    | met                             |
+| cmfb2_phase_margin (deg)  | >= 45     | 49.2    | 53.5    | 48.9    | 46.6    | met                             |
+| bias_startup (ns)         | <= 200    | 169.8   | 173.1   | 171.2   | 146.1   | met                             |
+| model_agreement (%)       | <= 10     | 3.30    | 3.09    | 1.37    | 3.14    | met                             |
 | dwa_bench (failures)      | 0         | 0       |         |         |         | met, 21792 cycles               |
 | dwa_reset (unknown outputs) | 0       | 0       |         |         |         | met, 1256 check points          |
 | dwa_routed (violations)   | 0         | 0       |         |         |         | met                             |
@@ -74,7 +71,8 @@ The rows of the specification read as follows.
 | dwa_hold_slack (ns)       | >= 0      | 0.269   |         |         |         | met, fast corner                |
 
 The model's SNDR and the logic's rows are described in sections 2.4 and 2.6. The power row adds the routed
-logic's power from the flow's report (0.652 mW at the typical Liberty, an estimate) to the transistors' 4.37 mW.
+logic's power from the flow's report (0.652 mW at the typical Liberty, an estimate) to the transistors' 4.71 mW.
+The datasheet (doc/datasheet.md) gives the power of each block.
 
 ### 2.2 Rows of the project
 
@@ -83,40 +81,46 @@ the dump buffers' stability and the DAC pulse widths of review finding G3.
 
 | row                        | limit     | tt      | ss_hot  | ss_cold | ff_cold | status                      |
 |----------------------------|-----------|---------|---------|---------|---------|-----------------------------|
-| int1_leak (per cycle)      | <= 0.009  | 0.0044  | 0.0066  | 0.0033  | 0.0047  | met, worst of three points  |
-| int2_leak (per cycle)      | <= 0.03   | 0.0637  | 0.0919  | 0.0251  | 0.0744  | missed, pending             |
-| dumpbuf1_phase_margin (deg)| >= 45     | 90.4    | 93.5    | 90.6    | 88.4    | met                         |
-| dumpbuf2_phase_margin (deg)| >= 45     | 88.4    | 90.8    | 88.9    | 86.3    | met                         |
-| dac_pulse_width (ps)       | 3115 to 3135 | 3181.8 | 3182.9 | 3177.3 | 3147.6 | missed, pending             |
-| dac2_pulse_width (ps)      | 3115 to 3135 | 3182.5 | 3153.5 | 3165.1 | 3151.0 | missed, pending             |
+| int1_leak (per cycle)      | <= 0.009  | 0.0040  | 0.0066  | 0.0033  | 0.0042  | met, worst of three points  |
+| int2_leak (per cycle)      | <= 0.03   | 0.0788  | 0.1001  | 0.0205  | 0.0951  | missed, pending             |
+| dumpbuf1_phase_margin (deg)| >= 45     | 91.2    | 94.3    | 91.5    | 89.2    | met                         |
+| dumpbuf2_phase_margin (deg)| >= 45     | 88.5    | 91.0    | 88.8    | 86.5    | met                         |
+| dac_pulse_width (ps)       | 3115 to 3135 | 3110.6 | 3093.2 | 3106.5 | 3109.7 | missed, pending             |
+| dac2_pulse_width (ps)      | 3115 to 3135 | 3112.0 | 3106.5 | 3100.9 | 3104.8 | missed, pending             |
 | gm2_full_swing (%)         | -3 to 3   | 0.78    | 1.71    | 1.94    | 0.54    | met                         |
 | gm3_distortion (dBFS)      | <= -75    | -106.5  | -108.5  | -100.1  | -103.7  | met                         |
-| gm1_hd3_input_cm (dBc)     | <= -62    |         |         | -56.42 at 0.85 V, -57.60 at 0.95 V | | missed with gm1_hd3 |
-| array_unit_sigma (%)       | <= 0.4    | 0.223   |         |         |         | met, signoff/dacarray.toml  |
+| gm1_hd3_input_cm (dBc)     | <= -62    |         |         | -62.90 at 0.85 V, -63.89 at 0.95 V | | met               |
+| array_unit_sigma (%)       | <= 0.4    | 0.287       |         |         |         | met, signoff/dacarray.toml  |
 
 int_leak reads each integrator's leak at its common mode and at +-0.16 V of v1 and +-0.27 V of v2 differential,
-which covers the widest swing the modulator bench printed at any corner, and the row takes the worst point. At the
-common mode int2_leak reads 0.021 to 0.026 per cycle, so the miss is Gm2's output conductance toward the ends of
-v2's swing (gm2 notes, section 12). The pulse widths are each cell's charge over its plateau current; the DAC1
-compensation reads 2923.8 to 2929.9 ps and the DAC2 compensation 3003.9 to 3029.7 ps beside them (DAC notes,
-section 11). ck's low width at half supply, which the row read before, is 3120.6 to 3128.3 ps.
+and the row takes the worst point. At the common mode int2_leak reads 0.018 to 0.033 per cycle, so the miss is
+Gm2's output conductance toward the ends of v2's swing; Gm2's usable window at 1.08 V is narrower than the swing
+(gm2 notes, section 13). The bench holds C2 at trim code 1, one step from the code the loop takes at tt and
+ss_hot (signoff/pending). The pulse widths are each cell's charge over its plateau current; a cell's pulse ends on
+ck's fast edge but starts on ckb's slower one, so the widths fall 3 to 22 ps short (retiming notes, section 6).
+The clock bench also prints the compensation's widths (3096 to 3178 ps) and, at each compensation switch's own
+threshold, the overlap of its pulse and dump switches, which is negative at the slow corners (signoff/pending,
+ckb_end_gap).
 
 The offsets bench prints the mismatch sigma of Gm1's input offset and of the seven comparators (30 fixed seeds at
 tt) as stretch rows.
 
 | block         | sigma (mV) | sigma (% of its full scale) |
 |---------------|------------|-----------------------------|
-| Gm1, input    | 2.75       | 0.92 of 300 mV              |
-| comparator 0  | 13.4       | 9.0 of 150 mV               |
-| comparator 1  | 16.3       | 10.9                        |
-| comparator 2  | 15.3       | 10.2                        |
-| comparator 3  | 13.1       | 8.7                         |
-| comparator 4  | 12.8       | 8.5                         |
-| comparator 5  | 16.7       | 11.1                        |
-| comparator 6  | 19.0       | 12.7                        |
+| Gm1, input    | 2.24       | 0.7 of 300 mV               |
+| comparator 0  | 22.97      | 15.3 of 150 mV              |
+| comparator 1  | 14.12      | 9.4                         |
+| comparator 2  | 12.99      | 8.7                         |
+| comparator 3  | 13.48      | 9.0                         |
+| comparator 4  | 17.22      | 11.5                        |
+| comparator 5  | 13.45      | 9.0                         |
+| comparator 6  | 16.83      | 11.2                        |
 
-The replica comparators on the flash clock change the order of the mismatch draws, so these sigmas differ from
-the 13.6 to 20.1 mV of the run of revision 309c126, which the model's typed-in table still holds.
+The offsets bench now feeds the V-to-I's compensation lines from the unit array, whose 28 devices come before the
+comparators in the netlist, so the fixed-seed draws fall differently; these sigmas differ from the 13.1 to 19.0 mV
+of the run of revision 52d5062 and from the model's
+typed-in table (signoff/pending, model_mismatch_table). The four input devices alone give 12.3 mV (comparator notes,
+section 4).
 
 ### 2.3 Whole modulator
 
@@ -124,31 +128,33 @@ The modulator bench runs from power-up at half-scale DC and takes its figures ov
 
 | row or figure                         | limit      | tt      | ss_hot  | ss_cold | ff_cold |
 |---------------------------------------|------------|---------|---------|---------|---------|
-| dc_half_scale (% FS)                  | <= 3       | 0.00    | 1.34    | 0.89    | 0.89    |
-| power, transistors (mW)               |            | 4.37    | 3.63    | 2.89    | 5.16    |
-| trim codes C1, C2                     |            | 1, 1    | 0, 0    | 0, 0    | 3, 3    |
-| mean code (ideal 5.25)                |            | 5.250   | 5.203   | 5.219   | 5.281   |
-| v1 common mode, mV pp (R1)            | 30         | 4.2     | 6.2     | 6.8     | 2.7     |
-| v2 common mode, mV pp (R1)            | 30         | 49.0    | 58.1    | 58.1    | 39.9    |
-| v2 common mode less t3, mV pp         |            | 14.2    | 14.5    | 19.3    | 22.3    |
-| v1 range, V (R2)                      |            | 0.557 to 0.687 | 0.547 to 0.673 | 0.521 to 0.660 | 0.571 to 0.694 |
-| v2 range, V (R2)                      |            | 0.542 to 0.774 | 0.530 to 0.744 | 0.540 to 0.791 | 0.556 to 0.784 |
-| differential tap step, mV (R7)        | 42.9       | 42.5    | 42.3    | 42.2    | 42.7    |
-| ck low width, ps (R10)                |            | 3126.4  | 3121.4  | 3129.0  | 3120.7  |
-| latest decision at 1 mV after clk, ns |            | 0.824   | 1.357   | 1.666   | 0.548   |
-| flash clock ckf after clk, ns         |            | 0.895   | 1.392   | 1.485   | 0.619   |
-| regeneration time constant, ps        |            | 25.0    | 55.0    | 143.3   | 15.0    |
-| overdrive that misses ckf, mV         |            | 0.058   | 0.53    | 3.53    | 0.009   |
+| dc_half_scale (% FS)                  | <= 3       | 0.45    | 1.34    | 0.45    | 0.89    |
+| power, transistors (mW)               |            | 4.71    | 3.91    | 3.09    | 5.54    |
+| trim codes C1, C2                     |            | 1, 2    | 0, 0    | 0, 1    | 3, 3    |
+| mean code (ideal 5.25)                |            | 5.234   | 5.203   | 5.234   | 5.281   |
+| codes settled after power-up, ns      |            | 293.8   | 337.5   | 381.3   | 200.0   |
+| v1 common mode, mV pp (R1)            | 30         | 4.3     | 8.9     | 11.8    | 2.6     |
+| v2 common mode, mV pp (R1)            | 30         | 29.5    | 36.3    | 50.0    | 30.8    |
+| v2 common mode less t3, mV pp         |            | 35.6    | 27.3    | 44.4    | 45.7    |
+| v1 range, V (R2)                      |            | 0.557 to 0.682 | 0.539 to 0.665 | 0.525 to 0.671 | 0.577 to 0.692 |
+| v2 range, V (R2)                      |            | 0.551 to 0.768 | 0.538 to 0.771 | 0.450 to 0.881 | 0.558 to 0.769 |
+| differential tap step, mV (R7)        | 42.9       | 42.7    | 42.6    | 42.5    | 42.8    |
+| ck low width, ps (R10)                |            | 3126.4  | 3121.5  | 3128.4  | 3120.7  |
+| latest decision at 1 mV after clk, ns |            | 0.824   | 1.357   | 1.668   | 0.547   |
+| flash clock ckf after clk, ns         |            | 0.900   | 1.397   | 1.499   | 0.622   |
+| regeneration time constant, ps        |            | 24.7    | 54.7    | 143.2   | 14.8    |
+| overdrive that misses ckf, mV         |            | 0.046   | 0.48    | 3.26    | 0.006   |
 | routed logic path ckf to sel, ns      |            | 1.820   | 1.820   | 1.820   | 0.395   |
-| sel before the falling edge, ns (G1)  | > 0        | 0.735   | 0.404   | 0.287   | 2.343   |
-| CPU time of the transient, s          | 720 (plan) | 1310    | 1203    | 1243    | 1314    |
+| sel before the falling edge, ns (G1)  | > 0        | 0.745   | 0.429   | 0.323   | 2.347   |
+| CPU time of the transient, s          | 720 (plan) | 1266    | 1134    | 1228    | 1274    |
 
-ckf now comes from two replica comparators in series and follows the comparators' regeneration over the corners
-(flash clock notes). A comparator whose overdrive is below the printed figure decides after ckf and leaves its
-previous bit in the register; the model carries it. The bridges into and out of the logic add up to the routed
-path from ckf to sel, the slow corner's at tt and the ss corners and the fast one's at ff_cold. v2's common mode
-still follows the ladder's centre tap t3 as it settles (signoff/pending). The transient of 130 cycles took 1203 s
-to 1314 s of CPU a corner, against the plan's 12 minutes.
+The settle time counts from power-up, with pd low from the start, to the first edge after which every running mean
+of eight codes stays within one code of the mean of codes 65 to 128. At ss_cold the codes stay 0 until the ladder
+is up and ckf starts, then overload before they settle at cycle 61. v2's common mode no longer drifts with the
+ladder, which now settles with 51.5 ns at tt (gm2 notes, section 14), but the smaller tap capacitors let the
+comparators' kick through to t3 within each cycle, so the span stays above 30 mV pp at ss_hot and ss_cold
+(signoff/pending). The transient of 130 cycles took 1134 s to 1274 s of CPU a corner, against the plan's 12
+minutes.
 
 `make dc-levels` (2026-12-21, revision b3e7d66's circuits, which had the inverter-chain ckf, tt, trim codes 1 and
 1, hand header) gave the DC transfer at three levels. It has not been run on this revision.
@@ -167,43 +173,40 @@ noise is a .noise estimate, and the comparator and DAC unit sigmas are typed in 
 
 | figure (dB unless named)       | tt      | ss_hot  | ss_cold | ff_cold |
 |--------------------------------|---------|---------|---------|---------|
-| sndr_peak_db                   | 58.02   | 55.41   | 55.55   | 58.15   |
-| amplitude at the peak (dBFS)   | -2      | -2      | -6      | -2      |
-| ideal loop at that amplitude   | 67.7    | 67.7    | 63.5    | 67.7    |
-| leak alone                     | 63.3    | 58.8    | 63.6    | 63.5    |
-| Gm1 third order alone          | 63.1    | 63.3    | 60.8    | 62.3    |
-| comparator and Gm1 offsets alone | 64.2  | 64.2    | 60.6    | 64.2    |
-| late decisions alone           | 68.7    | 68.3    | 62.5    | 67.7    |
-| noise alone (estimate)         | 61.5    | 60.5    | 58.4    | 63.1    |
-| jitter alone                   | 66.1    | 66.1    | 63.0    | 66.1    |
-| int2 leak at +-0.27 V (per cycle) | 0.064 | 0.092  | 0.025   | 0.074   |
-| input noise in band (dBFS)     | -65.2   | -64.1   | -66.1   | -66.5   |
-| Gm1 HD3 at -3 dBFS, DC transfer (dBc) | -66.8 | -67.0 | -57.8 | -65.5 |
-| block runs, CPU (s)            | 918     | 951     | 952     | 982     |
-| sweep, CPU (s)                 | 62      | 60      | 63      | 62      |
+| sndr_peak_db                   | 58.26   | 55.77   | 56.96   | 58.53   |
+| amplitude at the peak (dBFS)   | -2      | -2      | -1      | -3      |
+| ideal loop at that amplitude   | 67.7    | 67.7    | 67.4    | 67.2    |
+| Gm and C spread alone          | 67.5    | 65.9    | 68.0    | 67.1    |
+| leak alone                     | 62.8    | 58.8    | 67.4    | 62.4    |
+| Gm1 third order alone          | 64.6    | 64.5    | 60.0    | 64.1    |
+| comparator and Gm1 offsets alone | 64.2  | 64.2    | 64.6    | 63.6    |
+| late decisions alone           | 68.2    | 67.3    | 67.7    | 67.8    |
+| noise alone (estimate)         | 62.7    | 61.3    | 63.1    | 62.6    |
+| jitter alone                   | 66.1    | 66.1    | 66.2    | 65.5    |
+| int2 leak at +-0.27 V (per cycle) | 0.079 | 0.100  | 0.020   | 0.095   |
+| input noise in band (dBFS)     | -66.3   | -65.1   | -66.9   | -67.7   |
+| Gm1 HD3 at -3 dBFS, DC transfer (dBc) | -69.3 | -69.3 | -63.3 | -68.1 |
+| block runs, CPU (s)            | 990     | 914     | 1017    | 1070    |
+| sweep, CPU (s)                 | 51      | 65      | 51      | 39      |
 
-At ss_hot the second integrator's leak over the swing and the input noise hold the SNDR below 57 dB. At ss_cold
-Gm1's third harmonic and the input noise do, and the peak moves to -6 dBFS. Both need circuit repairs, which
-stand in signoff/pending.
+At ss_hot the second integrator's leak over the swing holds the SNDR below 57 dB, and Gm2's window at 1.08 V is the
+cause (signoff/pending). At ss_cold Gm1's third harmonic in its DC transfer does, because its bias falls with
+temperature; the gm1_hd3 row, which reads Gm1 into its integrator at 1 MHz, is met there with 1.4 dB to spare.
+The input noise is 2 to 3 dB better than in the previous revision, because Gm1's current sources are degenerated.
 
 ### 2.5 Model against transistors
 
 model_match runs the transistors and the model from power-up on a -3 dBFS sine at 2.5 MHz and compares the
-continuous rms of v1p - v1n over the same 64 whole cycles. In the run above the window began at cycle 40.
+continuous rms of v1p - v1n over cycles 64 to 128. It runs the trim searches first, so the transistors take the
+model's own codes, and starts the transient beside its other block runs, which the model bench of the same run
+shares (tools notes, section 5).
 
 | figure                          | tt      | ss_hot  | ss_cold | ff_cold |
 |---------------------------------|---------|---------|---------|---------|
-| v1 rms, transistors (mV)        | 85.39   | 86.66   | 108.58  | 83.62   |
-| v1 rms, model (mV)              | 87.22   | 88.03   | 85.90   | 86.11   |
-| swing_error_pct                 | 2.15    | 1.57    | 20.89   | 2.97    |
-
-At ss_cold the transistors had not finished starting by cycle 40: the codes overload (0 for eleven cycles from
-cycle 40), the ladder's centre tap stood at 0.542 V of its 0.637 V, and three sel moves came after ck fell (by up
-to 65 ps). Over cycles 56 to 72 and 88 to 104 the same run's v1 rms was 52.3 and 53.5 mV. The window now begins at
-cycle 64, as the DC bench's does, and the transient runs 130 cycles. With that window `signoff sim
-signoff/hodrin.toml model_match --corner ss_cold` (2026-12-21) read 84.45 mV on the transistors against 85.64 mV
-on the model, 1.41%. The CI run of revision cb7115e (2026-12-21) with that window read 1.72%, 1.31%, 1.41% and
-2.83% at tt, ss_hot, ss_cold and ff_cold.
+| trim codes C1, C2               | 1, 2    | 0, 0    | 0, 1    | 3, 3    |
+| v1 rms, transistors (mV)        | 84.67   | 86.60   | 85.22   | 83.11   |
+| v1 rms, model (mV)              | 87.46   | 89.27   | 86.39   | 85.71   |
+| swing_error_pct                 | 3.30    | 3.09    | 1.37    | 3.14    |
 
 ### 2.6 Logic
 
@@ -223,25 +226,23 @@ each. It runs the model on the same stimulus and corner beside the transistors, 
 record's SNDR over 20 start phases, with and without the model's noise, because a record of 16 in-band bins is a
 draw. The transistors' transient runs at the sign-off header's reltol (1e-4).
 
-On this revision the transistor transients ran at tt, ss_hot and ss_cold side by side from 20:46 on 2026-12-21,
-with trim codes 1 and 1 at tt and 0 and 0 at the slow corners, from a script that makes the same deck as
-tools/spectrum.py. The model's side ran as `tools/spectrum.py --no-transistors` at each corner (2026-12-21), whose
-trim search picked the same codes.
+On this revision only the model's side has run (`make spectrum-corners SPECTRUM_ARGS=--no-transistors` in the
+clean clone of the sign-off run above, with its own block runs under the hand-run header, 2026-12-22). The transistors' transients of the
+repaired circuit take more than 3.5 h of one core each at the sign-off header's reltol and were not run
+(signoff/pending, spectrum_transistors), so the transistors have not been read against the model's spread on this
+revision.
 
-| figure (dB)                        | tt      | ss_hot  | ss_cold |
-|------------------------------------|---------|---------|---------|
-| transistors, SNDR                  | running | running | running |
-| transistors, HD2 / its floor (dBc) | running  | running  | running  |
-| transistors, HD3 / its floor (dBc) | running  | running  | running  |
-| model, SNDR of the same record     | 58.16   | 53.96   | 56.61   |
-| model, HD2 / its floor (dBc)       | -73.81 / -67.70 | -68.28 / -63.51 | -66.41 / -69.12 |
-| model, HD3 / its floor (dBc)       | -62.83 / -59.81 | -56.42 / -57.54 | -59.37 / -60.31 |
-| model over 20 phases, min to max   | 54.51 to 61.71 | 51.21 to 59.20 | 52.66 to 58.38 |
-| the same without the model's noise | 55.06 to 62.60 | 52.48 to 60.56 | 52.77 to 58.22 |
+The model's figures on this stimulus read as follows (harmonics beside the mean of the noise bins around each).
 
-The transistor transients had not finished at 00:35 on 2026-12-22, after about 2 h 50 min of CPU each, when this
-revision was committed; their figures are not recorded yet (signoff/pending, spectrum_transistors), so the
-transistors have not been read against the model's spread on this revision.
+| figure (dB)                        | tt              | ss_hot          | ss_cold         |
+|------------------------------------|-----------------|-----------------|-----------------|
+| model trim codes C1, C2            | 1, 2            | 0, 0            | 0, 1            |
+| model, SNDR of the record          | 56.10           | 56.05           | 53.94           |
+| model, HD2 / its floor (dBc)       | -67.87 / -71.05 | -69.63 / -64.66 | -69.60 / -72.25 |
+| model, HD3 / its floor (dBc)       | -58.24 / -57.92 | -59.24 / -56.83 | -55.51 / -57.76 |
+| model over 20 phases, min to max   | 53.58 to 60.79  | 52.46 to 59.10  | 52.10 to 59.57  |
+| mean over 20 phases                | 56.94           | 56.20           | 56.36           |
+| the same without the model's noise | 53.17 to 61.42  | 54.74 to 62.47  | 52.93 to 60.69  |
 
 The runs of earlier revisions, at reltol 1e-3 and without the model, are kept below for comparison.
 
@@ -338,13 +339,13 @@ and the DC bench at the three crossings of the ranges, outside CI. Open items st
 | model/        | behavioural model of the modulator                               |
 | flow/         | OpenROAD flow configuration and constraints of the DWA logic      |
 | benches/      | ngspice decks: sign-off benches and block benches (tb_*)          |
-| tools/        | gm/ID tables, CT-to-DT mapping, ideal loop, SNDR, raw files, trim search, modulator, model, model_match, spectrum and DWA benches, flow script |
+| tools/        | gm/ID tables, CT-to-DT mapping, ideal loop, SNDR, raw files, trim search, modulator, model, model_match, spectrum and DWA benches, flow script, power by block, datasheet plots |
 | tests/        | pytest; tests/cases holds inputs the project wrote, tests/faults the planted faults |
 | tables/       | gm/ID tables, generated by tools/gmid.py                          |
 | layout/       | gdstk script of the DAC unit array                               |
 | signoff/      | sign-off configurations, the specification's rows, pending list  |
 | crossings/    | configuration of the crossing runs, kept out of CI               |
-| doc/          | design review table, design notes and the layout picture          |
+| doc/          | datasheet, design review table, design notes, and the layout picture and curves (drawn by tools/plots.py and layout/dacarray.py) |
 
 ## 6. Changes from the plan
 
