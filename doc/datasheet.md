@@ -165,8 +165,9 @@ power is the flow's estimate at the typical Liberty with each flash bit toggling
 | DWA logic, estimate                     | 0.652      |
 | total                                   | 5.146      |
 
-The power row of section 5 reads 5.36 mW at tt from the modulator bench, whose trim search picks C2's code 2 and
-which averages over codes 65 to 128; the two runs differ by 0.21 mW in the transistors.
+The power row of section 5 reads 5.36 mW at tt from the modulator bench, which takes C2's code 2 from its trim
+search and averages over codes 65 to 128; its transistors read 4.71 mW, 0.21 mW above this table's sum. The cause
+of the difference has not been separated.
 
 ## 8. SNDR and spectrum
 
