@@ -258,33 +258,26 @@ On revision b3e7d66 the second harmonic at ss_cold stood 14.9 dB above its floor
 
 ### 2.8 Crossings
 
-The crossings have not been run on this revision (signoff/pending, crossing_rerun). The table below is from the
-runs on earlier circuits. `signoff run crossings/crossings.toml` (2026-12-21, revision 2709b0e's circuits) ran each block's shortest bench
-at the three crossings of the ranges. After the cascoded Gm2 went in, `signoff sim crossings/crossings.toml` of
-int_leak, cmfb and the DC bench ran again at each crossing (2026-12-21, revision b3e7d66's circuits), with the
-decks at trtol 1. The rows marked (a) come from those runs, the others from the earlier run. int_leak then held
-v2 at +-25 mV a side, and dac_pulse_width read ck's low width at half supply.
+`signoff run crossings/crossings.toml` ran each block's shortest bench and the DC bench at the three crossings of
+the specification's ranges on revision ca1d6ca (2026-12-22, in the clean clone of the sign-off run of section 2;
+its last line is SIGNOFF FAIL, because the crossings have no pending list of their own). The misses stand in
+signoff/pending under the crossing keys.
 
-| figure                        | bar          | ff, 1.08 V, 85 C | ss, bcs, 1.08 V, 85 C | ff, wcs, 1.32 V, -40 C |
+| figure                        | limit        | ff, 1.08 V, 85 C | ss, bcs, 1.08 V, 85 C | ff, wcs, 1.32 V, -40 C |
 |-------------------------------|--------------|------------------|-----------------------|------------------------|
-| dc_error_pct_fs (% FS) (a)    | <= 3         | 1.34             | 2.23                  | 2.68                   |
-| gm1_hd3 (dBc)                 | <= -62       | -50.54           | -51.40                | -65.39                 |
-| vtoi_phase_margin (deg)       | >= 60        | 62.8             | 55.8                  | 72.3                   |
-| cmfb1_phase_margin (deg) (a)  | >= 45        | 35.8             | 57.3                  | 63.9                   |
-| cmfb2_phase_margin (deg) (a)  | >= 45        | 60.2             | 52.9                  | 52.2                   |
-| bias_startup (ns)             | <= 200       | 172.2            | 166.3                 | 142.4                  |
-| int1_leak (per cycle) (a)     | <= 0.009     | 0.0064           | 0.0104                | 0.0034                 |
-| int2_leak (per cycle) (a)     | <= 0.03      | 0.046            | 0.038                 | 0.017                  |
-| ugf_trimmed (%)               | <= 10        | 1.61             | 4.85                  | 3.64                   |
-| dac_pulse_width (ps)          | 3115 to 3135 | 3113.3           | 3121.0                | 3120.5                 |
-| flash margin (ns) (a)         | > 0          | 0.94             | 0.91                  | 0.47                   |
-| v1 / v2 common mode (mV pp) (a) |            | 6.0 / 44.2       | 6.6 / 35.8            | 2.8 / 68.1             |
-| v2 common mode less t3 (mV pp) (a) |         | 14.9             | 16.4                  | 23.3                   |
-
-The misses stand in signoff/pending under the crossing keys. Gm2's cascodes took int2_leak from 0.146, 0.168 and
-0.101 per cycle to the figures above; at 85 C and 1.08 V it still misses. v2's common mode follows the ladder's
-centre tap t3, which is still settling over codes 65 to 128 (section 2.3), so its peak-to-peak is given both
-ways.
+| half-scale DC error (% FS)    | <= 3         | 1.79             | 1.79                  | 2.23                   |
+| Gm1 HD3 (dBc)                 | <= -62       | -55.34           | -58.76                | -70.09                 |
+| V-to-I phase margin (deg)     | >= 60        | 62.8             | 55.8                  | 72.3                   |
+| first CMFB phase margin (deg) | >= 45        | 51.6             | 63.3                  | 64.8                   |
+| second CMFB phase margin (deg)| >= 45        | 56.9             | 52.2                  | 50.4                   |
+| DAC current start-up (ns)     | <= 200       | 194.9            | 194.4                 | 148.5                  |
+| first integrator leak         | <= 0.009     | 0.0087           | 0.0149                | 0.0031                 |
+| second integrator leak        | <= 0.03      | 0.190            | 0.171                 | 0.069                  |
+| Gm1/C1 unity gain after trim (%) | <= 10     | 5.41             | 3.29                  | 8.07                   |
+| DAC1 pulse width (ps)         | 3115 to 3135 | 3091.6           | 3092.1                | 3110.3                 |
+| DAC2 pulse width (ps)         | 3115 to 3135 | 3102.4           | 3101.6                | 3106.3                 |
+| codes settled after power-up (ns) |          | 243.8            | 281.3                 | 275.0                  |
+| v2 common mode (mV pp)        | 30           | 33.3             | 31.2                  | 38.1                   |
 
 ## 3. Ports
 
