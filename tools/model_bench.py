@@ -468,9 +468,8 @@ class Run:
 
 def decision_run(header, netlist, vdd, vddd, overdrive, folder):
     accepted = inspect.signature(modulator.decision_deck).parameters
-    for name in ("cycles", "overdrive"):
-        if name not in accepted:
-            raise BlockError("decision", name, f"tools/modulator.py decision_deck takes no {name}")
+    if "overdrive" not in accepted:
+        raise BlockError("decision", "overdrive", "tools/modulator.py decision_deck takes no overdrive")
     deck = modulator.decision_deck(header, netlist, vdd, vddd, overdrive=overdrive)
 
     def read(log, where):

@@ -114,17 +114,17 @@ class Job:
             self.lock = None
 
 
-def _content(path, seen):
-    """A file's text with its includes put in place and its comment lines left out."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise SpiceError(f"{path} includes itself")
+def _expanded(text, base, seen):
+    """Deck text with its includes put in place, relative to base, and its comment lines left out."""
     lines = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.lstrip().startswith("*"):
             continue
         if found := INCLUDE.match(line):
-            lines.append(_content(path.parent / found.group(1), seen | {path}))
+            path = (Path(base) / found.group(1)).resolve()
+            if path in seen:
+                raise SpiceError(f"{path} includes itself")
+            lines.append(_expanded(path.read_text(), path.parent, seen | {path}))
         else:
             lines.append(line)
     return "\n".join(lines)
@@ -136,12 +136,7 @@ def deck_key(deck, folder):
     Two decks that differ only in where their header and cell files lie, or in
     comment lines, give the same key; any other difference gives another.
     """
-    digest = hashlib.sha256()
-    for line in deck.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        found = INCLUDE.match(line)
-        digest.update((_content(Path(folder) / found.group(1), set()) if found else line).encode() + b"\n")
+    digest = hashlib.sha256(_expanded(deck, folder, frozenset()).encode())
     init = Path(os.environ.get("SPICE_USERINIT_DIR", ROOT / "spice")) / ".spiceinit"
     if init.exists():
         digest.update(init.read_bytes())
