@@ -243,6 +243,12 @@ The table lists every finding with the run that covers it.
      - sndr_peak at the slow corners
      - not answered on transistors in this revision
      - signoff/pending, spectrum_slow_corners
+   * - D1
+     - The datasheet let clk run in power-down (6.24 uA) and gave DAC
+       start-up without its switch state (240.5 ns dumping, ss_hot).
+     - documents
+     - clk stopped; start-up narrowed
+     - signoff/pending, bias_startup_dumping
 
 2. Results of the second review
 ===============================

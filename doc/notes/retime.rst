@@ -318,3 +318,17 @@ up. The pass gate's delay grows faster than the inverter's toward ss_cold, so
 the next step is a split of g whose two branches track over the corners,
 for example matched gates in both branches instead of a pass gate against
 an inverter. None of these circuits has been run in any other bench.
+
+7. Power-down current with a running clock
+------------------------------------------
+
+The clock buffer's input inverter (xi1) and the NOR input that takes cn
+(xg1) sit ahead of the pd gate, so a running clk keeps switching about
+23 fF at the clock rate while ck and ckb are held. A run of the whole top
+level at tt, 1.2 V and 85 C with clk at 160 MHz through 50 Ohm drew 6.24 uA
+in power-down (vdda 1.83 uA, vddd 4.41 uA, one mismatch sample), against
+1.91 uA with clk held low; the power-down bench holds clk low, as the
+specification's row asks ("with the clock gated"). The datasheet (section
+3) stated that the clock may run during power-down. Fix: the datasheet and
+the README now say that clk must be stopped during power-down; the circuit
+is unchanged.

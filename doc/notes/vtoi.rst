@@ -228,7 +228,7 @@ DAC2) and the cascode-line diodes (37 um and 75 um) follow the density of the
 cell's output cascode, which carries 1.5 Iside.
 
 14. Hand runs at the wrong supply, and start-up at 1.08 V
---------------------------------------------------------
+---------------------------------------------------------
 
 The hand runs of the benches above loaded a corner header before the deck's
 own `.param vdd=1.2 vddd=1.2`, which then won, so every hand run at ss_cold,
@@ -263,17 +263,17 @@ The attempts are listed below. All were hand runs of startup.sp and
 bias_loop.sp under the sign-off corner header, supply included (section
 14). Start-up is in ns and phase margin in degrees.
 
-==========================================  ========  =======  =======  =======
-change                                      start-up  start-up PM       PM
-                                            ss_cold   ss_hot   ff_cold  ss_cold
-==========================================  ========  =======  =======  =======
-none (check of the hand run)                219.7     --       66.1     81.6
-switch 8 um, Rz 15.6 kOhm                   169.5     175.7    62.9     77.7
-switch 8 um, Rz 18 kOhm                     180.5     --       67.3     80.3
-Rz 18 kOhm, vcdac booster halved            181.3     --       --       --
-Rz 18 kOhm, cascode line at 112 uA          182.9     --       --       78.3
-switch 8 um, Rz 16.8 kOhm                   175.2     181.5    65.3     --
-==========================================  ========  =======  =======  =======
+==========================================  ========  ========  ========  ========
+change                                      start-up  start-up  PM        PM
+                                            ss_cold   ss_hot    ff_cold   ss_cold
+==========================================  ========  ========  ========  ========
+none (check of the hand run)                219.7     --        66.1      81.6
+switch 8 um, Rz 15.6 kOhm                   169.5     175.7     62.9      77.7
+switch 8 um, Rz 18 kOhm                     180.5     --        67.3      80.3
+Rz 18 kOhm, vcdac booster halved            181.3     --        --        --
+Rz 18 kOhm, cascode line at 112 uA          182.9     --        --        78.3
+switch 8 um, Rz 16.8 kOhm                   175.2     181.5     65.3      --
+==========================================  ========  ========  ========  ========
 
 Rz at 18 kOhm restores the old branch resistance at ff_cold (15.6 kOhm plus
 the 2 kOhm of the old switch) and gave 71.6 deg at tt and 73.9 deg at
@@ -315,7 +315,7 @@ added about 7 pF to vgdac. startup.sp at ss_hot (hand run, 2026-12-22) then
 read 207.3 ns from the supply ramp against 145.3 ns before, because the
 gate line came up slowly from below once the booster stopped. Each line now
 takes two units (28 uA), and its copy of a dacpcomp side, Rb and the
-cascode diodes are scaled to match:
+cascode diodes are scaled to match::
 
     copy width = 28 uA / Iside x dacpcomp side width
       DAC1: 28 / 147 x 294 um = 56 um,  DAC2: 28 / 49 x 392 um = 224 um
@@ -364,3 +364,18 @@ DAC1's copy carries 21 uA and DAC2's 24.5 uA at tt. With seven fingers
 vgkeep2 has about as much current for each picofarad of its keep-alive gates
 (about 6 pF) as vgpc2 had when it drove them. The DAC notes (section 13) give the balance at each
 corner.
+
+18. Start-up with the cells dumping
+-----------------------------------
+
+startup.sp holds every cell steered to an integrator node at 0.55 V. In the
+top level each cell spends the return-to-zero half of a cycle dumping into
+the dump node, which the dump buffer holds and which starts from pd as
+well. A run of the top level's analog blocks at ss_hot with the clock held
+in the return-to-zero state and v1 and v2 at their common modes put a DAC1
+unit's current 15.6% above its final value 150 ns after pd falls, within 1%
+only after 240.5 ns; the same deck with the cells steered to v1p gave
+175.2 ns. The cause is not separated by a block run yet, and no fix is
+made: the datasheet and the README give bias_startup for the steered state
+only, and the dumping state stands in signoff/pending
+(bias_startup_dumping).

@@ -54,7 +54,7 @@ The rows of the specification read as follows.
 | dc_half_scale_typ (% FS)  | <= 1.5    | 0.45    |         |         |         | met                             |
 | dc_half_scale (% FS)      | <= 3      | 0.45    | 1.34    | 0.45    | 0.89    | met                             |
 | power (mW)                | <= 6      | 5.36    |         |         |         | met, 4.71 transistors and 0.65 logic estimate |
-| powerdown_current (uA)    | <= 3      | 1.91    |         |         |         | met, 1.2 V, 85 C                |
+| powerdown_current (uA)    | <= 3      | 1.91    |         |         |         | met, 1.2 V, 85 C, clk stopped   |
 | ugf_trimmed (%)           | <= 10     | 0.57    | 6.35    | 1.30    | 2.03    | met                             |
 | ugf_untrimmed (%)         | reported  | 0.57    | 19.83   | 13.82   | 26.09   | stretch, reported               |
 | gm1_hd3 (dBc)             | <= -62    | -68.62  | -63.58  | -63.42  | -68.14  | met                             |
@@ -62,7 +62,7 @@ The rows of the specification read as follows.
 | vtoi_phase_margin (deg)   | >= 60     | 66.6    | 68.7    | 77.8    | 62.9    | met                             |
 | cmfb1_phase_margin (deg)  | >= 45     | 65.0    | 66.0    | 66.8    | 62.8    | met                             |
 | cmfb2_phase_margin (deg)  | >= 45     | 49.2    | 53.5    | 48.9    | 46.6    | met                             |
-| bias_startup (ns)         | <= 200    | 169.8   | 173.1   | 171.2   | 146.1   | met                             |
+| bias_startup (ns)         | <= 200    | 169.8   | 173.1   | 171.2   | 146.1   | met, cells steered to the integrators |
 | model_agreement (%)       | <= 10     | 3.30    | 3.09    | 1.37    | 3.14    | met                             |
 | dwa_bench (failures)      | 0         | 0       |         |         |         | met, 21792 cycles               |
 | dwa_reset (unknown outputs) | 0       | 0       |         |         |         | met, 1256 check points          |
@@ -70,7 +70,11 @@ The rows of the specification read as follows.
 | dwa_setup_slack (ns)      | >= 0      | 0.115   |         |         |         | met, slow corner                |
 | dwa_hold_slack (ns)       | >= 0      | 0.269   |         |         |         | met, fast corner                |
 
-The model's SNDR and the logic's rows are described in sections 2.4 and 2.6. The power row adds the routed
+The power-down current holds with clk stopped; a running clock switches the clock buffer's input stage, which sits
+ahead of the pd gate, and takes the current above 3 uA. bias_startup holds with the cells steered to the
+integrators, as its bench holds them; with the cells dumping in the return-to-zero state the unit current
+overshoots and misses 200 ns at ss_hot (signoff/pending, bias_startup_dumping). The model's SNDR and the logic's
+rows are described in sections 2.4 and 2.6. The power row adds the routed
 logic's power from the flow's report (0.652 mW at the typical Liberty, an estimate) to the transistors' 4.71 mW.
 The datasheet (doc/datasheet.md) gives the power of each block.
 
@@ -270,7 +274,7 @@ signoff/pending under the crossing keys.
 | V-to-I phase margin (deg)     | >= 60        | 62.8             | 55.8                  | 72.3                   |
 | first CMFB phase margin (deg) | >= 45        | 51.6             | 63.3                  | 64.8                   |
 | second CMFB phase margin (deg)| >= 45        | 56.9             | 52.2                  | 50.4                   |
-| DAC current start-up (ns)     | <= 200       | 194.9            | 194.4                 | 148.5                  |
+| DAC current start-up, cells steered to the integrators (ns) | <= 200 | 194.9 | 194.4            | 148.5                  |
 | first integrator leak         | <= 0.009     | 0.0087           | 0.0149                | 0.0031                 |
 | second integrator leak        | <= 0.03      | 0.190            | 0.171                 | 0.069                  |
 | Gm1/C1 unity gain after trim (%) | <= 10     | 5.41             | 3.29                  | 8.07                   |

@@ -52,10 +52,19 @@ extreme in the slow corners and their low extreme in the fast one.
 While pd is high every bias line is cut, the clock phases are held with ck low and ckb high, the ladder and DAC
 references are off, and the DWA pointer is held at zero. When pd falls, the bias block starts and the V-to-I brings
 the DAC gate line to within 1% of its final current, then the ladder settles and the replica comparators start to
-give ckf. The clock may run during power-down. The codes are valid once the loop has left its start-up overload;
+give ckf. Stop clk during power-down. The power-down current of section 5 holds with clk stopped. A running clock
+adds the switching of the clock buffer's input stage, which sits ahead of the pd gate, and the current then exceeds
+the 3 uA limit (6.24 uA at tt, 1.2 V and 85 C with clk at 160 MHz, in a run of the whole top level; no bench of the
+project runs the clock in power-down). The codes are valid once the loop has left its start-up overload;
 the modulator bench prints this time as settle_from_pd_ns, counted from power-up with pd low, which is the worst
-case of a wake because the supplies ramp as well. The table in section 5 gives both times at each corner. A
-receiver that wakes for a packet must discard the codes before that time.
+case of a wake because the supplies ramp as well. The table in section 5 gives both times at each corner. Its DAC
+current start-up figure holds with the cells steered to the integrators, the state that the start-up bench holds.
+With the cells in the return-to-zero state, dumping into the dump node, the unit current overshoots: at ss_hot it
+stands 15.6% above its final value 150 ns after pd falls and comes within 1% only after 240.5 ns, against 175.2 ns
+with the cells steered to v1p in the same deck (a run of the top level's analog blocks with the clock held in the
+return-to-zero state and v1 and v2 held at their common modes; no bench of the project makes it). The codes'
+settle_from_pd_ns comes from the whole modulator with its clock running from power-up. A receiver that wakes for a packet must discard the
+codes before that time.
 
 ## 4. Trim
 
@@ -80,7 +89,7 @@ specification read as follows.
 | half-scale DC error at tt (% FS)      | <= 1.5       | 0.45    |         |         |         | met             |
 | half-scale DC error (% FS)            | <= 3         | 0.45    | 1.34    | 0.45    | 0.89    | met             |
 | power at tt (mW)                      | <= 6         | 5.36    |         |         |         | met, with 0.65 of logic estimate |
-| power-down current, 1.2 V, 85 C (uA)  | <= 3         | 1.91    |         |         |         | met             |
+| power-down current, 1.2 V, 85 C, clk stopped (uA) | <= 3 | 1.91 |     |         |         | met             |
 | Gm1/C1 unity gain after trim (%)      | <= 10        | 0.57    | 6.35    | 1.30    | 2.03    | met             |
 | the same untrimmed (%)                | reported     | 0.57    | 19.83   | 13.82   | 26.09   | reported        |
 | Gm1 HD3, -3 dBFS, 1 MHz (dBc)         | <= -62       | -68.62  | -63.58  | -63.42  | -68.14  | met             |
@@ -88,7 +97,7 @@ specification read as follows.
 | V-to-I phase margin (deg)             | >= 60        | 66.6    | 68.7    | 77.8    | 62.9    | met             |
 | first CMFB phase margin (deg)         | >= 45        | 65.0    | 66.0    | 66.8    | 62.8    | met             |
 | second CMFB phase margin (deg)        | >= 45        | 49.2    | 53.5    | 48.9    | 46.6    | met             |
-| DAC current start-up (ns)             | <= 200       | 169.8   | 173.1   | 171.2   | 146.1   | met             |
+| DAC current start-up, cells steered to the integrators (ns) | <= 200 | 169.8 | 173.1 | 171.2 | 146.1 | met       |
 | model against transistors (%)         | <= 10        | 3.30    | 3.09    | 1.37    | 3.14    | met             |
 | DWA bench failures                    | 0            | 0       |         |         |         | met             |
 | DWA reset, unknown outputs            | 0            | 0       |         |         |         | met             |
@@ -134,7 +143,7 @@ ca1d6ca (`signoff run crossings/crossings.toml`, 2026-12-22). They read as follo
 | V-to-I phase margin (deg)     | >= 60        | 62.8             | 55.8                  | 72.3                   |
 | first CMFB phase margin (deg) | >= 45        | 51.6             | 63.3                  | 64.8                   |
 | second CMFB phase margin (deg)| >= 45        | 56.9             | 52.2                  | 50.4                   |
-| DAC current start-up (ns)     | <= 200       | 194.9            | 194.4                 | 148.5                  |
+| DAC current start-up, cells steered to the integrators (ns) | <= 200 | 194.9 | 194.4            | 148.5                  |
 | first integrator leak         | <= 0.009     | 0.0087           | 0.0149                | 0.0031                 |
 | second integrator leak        | <= 0.03      | 0.190            | 0.171                 | 0.069                  |
 | Gm1/C1 unity gain after trim (%) | <= 10     | 5.41             | 3.29                  | 8.07                   |
@@ -239,3 +248,4 @@ The items below are open in this revision, each with its figure and cause in sig
 | v2 common mode                    | 36.3 mV and 50.0 mV pp at ss_hot and ss_cold against 30 mV          |
 | crossings                         | Gm1 HD3 -55.3 dBc, first integrator leak 0.0149, V-to-I margin 55.8 deg at 1.08 V and 85 C |
 | transistor spectra                | not run on this revision                                            |
+| DAC current start-up, cells dumping | 15.6% above final 150 ns after pd, within 1% after 240.5 ns at ss_hot against 200 ns |
