@@ -324,8 +324,8 @@ an inverter. None of these circuits has been run in any other bench.
 
 The clock buffer's input inverter (xi1) and the NOR input that takes cn
 (xg1) sit ahead of the pd gate, so a running clk keeps switching about
-23 fF at the clock rate while ck and ckb are held. A run of the whole top
-level at tt, 1.2 V and 85 C with clk at 160 MHz through 50 Ohm drew 6.24 uA
+23 fF at the clock rate while ck and ckb are held. A transistor run of the
+whole top level outside the project's benches (netlist view not recorded) at tt, 1.2 V and 85 C with clk at 160 MHz through 50 Ohm drew 6.24 uA
 in power-down (vdda 1.83 uA, vddd 4.41 uA, one mismatch sample), against
 1.91 uA with clk held low; the power-down bench holds clk low, as the
 specification's row asks ("with the clock gated"). The datasheet (section

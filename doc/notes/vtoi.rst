@@ -371,7 +371,8 @@ corner.
 startup.sp holds every cell steered to an integrator node at 0.55 V. In the
 top level each cell spends the return-to-zero half of a cycle dumping into
 the dump node, which the dump buffer holds and which starts from pd as
-well. A run of the top level's analog blocks at ss_hot with the clock held
+well. A transistor run of the top level's analog blocks outside the
+project's benches (netlist view not recorded) at ss_hot with the clock held
 in the return-to-zero state and v1 and v2 at their common modes put a DAC1
 unit's current 15.6% above its final value 150 ns after pd falls, within 1%
 only after 240.5 ns; the same deck with the cells steered to v1p gave

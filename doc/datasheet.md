@@ -54,17 +54,18 @@ references are off, and the DWA pointer is held at zero. When pd falls, the bias
 the DAC gate line to within 1% of its final current, then the ladder settles and the replica comparators start to
 give ckf. Stop clk during power-down. The power-down current of section 5 holds with clk stopped. A running clock
 adds the switching of the clock buffer's input stage, which sits ahead of the pd gate, and the current then exceeds
-the 3 uA limit (6.24 uA at tt, 1.2 V and 85 C with clk at 160 MHz, in a run of the whole top level; no bench of the
-project runs the clock in power-down). The codes are valid once the loop has left its start-up overload;
+the 3 uA limit (6.24 uA at tt, 1.2 V and 85 C with clk at 160 MHz, in a transistor run of the whole top level
+outside the project's benches, whose netlist view is not recorded; no bench of the project runs the clock in
+power-down). The codes are valid once the loop has left its start-up overload;
 the modulator bench prints this time as settle_from_pd_ns, counted from power-up with pd low, which is the worst
 case of a wake because the supplies ramp as well. The table in section 5 gives both times at each corner. Its DAC
 current start-up figure holds with the cells steered to the integrators, the state that the start-up bench holds.
 With the cells in the return-to-zero state, dumping into the dump node, the unit current overshoots: at ss_hot it
 stands 15.6% above its final value 150 ns after pd falls and comes within 1% only after 240.5 ns, against 175.2 ns
-with the cells steered to v1p in the same deck (a run of the top level's analog blocks with the clock held in the
-return-to-zero state and v1 and v2 held at their common modes; no bench of the project makes it). The codes'
-settle_from_pd_ns comes from the whole modulator with its clock running from power-up. A receiver that wakes for a packet must discard the
-codes before that time.
+with the cells steered to v1p in the same deck (a transistor run of the top level's analog blocks with the clock
+held in the return-to-zero state and v1 and v2 held at their common modes, outside the project's benches, whose
+netlist view is not recorded). The codes' settle_from_pd_ns comes from the whole modulator with its clock running
+from power-up. A receiver that wakes for a packet must discard the codes before that time.
 
 ## 4. Trim
 
